@@ -1,0 +1,56 @@
+# Arisegrom: compile images, build netlists, read back at the typical corner, run the tests
+PYTHON ?= python3
+export OPENBLAS_NUM_THREADS := 1
+SIGNOFF ?= signoff
+CONFIG := signoff/arisegrom.toml
+XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
+
+.PHONY: all build netlists readback test signoff clean cases
+all: readback
+
+include flow/sequencer.mk
+
+# Image compile, one folder an image
+build/cases/%/strip.sp: tests/cases/%.hex $(wildcard romc/*.py)
+	$(PYTHON) -m romc compile $< --out build/cases/$* $(if $(PLAN_$*),--plan $(PLAN_$*))
+build/cases/%/plan.inc build/cases/%/columns.csv: build/cases/%/strip.sp
+	@test -f $@
+
+$(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))
+PLAN_mismatch := mismatch
+PLAN_default := readback
+
+# Stimulus: the crosstalk and mismatch benches read three times on a 4.5 ns cycle, readback at 100 MHz
+MARGIN_TIMING := --period 4.5e-9 --high 2.9e-9
+build/cases/%/stimulus.inc: build/cases/%/plan.inc benches/stimulus.py
+	$(PYTHON) benches/stimulus.py $< --out $@ $(MARGIN_TIMING) --columns build/cases/$*/columns.csv
+build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.py
+	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4
+build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
+	$(PYTHON) benches/stimulus.py $< --out $@ --standby
+
+build/slice/rom_slice.sp: netlist/make_slice.py
+	$(PYTHON) netlist/make_slice.py $@
+
+CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp) \
+	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc
+
+netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
+build: netlists $(CASE_FILES)
+
+# The built-in default image, read back at the typical corner
+readback: build
+	$(SIGNOFF) sim $(CONFIG) readback --corner tt
+
+# Regenerate the committed images (tests compare them)
+cases:
+	$(PYTHON) -m romc cases --out tests/cases
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

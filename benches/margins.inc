@@ -1,0 +1,24 @@
+* Three reads of a crosstalk or mismatch image: margins, aggressor swing and wordline window
+.save v(DOUT) v(xslice.sae) v(xslice.sa_in) v(xslice.sa_inn) v(xslice.gbl2) v(xslice.gbl3) v(xslice.gbl4) v(xslice.wlf40)
+.tran 20p {stimulus_end}
+
+* margins at the sense inputs when SAE crosses 10% of VDD; read 2 is the victim 1-read, reads 1 and 3 are 0-reads
+.meas tran d1 find v(xslice.sa_in,xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=1
+.meas tran d2 find v(xslice.sa_in,xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=2
+.meas tran d3 find v(xslice.sa_in,xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=3
+.meas tran sm1_mv param='1000*d2'
+.meas tran sm0_mv param='-1000*max(d1, d3)'
+.meas tran margin_mv param='min(sm0_mv, sm1_mv)'
+
+* aggressor swing during the victim 1-read, the lighter aggressor swings more
+.meas tran g2pre find v(xslice.gbl2) at={edge2 - 0.1n}
+.meas tran g4pre find v(xslice.gbl4) at={edge2 - 0.1n}
+.meas tran g2 find v(xslice.gbl2) when v(xslice.sae)={0.1*vdd} rise=2
+.meas tran g4 find v(xslice.gbl4) when v(xslice.sae)={0.1*vdd} rise=2
+.meas tran aggressor_mv param='1000*max(g2pre - g2, g4pre - g4)'
+
+* far wordline of the 1-read row (row 40 in every X and mismatch image) against SAE
+.meas tran wl_on when v(xslice.wlf40)={vdd/2} rise=1
+.meas tran wl_off when v(xslice.wlf40)={vdd/2} fall=1
+.meas tran sae2 when v(xslice.sae)={0.1*vdd} rise=2
+.meas tran window_ns param='1e9*(min(wl_off, sae2) - wl_on)'

@@ -1,0 +1,24 @@
+* The slice with its supplies, reference and output load, shared by every whole-circuit bench
+.include build/slice/rom_slice.sp
+
+* VOFF is fixed once, from V0min and the largest victim drop at slow
+.param voff=0.30
+
+* supplies, one for each part that the power figures scale
+vstrip VDD_STRIP 0 {vdd}
+vbit VDD_BIT 0 {vdd}
+vrow VDD_ROW 0 {vdd}
+vlogic VDD_LOGIC 0 {vdd}
+vload VDD_LOAD 0 {vdd}
+vquiet VQUIET 0 {vdd}
+
+* reference from outside, through its source impedance
+vvref vref_src 0 {vdd - voff}
+rvref vref_src VREF 200
+
+xslice CLK CE RST_N A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 VREF DOUT VDD_STRIP VDD_BIT VDD_ROW VDD_LOGIC VDD_LOAD VQUIET 0 rom_slice
+
+* DOUT into a kit buffer and 10 fF of wire
+xdbuf dout_buf DOUT VDD_LOAD 0 sg13g2_buf_1
+xdwire DOUT 0 cparasitic c=10f
+xdbufw dout_buf 0 cparasitic c=5f

@@ -1,0 +1,32 @@
+* Sense output latch and DOUT driver
+.subckt out_latch OUTP OUTN RST_N DOUT VDD VSS
+
+* skewed inverters, set and reset pulses
+xset_n set OUTN VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 3:1 over the PMOS pulls the trip down to about 0.5 V
+xset_p set OUTN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak for the low trip, still sets the NOR gates about 0.13 ns after the input crosses
+xreset_n reset OUTP VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xset_n
+xreset_p reset OUTP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xset_p
+
+* clear from RST_N
+xclear_n clear RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ asynchronous reset is not timed
+xclear_p clear RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xclear_n
+
+* The NOR latch holds while both pulses are low, which is the StrongARM reset state, so DOUT keeps its value through the low phase.
+* q = nor(reset, qb, clear)
+xq_reset q reset VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ first stage of the 1-to-0 path
+xq_hold q qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as xq_reset
+xq_clear q clear VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as xq_reset
+xq_up1 q_mid1 reset VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ q rises after qb, off the DOUT path
+xq_up2 q_mid2 qb q_mid1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xq_up1
+xq_up3 q clear q_mid2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xq_up1
+
+* qb = nor(set, q)
+xqb_set qb set VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ first stage of the 0-to-1 path
+xqb_hold qb q VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xqb_set
+xqb_up1 qb_mid set VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two in series carry the 1-to-0 path into the driver
+xqb_up2 qb q qb_mid VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xqb_up1
+
+* output driver
+xdrive_n DOUT qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a kit buf_1 and 10 fF in about 0.1 ns at ss 0 C
+xdrive_p DOUT qb VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 2:1 for equal edges
+.ends out_latch

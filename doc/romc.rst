@@ -1,0 +1,247 @@
+ROM compiler
+============
+
+The compiler ``romc`` turns a code image into the programmed array. It maps the
+1024 words onto the 128 x 128 cells, decides for every column whether it is
+segmented or continuous, places dummy switch loads on light columns, and writes
+the via map, a per-column report of swing and victim load, the netlist of the
+five-column strip that the benches simulate, and the read plan of a bench.
+
+It is run from the repository root::
+
+    python3 -m romc compile IMAGE --out DIR [--plan xcase|mismatch|readback]
+    python3 -m romc cases --out DIR
+
+``compile`` writes ``viamap.txt``, ``columns.csv`` and ``strip.sp`` into DIR,
+and ``plan.inc`` when a plan is asked for. ``cases`` writes the generated test
+images described at the end.
+
+Image format
+------------
+
+An image is ``$readmemh`` hex with exactly 1024 lines, one 16-bit word a line,
+in address order. A word has 1 to 4 hex digits in either case. Trailing
+whitespace (including a carriage return) and a missing final newline are
+accepted. Address marks, comments, blank lines, leading whitespace, a second
+word on a line and any other character are rejected.
+
+A garbled image stops the compiler before anything is written, not even DIR.
+The message goes to stderr as ``IMAGE:LINE: what is wrong`` and the exit
+status is 2. An empty file is reported at line 1, a short image at the line
+after its last word, and a long one at line 1025. A plan that the image cannot
+support (for example an all-zero image asked for an X plan) also exits with
+status 2 and writes nothing.
+
+Bit b of the word at address A is the cell at row A[9:3] and column
+8b + A[2:0]. A 0 bit places a via (``rom_cell0``), a 1 bit leaves it out
+(``rom_cell1``). Row r sits in segment r // 16, and switch site i joins
+segments 2i and 2i+1 to the GBL.
+
+Column decisions
+----------------
+
+A column without a single 0 is continuous. Its four switch sites become straps,
+its eight segments join the GBL, and it never 0-reads. Every other column is
+segmented, with a switch pair at each site.
+
+The swing of a 0-read follows equation (1) of "Crosstalk-Insensitive
+Via-Programming ROMs Using Content-Aware Design Framework" (Section II),
+V = I * T_WL / C, where C already holds the coupling to both neighbours. The
+load of a 0-read on a segmented column is its GBL part (wire, fixed devices,
+dummies and coupling to both neighbour GBLs) plus the accessed segment (wire,
+its coupling, the switch junction and 0.15 fF per 0 cell on it). A selected
+column adds the mux and sense load.
+
+The band is set on swing. V_min is the swing of the heaviest selected 0-read
+the architecture allows, a selected read of a full segment with no dummy
+(19.6 fF, 510.2 mV). Every unselected 0-read must swing at most 1.2 V_min, so
+its load must be at least 19.6 / 1.2 = 16.33 fF. For each segmented column the
+lightest unselected read is the segment with the fewest zeros (at least one).
+We add the fewest dummies that lift it into the band. The count is capped so
+that the column's own heaviest selected read stays at or below 19.6 fF, since
+a heavier one would lower V_min for the whole array, and at 8 sites. When no
+allowed count reaches the band, the column gets the largest allowed count and
+stays out of the band. The report marks it, and the compiler prints one
+warning line for it on stderr. This is not an error.
+
+Because the dummies sit on the GBL, they lift the heaviest and the lightest
+read alike. A column can only reach the band when the zero counts of its
+segments differ by at most one, so with the present element table most
+columns of a random image stay out of it.
+
+Victim load and coupled drop
+----------------------------
+
+A segmented victim's selected segment sits at VDD - Vtn behind a switch at
+cut-off, so its load is the GBL part alone plus the selected load. A continuous
+victim carries its eight strapped segments as well. The coupled drop follows
+equation (2) of the same paper, summed over both sides, with every coupling
+capacitance inside the victim load. A continuous victim couples through its
+GBL and its strapped segment (0.9 + 0.1 fF a side). A segmented victim couples
+through its GBL, and the aggressors' local lines pull its selected segment down
+by 0.1 fF a side, which the switch refills from the GBL. That refill term is
+reported on its own and is also part of the total drop.
+
+The aggressors are the two real neighbours, unselected, each at its own swing
+for the segment of the row, and silent where they hold 1. The report gives the
+worst row of each column, that is, the row where the column holds 1 and the
+sum over both sides is largest. The two outer columns of the array see a quiet
+line on their outer side.
+
+Element table
+-------------
+
+Every value lives in ``romc/elements.py``. They are first estimates for the
+schematic and will be refitted from block runs and then from the extracted
+strip.
+
+=====================================================  ==========
+Element                                                Value
+=====================================================  ==========
+GBL wire to VSS (Metal3 over 92 um, shield tracks)     9.0 fF
+GBL coupling to each neighbour GBL                     0.9 fF
+Fixed devices on every GBL                             2.1 fF
+Selected column (mux on, sense input)                  3.0 fF
+LBL segment wire to VSS                                1.0 fF
+LBL coupling to each neighbour's segment               0.1 fF
+Switch source junction on a segment                    0.1 fF
+Each 0 cell on a segment                               0.15 fF
+One dummy switch                                       0.3 fF
+Cell and switch discharge current                      20 uA
+T_WL                                                   0.5 ns
+Dummy sites a column                                   8
+Band, lightest unselected over V_min                   1.2
+=====================================================  ==========
+
+Via map
+-------
+
+``viamap.txt`` starts with three comment lines beginning with ``#``. The first
+names the format (``viamap 1``) and the image. Then come 128 row lines, row 0
+first, each 128 characters with column 0 leftmost, ``0`` for a via and ``.``
+for none. Then come 128 column lines, each holding the column number, its four
+switch sites from site 0 to site 3 (``S`` for a switch pair, ``T`` for a
+strap) and its dummy count::
+
+    # viamap 1, generated by romc from tests/cases/xcase7.hex
+    ...
+    122 SSSS 7
+    123 TTTT 0
+
+Column report
+-------------
+
+``columns.csv`` has a header line and one row a column. Loads are in fF with
+three decimals and swings and drops in mV with one. The swing fields are empty
+for a continuous column, which never 0-reads, and its ``in_band`` is ``yes``.
+
+=======================  ==========================================================
+Field                    Meaning
+=======================  ==========================================================
+column                   0 to 127
+decision                 ``segmented`` or ``continuous``
+zeros                    0 cells in the column
+dummies                  dummy switches placed on its GBL
+c_heavy_selected_ff      load of its heaviest selected 0-read
+c_light_unselected_ff    load of its lightest unselected 0-read
+swing_min_mv             swing of the heaviest selected 0-read
+swing_max_mv             swing of the lightest unselected 0-read
+band_ratio               swing_max_mv over V_min
+in_band                  ``yes`` when band_ratio is 1.2 or less
+victim_load_ff           load of a selected 1-read
+coupled_drop_mv          worst coupled drop on a 1-read, refill included
+refill_mv                refill part of that drop
+=======================  ==========================================================
+
+Strip netlist
+-------------
+
+``strip.sp`` holds ``.subckt rom_strip WL0 .. WL127 SS0 .. SS7 GBL1 .. GBL5 VSS``
+for columns 121 to 125 of bit 15. Column 120+k has the port ``GBLk``, segment
+nodes ``lbl<k>_<s>``, cells ``xcell<k>_<row>``, switch or strap sites
+``xswitch<k>_<i>`` or ``xstrap<k>_<i>`` and dummies ``xdummy<k>_<j>``. Only
+the wire parts of the element table are ``cparasitic`` instances (GBL wire,
+LBL wire, GBL and LBL coupling). The junctions come from the device instances.
+The outer sides of columns 121 and 125 couple to VSS as a quiet neighbour.
+
+Read plans
+----------
+
+``plan.inc`` is a list of ``.param`` lines giving the number of reads and, for
+each read N, ``rowN``, ``colN`` (A[2:0]) and ``bitN`` (the expected DOUT[15]).
+The victim is column 123, its aggressors 122 and 124.
+
+An ``xcase`` plan reads a 0 of column 121 in a segment other than the victim's,
+then the victim's 1 at the row R where both aggressors hold 0 and the drop is
+worst, then a victim 0 at row Q (outside R's segment where possible). When the
+victim has no zero, read 3 is the left aggressor's 0 at R. Ties go to the
+X-case rows (R = 40, read 1 at row 8), and otherwise to the lowest row. The
+plan also gives ``victim_segment``, which is R // 16. A ``mismatch`` plan is
+the same, except that Q is taken in the victim's heaviest segment where both
+aggressors hold 1.
+
+A ``readback`` plan makes 8 reads from columns 122 to 124 that alternate 0 and
+1, starting with a 0, so DOUT changes on every read after the first. It
+includes rows 0 and 127, at least three segments and all three columns.
+
+Generated images
+----------------
+
+``python3 -m romc cases --out tests/cases`` writes the committed images. The X
+images take the zero counts of the paper's Table I, scaled to 128 rows, for the
+aggressors and the victim. Every column 8b+3 holds the victim pattern and every
+other column the aggressor pattern. Each aggressor has a 0 at R = 40 and packs
+its other zeros into whole segments from segment 7 down, filling segment 2 last.
+The victim holds 1 at R and packs its zeros the same way. Column 8b+1 also has a
+0 at row 8 for the first read.
+
+=========  ===========  =========  ==============================================
+Image      Aggressors   Victim     Notes
+=========  ===========  =========  ==============================================
+xcase1     128          0
+xcase2     128          64
+xcase3     128          127
+xcase4     64           0          aggressors out of the band
+xcase5     64           64         aggressors out of the band
+xcase6     64           127        aggressors out of the band
+xcase7     1            0          seven dummies on each aggressor
+xcase8     1            64         seven dummies on each aggressor
+xcase9     1            127        seven dummies on each aggressor
+mismatch   1            64         same pattern as xcase8
+allzero    128          128        every word 0000
+default    LFSR                    column 8b+1 forced to ones
+=========  ===========  =========  ==============================================
+
+The mismatch image needs victim zeros in four full segments, an empty victim
+segment at the aggressors' zero row and a 0-read between neighbours that hold
+1. The X8 counts with this packing already give exactly that, so both files
+hold the same words. The default image comes from a 16-bit Galois LFSR (taps
+0xB400, seed 0xACE1, 16 steps a word).
+
+Figures of the X images
+-----------------------
+
+These figures come from the compiler's element table (the first estimates
+above), not from a simulation. They were printed by
+``python3 -m romc compile tests/cases/xcaseN.hex --out DIR`` for each image and
+read from the rows of columns 122 to 124 of ``columns.csv``.
+
+=====  ==========  ===========  ===========  ==========  ================
+Case   Victim      Victim load  Aggressor    Drop        Refill in drop
+=====  ==========  ===========  ===========  ==========  ================
+X1     continuous  25.5 fF      602.4 mV     47.2 mV     0
+X2     segmented   15.9 fF      602.4 mV     75.8 mV     7.6 mV
+X3     segmented   15.9 fF      602.4 mV     75.8 mV     7.6 mV
+X4     continuous  25.5 fF      696.9 mV     54.7 mV     0
+X5     segmented   15.9 fF      696.9 mV     87.7 mV     8.8 mV
+X6     segmented   15.9 fF      696.9 mV     87.7 mV     8.8 mV
+X7     continuous  25.5 fF      607.9 mV     47.7 mV     0
+X8     segmented   15.9 fF      607.9 mV     76.5 mV     7.6 mV
+X9     segmented   15.9 fF      607.9 mV     76.5 mV     7.6 mV
+=====  ==========  ===========  ===========  ==========  ================
+
+The same table gives V_min = 510.2 mV. The aggressors of X4 to X6 swing 1.366
+times V_min, because their full segments leave no room for a dummy. The
+default image has 112 segmented columns, all out of the band with ratios from
+1.202 to 1.311, and its worst coupled drop is 78.6 mV. None of these figures
+has been compared with a simulation yet.

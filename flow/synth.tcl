@@ -1,0 +1,44 @@
+# Sequencer synthesis onto the SG13G2 standard cells
+yosys -import
+
+set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set source $::env(SEQUENCER_RTL)
+set netlist $::env(SEQUENCER_JSON)
+set latch_map [file rootname $netlist]_latch_map.v
+
+# Map clear_latch straight onto the generic clearable latch so that dfflibmap
+# picks sg13g2_dllrq_1. read_slang would build it as a plain latch with the
+# clear gating its enable and data.
+set map_file [open $latch_map w]
+puts $map_file "module clear_latch (input GATE_N, input RESET_B, input D, output Q);"
+puts $map_file "  \\\$_DLATCH_NN0_ _TECHMAP_REPLACE_ (.E(GATE_N), .R(RESET_B), .D(D), .Q(Q));"
+puts $map_file "endmodule"
+close $map_file
+
+# Read
+read_liberty -lib $liberty
+read_slang -j 1 --top sequencer --blackboxed-module clear_latch $source
+techmap -map $latch_map t:clear_latch
+hierarchy -check -top sequencer
+
+# Generic synthesis
+synth -top sequencer -flatten
+
+# Technology mapping
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+opt_clean -purge
+
+# Buffer aliased ports so that every output has its own cell, because PRE_N
+# and CLKG are one net after mapping.
+insbuf -buf sg13g2_buf_1 A X
+opt_clean
+
+# Checks
+check -assert -mapped
+select -assert-count 11 t:sg13g2_dllrq_1
+select -assert-none {t:$_*}
+
+stat -liberty $liberty
+write_json $netlist

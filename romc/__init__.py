@@ -1,0 +1,1 @@
+"""Arisegrom ROM compiler."""
