@@ -7,7 +7,7 @@ Arisegrom column bench: all-zero image, reads at 100 MHz, then standby
 .param strip_columns=5 bits=16 columns=128
 
 .save v(DOUT) i(vstrip) i(vbit) i(vrow) i(vlogic)
-.tran 50p {stimulus_end + 30n}
+.tran 0.2n {stimulus_end + 30n}
 
 * read power over the last three reads
 .meas tran read_strip avg i(vstrip) from={edge2} to={edge4 + 10n}

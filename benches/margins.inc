@@ -1,11 +1,17 @@
 * Three reads of a crosstalk or mismatch image: margins, aggressor swing and wordline window
 .save v(DOUT) v(xslice.sae) v(xslice.sa_in) v(xslice.sa_inn) v(xslice.gbl2) v(xslice.gbl3) v(xslice.gbl4) v(xslice.wlf40)
-.tran 20p {stimulus_end}
+.tran 0.2n {stimulus_end}
 
 * margins at the sense inputs when SAE crosses 10% of VDD; read 2 is the victim 1-read, reads 1 and 3 are 0-reads
-.meas tran d1 find v(xslice.sa_in,xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=1
-.meas tran d2 find v(xslice.sa_in,xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=2
-.meas tran d3 find v(xslice.sa_in,xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=3
+.meas tran inp1 find v(xslice.sa_in) when v(xslice.sae)={0.1*vdd} rise=1
+.meas tran inn1 find v(xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=1
+.meas tran d1 param='inp1 - inn1'
+.meas tran inp2 find v(xslice.sa_in) when v(xslice.sae)={0.1*vdd} rise=2
+.meas tran inn2 find v(xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=2
+.meas tran d2 param='inp2 - inn2'
+.meas tran inp3 find v(xslice.sa_in) when v(xslice.sae)={0.1*vdd} rise=3
+.meas tran inn3 find v(xslice.sa_inn) when v(xslice.sae)={0.1*vdd} rise=3
+.meas tran d3 param='inp3 - inn3'
 .meas tran sm1_mv param='1000*d2'
 .meas tran sm0_mv param='-1000*max(d1, d3)'
 .meas tran margin_mv param='min(sm0_mv, sm1_mv)'

@@ -3,5 +3,5 @@ Arisegrom readback of the default image at 100 MHz
 .include build/cases/default/stimulus.inc
 .include benches/slice_bench.inc
 .save v(DOUT)
-.tran 50p {stimulus_end}
+.tran 0.2n {stimulus_end}
 .end

@@ -12,9 +12,9 @@ BITS = 16
 # Device widths of the leaf cells that the slice repeats as merged gate loads (um)
 CELL_WIDTH = 0.3
 SWITCH_WIDTH = 0.6
-PRECHARGE_WIDTH = 1.0
-MUX_NMOS_WIDTH = 1.0
-MUX_PMOS_WIDTH = 1.0
+PRECHARGE_WIDTH = 0.5
+MUX_NMOS_WIDTH = 0.15
+MUX_PMOS_WIDTH = 0.4
 NAND3_GATE = (1.0, 0.6)
 
 # Estimated wire loads (fF per um) and lengths (um)
@@ -138,6 +138,8 @@ def bit_lines():
     lines = ["* bit path of bit 15",
              f"xmux {gbl} {ysel} {ysel_n} sa_in VDD_BIT VSS col_mux",
              "xsa sa_in sa_inn sae outp outn vref VDD_BIT VSS sense_amp",
+             "* SA_IN route, matched to the INN wire inside the amplifier",
+             "xwsa sa_in VSS cparasitic c=1f",
              "xlatch outp outn RST_N DOUT VDD_BIT VSS out_latch",
              "* the other fifteen amplifiers on SAE and VREF, each on a precharged quiet line"]
     for bit in range(BITS - 1):
