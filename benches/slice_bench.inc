@@ -4,16 +4,19 @@
 * VOFF is fixed once, from V0min and the largest victim drop at slow
 .param voff=0.30
 
-* supplies, one for each part that the power figures scale
-vstrip VDD_STRIP 0 {vdd}
-vbit VDD_BIT 0 {vdd}
-vrow VDD_ROW 0 {vdd}
-vlogic VDD_LOGIC 0 {vdd}
-vload VDD_LOAD 0 {vdd}
-vquiet VQUIET 0 {vdd}
+* supplies, one for each part that the power figures scale; they rise from 0 V over the
+* first 200 ps, with reset held, because the powered slice's latches give ngspice no
+* single operating point (gmin and source stepping both fail at slow 1.08 V)
+.param tramp=200p
+vstrip VDD_STRIP 0 pwl(0 0 {tramp} {vdd})
+vbit VDD_BIT 0 pwl(0 0 {tramp} {vdd})
+vrow VDD_ROW 0 pwl(0 0 {tramp} {vdd})
+vlogic VDD_LOGIC 0 pwl(0 0 {tramp} {vdd})
+vload VDD_LOAD 0 pwl(0 0 {tramp} {vdd})
+vquiet VQUIET 0 pwl(0 0 {tramp} {vdd})
 
-* reference from outside, through its source impedance
-vvref vref_src 0 {vdd - voff}
+* reference from outside, through its source impedance, rising with the supplies
+vvref vref_src 0 pwl(0 0 {tramp} {vdd - voff})
 rvref vref_src VREF 200
 
 xslice CLK CE RST_N A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 VREF DOUT VDD_STRIP VDD_BIT VDD_ROW VDD_LOGIC VDD_LOAD VQUIET 0 rom_slice

@@ -7,6 +7,9 @@ import re
 import sys
 
 EDGE = 50e-12
+# every source rises from 0 V with the supplies, so the operating point at time 0 is the
+# unpowered circuit; the bistable latches of the powered one leave ngspice no single OP
+POWER_RAMP = 200e-12
 SOURCE_OHMS = 100
 ADDRESS_LEAD = 1e-9
 
@@ -61,8 +64,11 @@ def schedule(reads, idle_after):
 
 
 def pwl(points):
-    """A PWL list from (time, level) steps with real edges; level is an expression in vdd."""
-    text, last = ["0", points[0][1]], points[0][1]
+    """A PWL list from (time, level) steps with real edges; level is an expression in vdd.
+
+    A source that starts high rises from 0 V with the supplies over POWER_RAMP."""
+    last = points[0][1]
+    text = ["0", last] if last == "0" else ["0", "0", f"{POWER_RAMP:.4g}", last]
     for time, level in points[1:]:
         if level != last:
             text += [f"{time:.4g}", last, f"{time + EDGE:.4g}", level]
