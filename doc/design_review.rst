@@ -95,8 +95,10 @@ estimates that the first transistor cut replaced.
      - The mismatch margin is taken at the amplifier's inputs, where the amplifier's own offset
        never shows, so sigma leaves out the sense path.
      - Overstates the mismatch margin
-     - See the mismatch bench notes.
-     - ``mismatch`` bench
+     - Not built yet. Each sample needs its amplifier's offset, measured at the read cycle's
+       strobe timing and applied with opposite signs to SM0 and SM1. A copy strobed faster than
+       the read cycle was tried and not kept (note: Sense offset in the mismatch margin).
+     - Open, listed as ``mismatch_offset``
    * - R13
      - A NAND output latch is forced when both StrongARM outputs return high, so a 0 just read
        turns into a 1 for the whole low phase and through standby.
