@@ -3,9 +3,9 @@ Sense offset in the mismatch margin
 
 The mismatch bench takes SM0 and SM1 as INP - INN when SAE crosses 10% of VDD. Mismatch inside
 the StrongARM does not change that voltage, so the amplifier's own offset is missing from the
-margin's sigma. Eight samples of the sense_offset block bench at slow put that offset's sigma near 11 mV;
-added in quadrature to a bitline and reference spread of 16 mV it would raise sigma by about a
-fifth. The row stays open until each sample carries an offset.
+margin's sigma. Eight samples of the sense_offset block bench at slow put that offset's sigma
+near 11 mV, and the staircase below near 8.4 mV, against a spread of 0.45 mV in the margin the
+bench now measures. The row stays open until each sample carries its amplifier's offset.
 
 First attempt, not kept
 -----------------------
@@ -23,11 +23,29 @@ reset phase shrank to about 0.2 ns and the outputs did not return high; and the 
 behind INN, recharged through a 0.3 um switch, did not recover from each strobe's kick before
 the next. A copy strobed faster than the read measures its own cadence, not the read.
 
-Fix still to build: the offset has to come from strobes at the read cycle's timing. Either the
-mismatch deck runs on past the three reads with a successive-approximation search of six or so
-strobes at the read cycle on the copy, or the offset is found on the slice's own amplifier
-after the reads, by the same search with the bitline driven from the bench. Both lengthen the
-mismatch run past its budget of R10, which is already missed.
+Second attempt, not kept
+------------------------
+
+The same copy, strobed every 4 ns with SAE high for 0.65 ns and a first strobe only to bring
+it into the cycle, ran a successive-approximation search (steps of 24, 12, 6 and 3 mV) inside a
+mismatch run lengthened to 22 ns. With no mismatch at slow it gave 0.8 mV at a 4 ns cadence,
+1.4 mV at 8 ns and -5.3 mV at 2 ns, so 4 ns is long enough for the reference sample to recover.
+
+It was checked against a plain staircase of 1 mV steps, one strobe every 4 ns, climbing from
+-30 mV, on the same copy for eight seeds of the slow mismatch models (standalone, schematic).
+The staircase found trips of 4.7, 19.8, 5.8, -5.1, -1.3, 4.8, -4.2 and 11.9 mV (mean 4.5 mV,
+sigma 8.4 mV; with no mismatch 3.8 mV). The search gave 0.7, 21.8, 0.8, -2.1, 0.8, 0.8, -2.2
+and 3.9 mV for the same seeds: five of ten seeds fell into the one 3 mV bin next to the
+no-mismatch answer. Cause: the amplifier's trip depends on its previous decision. After a 1
+it reads 1 down to about 2 mV, after a 0 it needs about 4.5 mV (seed 1), so a search that has
+just read 1 carries on reading 1 and lands low. The search narrowed the spread it was meant to
+measure, so it was not kept.
+
+Fix still to build: the offset that matters for SM1 is the trip after a 0, as in the benches,
+where the 1-read follows a 0-read. A staircase from below gives it but needs some 60 strobes at
+4 ns; a search needs a strobe that forces a 0 before each step, which doubles its length. Both
+take the mismatch run well past its budget of R10, which is already missed. The decision memory
+itself (some 2.5 mV at slow) is a property of the amplifier worth a block bench of its own.
 
 What the missing term is worth here
 -----------------------------------
@@ -35,6 +53,7 @@ What the missing term is worth here
 Four mismatch samples at slow 1.08 V (``signoff sim signoff/arisegrom.toml mismatch --corner
 slow --samples 4``, schematic) gave a margin of 216.5 to 217.6 mV with a sigma of 0.45 mV. The
 1-read sets the margin, and its bitline barely moves, so cell and bitline mismatch hardly reach
-it. An amplifier offset with a sigma of 11 mV would then dominate sigma and put sigma over mean
-near 0.05, under the 0.25 of the row, with the mean some 20 sigma out. That is an estimate from
-two separate benches, not a measurement of one sample, so the row's open item stays.
+it. An amplifier offset with the staircase's sigma of 8.4 mV and mean of 4.5 mV would then
+dominate sigma and put sigma over mean near 0.04, under the 0.25 of the row, with the mean some
+25 sigma out. That is an estimate from two separate runs, not a measurement of one sample, so
+the row's open item stays.
