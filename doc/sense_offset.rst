@@ -45,7 +45,7 @@ Fix still to build: the offset that matters for SM1 is the trip after a 0, as in
 where the 1-read follows a 0-read. A staircase from below gives it but needs some 60 strobes at
 4 ns; a search needs a strobe that forces a 0 before each step, which doubles its length. Both
 take the mismatch run well past its budget of R10, which is already missed. The decision memory
-itself (some 2.5 mV at slow) is a property of the amplifier worth a block bench of its own.
+itself (2.5 mV or more at slow) is a property of the amplifier worth a block bench of its own.
 
 What the missing term is worth here
 -----------------------------------
