@@ -97,9 +97,9 @@ estimates that the first transistor cut replaced.
      - Overstates the mismatch margin
      - Not built yet. Each sample needs its amplifier's offset, measured at the read cycle's
        strobe timing and applied with opposite signs to SM0 and SM1. A copy strobed faster than
-       the read cycle, and a search at the read cycle, were tried and not kept: the first read
-       its own cadence, the second narrowed the spread because the trip follows the previous
-       decision (note: Sense offset in the mismatch margin).
+       the read cycle, and two searches at the read cycle, were tried and not kept: the first
+       read its own cadence, the searches bunched near the no-mismatch answer because the trip
+       moves by a few mV with the copy's conditions (note: Sense offset in the mismatch margin).
      - Open, listed as ``mismatch_offset``
    * - R13
      - A NAND output latch is forced when both StrongARM outputs return high, so a 0 just read

@@ -35,17 +35,37 @@ It was checked against a plain staircase of 1 mV steps, one strobe every 4 ns, c
 -30 mV, on the same copy for eight seeds of the slow mismatch models (standalone, schematic).
 The staircase found trips of 4.7, 19.8, 5.8, -5.1, -1.3, 4.8, -4.2 and 11.9 mV (mean 4.5 mV,
 sigma 8.4 mV; with no mismatch 3.8 mV). The search gave 0.7, 21.8, 0.8, -2.1, 0.8, 0.8, -2.2
-and 3.9 mV for the same seeds: five of ten seeds fell into the one 3 mV bin next to the
-no-mismatch answer. Cause: the amplifier's trip depends on its previous decision. After a 1
-it reads 1 down to about 2 mV, after a 0 it needs about 4.5 mV (seed 1), so a search that has
+and 3.9 mV for the same seeds, and six of ten seeds fell into the one 3 mV bin next to the
+no-mismatch answer. Cause, as read then: the amplifier's trip seemed to follow its previous
+decision. After a 1 it read 1 down to about 2 mV, after a 0 it needed about 4.5 mV (seed 1), so a search that has
 just read 1 carries on reading 1 and lands low. The search narrowed the spread it was meant to
 measure, so it was not kept.
 
-Fix still to build: the offset that matters for SM1 is the trip after a 0, as in the benches,
-where the 1-read follows a 0-read. A staircase from below gives it but needs some 60 strobes at
-4 ns; a search needs a strobe that forces a 0 before each step, which doubles its length. Both
-take the mismatch run well past its budget of R10, which is already missed. The decision memory
-itself (2.5 mV or more at slow) is a property of the amplifier worth a block bench of its own.
+Third attempt, not kept
+-----------------------
+
+The search was run again with a strobe that reads a clear 0 (bitline 100 mV under the search
+level) 4 ns before every search strobe, so that each search decision follows a 0, as the
+benches' 1-read does; pairs of strobes came every 6 ns and the run would have lasted 30 ns. For
+the same eight seeds it gave 3.5, 21.6, 9.6, -2.2, 3.6, 3.7, -2.5 and 15.7 mV (3.6 mV with no
+mismatch), 1.2 to 4.9 mV away from the staircase, and again three seeds and the no-mismatch run
+shared one bin. On seed 5 the search read 0 at an input of -1.4 mV and 0 again at +2.1 mV,
+where the staircase had turned to 1 at -1.3 mV. Cause, as far as was run: the decision depends
+on more than INP - INN at SAE 10%. INN sits 6.4 mV higher 2 ns after a strobe than 4 ns after
+it, and the bitline's own history differs between a 1 mV staircase and 24 mV search steps, so
+the trip moves with the conditions by a few mV. Until the copy reproduces the slice's read
+conditions that closely, its offset is not measured to better than about 5 mV, against a
+sigma of about 8 mV.
+
+Fix still to build: the offset that matters for SM1 is the trip in the conditions of the
+benches' 1-read, which follows a 0-read on a precharged bitline. A staircase from below comes
+closest but needs some 60 strobes at 4 ns, which takes the mismatch run far past its budget of
+R10, already missed. Measuring the slice's own amplifier after its three reads, with the bench
+driving the bitline through the precharge and the real read cycle, keeps the conditions and is
+the next thing to try.
+
+How far the trip moves with the previous decision and with the bitline's history at slow is
+itself worth a block bench of the amplifier.
 
 What the missing term is worth here
 -----------------------------------
