@@ -17,19 +17,21 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (`cparasitic`), not from an extracted layout, which is not drawn yet. They come from `signoff sim signoff/arisegrom.toml BENCH --corner CORNER` runs of this revision.
+All figures are from the schematic with estimated wire loads (`cparasitic`), not from an extracted layout, which is not drawn yet. Each comes from the `signoff sim signoff/arisegrom.toml BENCH --corner CORNER` run named beside it. The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice); the X1 to X9 range was measured before that change, and only xcase4 has been run again since.
 
-| Figure | Corner | Value | Limit |
+| Figure | Run | Value | Limit |
 |---|---|---|---|
-| readback errors (8 reads and a CE-low cycle at 100 MHz) | tt | 0 | 0 |
-| readback access_ns | tt | 2.15 ns | (4.0 at slow) |
-| X1 to X9 errors | slow, 1.08 V | 0 | 0 |
-| X1 to X9 min(SM0, SM1) | slow, 1.08 V, 0 C | 199 mV (X6) to 239 mV (X1) | at least 60 mV |
-| aggressor_mv (lighter aggressor swing) | slow, 1.08 V | 1073 to 1095 mV | |
-| window_ns (far wordline on before SAE) | slow, 1.08 V | 1.01 ns | at least T_WL |
-| X bench access_ns (4.5 ns cycle) | slow, 1.08 V | 3.58 ns | 4.0 ns |
+| readback errors (8 reads and a CE-low cycle at 100 MHz) | readback, tt | 0 | 0 |
+| readback access_ns | readback, tt | 2.15 ns | (4.0 at slow) |
+| X4 errors, SM0, SM1 | xcase4, slow 1.08 V 0 C | 0; 668.5 mV; 238.9 mV | 0; at least 60 mV |
+| X4 aggressor_mv, window_ns, access_ns | xcase4, slow 1.08 V | 1093.9 mV; 1.01 ns; 3.58 ns | ; at least T_WL; 4.0 ns |
+| X1 to X9 errors | xcase1 to 9, slow 1.08 V, before the supply ramp | 0 | 0 |
+| X1 to X9 min(SM0, SM1) | xcase1 to 9, slow 1.08 V, before the supply ramp | 199 mV (X6) to 239 mV (X1) | at least 60 mV |
+| mismatch errors, 4 samples | mismatch, slow 1.08 V, `--samples 4` | 0 | 0 |
+| mismatch margin_mv, 4 samples | mismatch, slow 1.08 V, `--samples 4` | 216.5 to 217.6 mV, sigma/mean 0.002 | sigma/mean at most 0.25 |
+| X1 at 0.96 V (stretch) | xcase1, slow, `--at vdd=0.96` | no strobe: the read outlasts the 2.9 ns clock high | 0 errors |
 
-At slow every 0-read discharges its bitline almost fully, so SM0 is about 740 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. The other corners, the mismatch sample and the column bench are measured in CI by `signoff run`; rows not met yet are listed in `signoff/pending`.
+At slow every 0-read discharges its bitline almost fully, so SM0 is about 600 to 750 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. The mismatch margin does not yet include the sense amplifier's own offset, whose sigma is near 8 mV at slow (note in `doc/`: Sense offset in the mismatch margin); that item is open. The other corners, the 40 mismatch samples and the column bench are measured in CI by `signoff run`; rows not met yet are listed in `signoff/pending`.
 
 ## Set-up
 
