@@ -26,5 +26,6 @@ With the supplies ramped, the first read at slow 1.08 V sees INN at 0.697 V agai
 reference; by the third read it is 0.777 V (same xcase4 run). The sense amplifier's hold
 capacitor charges from 0 V through its 0.3 um sampling switch, whose overdrive at ss and 0 C is
 small, and a standalone copy of the amplifier took about 10 ns to come within 20 mV. A low INN
-helps the 0-read and the 1-read at the first read alike, so no read failed, but the datasheet
-must give a wait from power-up to the first read; that figure is not measured yet.
+shrinks a first 0-read's SM0 (668.5 mV at read 1 against 756.2 mV at read 3 in that run) and
+would widen a first 1-read's SM1. No read failed, but the datasheet must give a wait from
+power-up to the first read; that figure is not measured yet.
