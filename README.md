@@ -17,21 +17,24 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (`cparasitic`), not from an extracted layout, which is not drawn yet. Each comes from the `signoff sim signoff/arisegrom.toml BENCH --corner CORNER` run named beside it. The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice); the X1 to X9 range was measured before that change, and only xcase4 has been run again since.
+All figures are from the schematic with estimated wire loads (`cparasitic`), not from an extracted layout, which is not drawn yet. The table comes from the whole `signoff run signoff/arisegrom.toml` that CI ran on a clean clone of commit ea2a0ec (SIGNOFF OPEN, every miss on the pending list); the X4 detail row comes from `signoff sim signoff/arisegrom.toml xcase4 --corner slow` on the same benches.
 
-| Figure | Run | Value | Limit |
+| Row | Corners | Value | Limit |
 |---|---|---|---|
-| readback errors (8 reads and a CE-low cycle at 100 MHz) | readback, tt | 0 | 0 |
-| readback access_ns | readback, tt | 2.15 ns | (4.0 at slow) |
-| X4 errors, SM0, SM1 | xcase4, slow 1.08 V 0 C | 0; 668.5 mV; 238.9 mV | 0; at least 60 mV |
-| X4 aggressor_mv, window_ns, access_ns | xcase4, slow 1.08 V | 1093.9 mV; 1.01 ns; 3.58 ns | ; at least T_WL; 4.0 ns |
-| X1 to X9 errors | xcase1 to 9, slow 1.08 V, before the supply ramp | 0 | 0 |
-| X1 to X9 min(SM0, SM1) | xcase1 to 9, slow 1.08 V, before the supply ramp | 199 mV (X6) to 239 mV (X1) | at least 60 mV |
-| mismatch errors, 4 samples | mismatch, slow 1.08 V, `--samples 4` | 0 | 0 |
-| mismatch margin_mv, 4 samples | mismatch, slow 1.08 V, `--samples 4` | 216.5 to 217.6 mV, sigma/mean 0.002 | sigma/mean at most 0.25 |
-| X1 at 0.96 V (stretch) | xcase1, slow, `--at vdd=0.96` | no strobe: the read outlasts the 2.9 ns clock high | 0 errors |
+| function_typical, readback wrong reads (8 reads and a CE-low cycle at 100 MHz) | tt | 0 | 0 |
+| function_corners | tt, slow, fast, sf, fs | 0 at each | 0 |
+| access_time, clock to DOUT | slow 1.08 V | 3.595 ns | at most 4 ns |
+| x1_reads to x9_reads | all five, 1.08 and 1.32 V | 0 in each of 90 runs | 0 |
+| x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 200.7 mV (X6) to 240.3 mV (X1) | at least 60 mV |
+| mismatch_reads | slow, 40 samples | 0 in each | 0 |
+| mismatch_spread, sigma/mean of margin_mv | slow, 40 samples | 0.0041 (without the amplifier's own offset) | at most 0.25 |
+| read_power, scaled from the column bench | tt | 0.665 mW | at most 1.2 mW |
+| standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 7.96 uA | at most 12 uA |
+| access_stretch (stretch goal) | slow | 3.595 ns, missed | at most 2.5 ns |
+| x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | no strobe: the read outlasts the 2.9 ns clock high | 0 |
+| X4 detail: SM0, SM1, aggressor_mv, window_ns | slow 1.08 V | 668.5 mV, 238.9 mV, 1093.9 mV, 1.01 ns | |
 
-At slow every 0-read discharges its bitline almost fully, so SM0 is about 600 to 750 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. The mismatch margin does not yet include the sense amplifier's own offset, whose sigma is near 8 mV at slow (note in `doc/`: Sense offset in the mismatch margin); that item is open. The other corners, the 40 mismatch samples and the column bench are measured in CI by `signoff run`; rows not met yet are listed in `signoff/pending`.
+At slow every 0-read discharges its bitline almost fully, so SM0 is 600 to 750 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. The mismatch margin does not yet include the sense amplifier's own offset, whose sigma is near 8 mV at slow (note in `doc/`: Sense offset in the mismatch margin); that item is open. The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice). Rows and parts not met or not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
