@@ -4,10 +4,9 @@
 * VOFF is fixed once, from V0min and the largest victim drop at slow
 .param voff=0.30
 
-* supplies, one for each part that the power figures scale; they rise from 0 V over the
-* first 200 ps, with reset held, because the powered slice's latches give ngspice no
-* single operating point (gmin and source stepping both fail at slow 1.08 V)
-.param tramp=200p
+* supplies, one for each part that the power figures scale; they rise from 0 V over tramp,
+* set by the stimulus with its inputs (200 ps), with reset held, because the powered slice's
+* latches give ngspice no single operating point (gmin and source stepping both fail at slow 1.08 V)
 vstrip VDD_STRIP 0 pwl(0 0 {tramp} {vdd})
 vbit VDD_BIT 0 pwl(0 0 {tramp} {vdd})
 vrow VDD_ROW 0 pwl(0 0 {tramp} {vdd})

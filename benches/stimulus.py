@@ -82,7 +82,9 @@ def level(bit):
 
 def sources(reads, timing, standby_from=None):
     cycles, total = schedule(reads, timing.idle_after)
-    lines = ["* clock, enable and reset"]
+    lines = ["* power-up: the bench's supplies and reference rise over tramp, as these inputs do",
+             f".param tramp={POWER_RAMP:.4g}",
+             "* clock, enable and reset"]
     clock = [(0, "0")]
     for cycle in range(total):
         start = timing.edge(cycle)
