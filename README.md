@@ -17,7 +17,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (`cparasitic`), not from an extracted layout, which is not drawn yet. The table comes from the whole `signoff run signoff/arisegrom.toml` that CI ran on a clean clone of commit ea2a0ec (SIGNOFF OPEN, every miss on the pending list); the X4 detail row comes from `signoff sim signoff/arisegrom.toml xcase4 --corner slow` on the same benches.
+All figures are from the schematic with estimated wire loads (`cparasitic`), not from an extracted layout, which is not drawn yet. The table comes from the whole `signoff run signoff/arisegrom.toml` that CI ran on clean clones of commits ea2a0ec and 2b8e2d4, which gave the same figures (SIGNOFF OPEN, every miss on the pending list); the X4 detail row comes from `signoff sim signoff/arisegrom.toml xcase4 --corner slow` on the same benches.
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
@@ -34,7 +34,7 @@ All figures are from the schematic with estimated wire loads (`cparasitic`), not
 | x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | no strobe: the read outlasts the 2.9 ns clock high | 0 |
 | X4 detail: SM0, SM1, aggressor_mv, window_ns | slow 1.08 V | 668.5 mV, 238.9 mV, 1093.9 mV, 1.01 ns | |
 
-At slow every 0-read discharges its bitline almost fully, so SM0 is 600 to 750 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. The mismatch margin does not yet include the sense amplifier's own offset, whose sigma is near 8 mV at slow (note in `doc/`: Sense offset in the mismatch margin); that item is open. The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice). Rows and parts not met or not built yet are listed in `signoff/pending`.
+At slow every 0-read discharges its bitline almost fully, so SM0 is about 590 to 760 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. The mismatch margin does not yet include the sense amplifier's own offset, whose sigma is near 8 mV at slow (note in `doc/`: Sense offset in the mismatch margin); that item is open. The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice). Rows and parts not met or not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
