@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arisegrom.toml
 XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
 
-.PHONY: all build netlists readback test signoff clean cases
+.PHONY: all build netlists readback test signoff clean cases python-packages
 all: readback
 
 include flow/sequencer.mk
@@ -20,10 +20,16 @@ $(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))
 PLAN_mismatch := mismatch
 PLAN_default := readback
 
-# Stimulus: the crosstalk and mismatch benches read three times on a 4.5 ns cycle, readback at 100 MHz
-MARGIN_TIMING := --period 4.5e-9 --high 2.9e-9
-build/cases/%/stimulus.inc: build/cases/%/plan.inc benches/stimulus.py
+# Stimulus: the crosstalk and mismatch benches read three times on a 6 ns cycle, readback at 100 MHz
+# The read ends by itself after the output latch has taken the decision, about 4.7 ns after the
+# clock edge at slow 1.08 V, and the precharge needs about 0.7 ns more, so 6 ns is the shortest
+# round cycle there. The clock high phase stays at 2.9 ns, which the read outlasts at slow.
+MARGIN_TIMING := --period 6e-9 --high 2.9e-9
+build/cases/%/stimulus.inc: build/cases/%/plan.inc benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $< --out $@ $(MARGIN_TIMING) --columns build/cases/$*/columns.csv
+# The short-high X bench: the read outlasts the clock's high phase at slow
+build/cases/xcase6/stimulus_short.inc: build/cases/xcase6/plan.inc benches/stimulus.py Makefile
+	$(PYTHON) benches/stimulus.py $< --out $@ --period 6e-9 --high 1.8e-9 --columns build/cases/xcase6/columns.csv
 build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4
 build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
@@ -33,7 +39,8 @@ build/slice/rom_slice.sp: netlist/make_slice.py
 	$(PYTHON) netlist/make_slice.py $@
 
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp) \
-	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc
+	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
+	build/cases/xcase6/stimulus_short.inc
 
 netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES)
@@ -46,7 +53,15 @@ readback: build
 cases:
 	$(PYTHON) -m romc cases --out tests/cases
 
-test: build
+# Python packages that the tests import, installed when missing
+TEST_PACKAGES := pytest numpy
+python-packages:
+	@for package in $(TEST_PACKAGES); do \
+		$(PYTHON) -c "import $$package" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
+	done
+
+test: build python-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -1,5 +1,6 @@
 * Three reads of a crosstalk or mismatch image: margins, aggressor swing and wordline window
 .save v(DOUT) v(xslice.sae) v(xslice.sa_in) v(xslice.sa_inn) v(xslice.gbl2) v(xslice.gbl3) v(xslice.gbl4) v(xslice.wlf40)
++ v(xslice.start) v(xslice.xlatch.set) v(xslice.xlatch.reset)
 .tran 0.2n {stimulus_end}
 
 * margins at the sense inputs when SAE crosses 10% of VDD; read 2 is the victim 1-read, reads 1 and 3 are 0-reads;
@@ -29,3 +30,13 @@
 .meas tran wl_off when v(xslice.wlf40)={vdd/2} fall=1 td={edge2}
 .meas tran sae2 when v(xslice.sae)={0.1*vdd} rise=1 td={edge2}
 .meas tran window_ns param='1e9*(min(wl_off, sae2) - wl_on)'
+
+* capture slack: the output latch's set or reset pulse against the precharge release at the
+* far column (START falling), each read; reads 1 and 3 are 0-reads, read 2 a 1-read
+.meas tran taken1 when v(xslice.xlatch.reset)={vdd/2} rise=1 td={edge1}
+.meas tran taken2 when v(xslice.xlatch.set)={vdd/2} rise=1 td={edge2}
+.meas tran taken3 when v(xslice.xlatch.reset)={vdd/2} rise=1 td={edge3}
+.meas tran release1 when v(xslice.start)={vdd/2} fall=1 td={edge1}
+.meas tran release2 when v(xslice.start)={vdd/2} fall=1 td={edge2}
+.meas tran release3 when v(xslice.start)={vdd/2} fall=1 td={edge3}
+.meas tran capture_ns param='1e9*min(release1 - taken1, min(release2 - taken2, release3 - taken3))'

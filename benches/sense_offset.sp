@@ -51,7 +51,8 @@ xmux vdd vdd vdd gbl vdd vdd vdd vdd yoff yoff yoff ysel yoff yoff yoff yoff
 * SA_IN carries the same 1 fF route estimate as INN inside the amplifier. A difference of 0.1 fF moves the offset by about 1.5 mV.
 xsa_wire sa_in 0 cparasitic c=1f
 xsa sa_in inn sae outp outn vref vdd 0 sense_amp
-xlatch outp outn rst_n dout vdd 0 out_latch
+xlatch outp outn rst_n dout taken vdd 0 out_latch
+xtaken_wire taken 0 cparasitic c=20f
 xload dout_load dout vdd 0 sg13g2_buf_1
 xdout_wire dout 0 cparasitic c=10f
 

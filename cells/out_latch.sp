@@ -1,5 +1,5 @@
 * Sense output latch and DOUT driver
-.subckt out_latch OUTP OUTN RST_N DOUT VDD VSS
+.subckt out_latch OUTP OUTN RST_N DOUT TAKEN VDD VSS
 
 * skewed inverters, set and reset pulses
 xset_n set OUTN VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 3:1 over the PMOS pulls the trip down to about 0.5 V
@@ -25,6 +25,19 @@ xqb_set qb set VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 xqb_hold qb q VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xqb_set
 xqb_up1 qb_mid set VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two in series carry the 1-to-0 path into the driver
 xqb_up2 qb q qb_mid VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xqb_up1
+
+* taken: the pulse that is high has reached the latch's far side, set with q or reset with qb
+* The sequencer holds SAE and the precharge off until this rises, so a slow decision delays the read instead of losing it.
+xtake_n1 taken_b set take_n1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.06p ps=1.28u pd=0.7u $ small, so q and qb carry little more load
+xtake_n2 take_n1 q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=0.7u pd=1.28u $ series with xtake_n1
+xtake_n3 taken_b reset take_n3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.06p ps=1.28u pd=0.7u $ as xtake_n1
+xtake_n4 take_n3 qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=0.7u pd=1.28u $ as xtake_n2
+xtake_p1 take_p set VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.12p ps=1.88u pd=1.0u $ restores taken_b between reads, not timed
+xtake_p2 take_p q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.12p ps=1.88u pd=1.0u $ as xtake_p1
+xtake_p3 taken_b reset take_p VDD sg13_lv_pmos w=0.6u l=0.13u as=0.12p ad=0.204p ps=1.0u pd=1.88u $ as xtake_p1
+xtake_p4 taken_b qb take_p VDD sg13_lv_pmos w=0.6u l=0.13u as=0.12p ad=0.204p ps=1.0u pd=1.88u $ as xtake_p1
+xtake_out_p TAKEN taken_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the completion gate and about 100 um of wire
+xtake_out_n TAKEN taken_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the pull-up
 
 * output driver
 xdrive_n DOUT qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a kit buf_1 and 10 fF in about 0.1 ns at ss 0 C

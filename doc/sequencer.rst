@@ -2,7 +2,8 @@ Read sequencer
 ==============
 
 The sequencer holds the address and the chip enable for one read and derives the
-precharge, segment select, column select and sense enable from the clock. It follows
+precharge, segment select, column select and sense enable from the clock and from two
+signals of the array: DONE from the pulse generator and TAKEN from the output latches. It follows
 the architecture, Read cycle, and uses the memory-enable clock gate and the low-phase
 latches of "Implementation of Control Circuitry for Ultra-Low Power ROM", Sections III
 and V. It is written in SystemVerilog and simulated at transistor level as kit standard
@@ -13,11 +14,23 @@ Operation
 
 While CLK is low, the enable latch and the ten address latches are open, so SEL_EN,
 YSEL, YSEL_N and RA follow CE and A. At the rising edge of CLK the latches close and
-CLKG rises if the latched enable is high. The latched enable only moves while CLK is
-low, so CLKG cannot glitch, and CE or A may change while CLK is high without reaching
-the outputs. CLKG ends the precharge through PRE_N, and SAE fires once DONE comes back
-from the pulse generator. START is not a sequencer port, because the level above takes
-it from the far end of the PRE_N line.
+CLKG rises if the latched enable is high. CLKG ends the precharge through PRE_N and sets
+the read latch, which marks a read in flight. SAE fires once DONE comes back from the
+pulse generator, and falls as soon as TAKEN says that the output latch has taken the
+decision. Only then may the precharge start again, when CLK is low.
+
+The read ends by itself, not with the clock. At slow and 1.08 V the output latch takes the
+decision about 3.7 ns after the rising edge, long after a 2.9 ns high phase has ended. While
+the read latch is set, PRE_N stays high and the input latches stay shut, whatever CLK does,
+so a short high phase or a slow supply delays the read instead of losing it. The sense
+latch holds TAKEN after the amplifier has reset, and is cleared when DONE falls with the
+next precharge. TAKEN acts on PRE_N, SAE and the input latches at once as well as through that latch,
+so the strobe, the precharge lock and the input latches add no latch delay to the cycle.
+
+The latched enable only moves while the input latches are open, so CLKG cannot glitch,
+and CE or A may change while CLK is high, or while a read is in flight, without reaching
+the outputs. START is not a sequencer port, because the level above takes it from the far
+end of the PRE_N line.
 
 RST_N low clears every latch at once, whatever the level of CLK. If RST_N is released
 while CLK is low, the latches follow CE and A straight away. CE and A must be stable
@@ -37,6 +50,7 @@ CE         input     Chip enable, latched while CLK is low
 RST_N      input     Asynchronous clear of all latches, active low
 A0..A9     input     Word address, latched while CLK is low
 DONE       input     Bitlines frozen, from the pulse generator
+TAKEN      input     Decision taken by the output latches
 CLKG       output    Gated clock
 PRE_N      output    Precharge, active low
 SEL_EN     output    Segment select enable to the row predecoder
@@ -51,16 +65,21 @@ VSS        supply    Ground
 Equations
 ---------
 
-CE_L and A_L are the latched enable and address.
+CE_L and A_L are the latched enable and address, READING is the read latch and SENSED the
+sense latch.
 
 =========== ==================================================================
 Signal      Equation
 =========== ==================================================================
-CE_L, A_L   Latches open while CLK is low, cleared while RST_N is low
+CE_L, A_L   Latches open while CLK is low and READING is low or DECIDED high, cleared
+            while RST_N is low
 CLKG        CLK & CE_L
-PRE_N       CLKG
+READING     Set while CLKG is high, cleared while SENSED is high or RST_N low
+SENSED      Set while TAKEN is high, cleared while DONE is low or RST_N low
+DECIDED     SENSED | TAKEN
+PRE_N       CLKG | (READING & ~DECIDED)
 SEL_EN      CE_L
-SAE         CLKG & DONE
+SAE         DONE & ~DECIDED & (CLKG | READING)
 YSEL[7:0]   One-hot of A_L[2:0]
 YSEL_N[7:0] ~YSEL
 RA[6:0]     A_L[9:3]
@@ -75,8 +94,8 @@ project Makefile can include the same fragment. Yosys reads ``rtl/sequencer.sv``
 and ``abc``. ``read_slang`` turns a latch with a clear into a plain latch behind gating
 logic on its enable and data, so we keep the ``clear_latch`` module as a black box and
 map it onto the generic clearable latch, which ``dfflibmap`` then maps onto
-``sg13g2_dllrq_1``. PRE_N and CLKG are one net after mapping, so PRE_N gets its own
-``sg13g2_buf_1``. Nothing else is sized here, because the level above adds the drive
+``sg13g2_dllrq_1``. The read and sense latches are ``set_latch``, a latch whose data is
+tied high, mapped the same way onto ``sg13g2_dlhrq_1``. Nothing else is sized here, because the level above adds the drive
 for PRE_N, SAE and YSEL.
 
 ``flow/netlist_to_spice.py`` writes the Yosys JSON netlist as ``.subckt sequencer``
@@ -85,25 +104,9 @@ own standard-cell SPICE and puts VDD and VSS on every cell. It stops with a mess
 on an unknown cell or pin, an open pin, a constant that did not become a tie cell, a
 net with two drivers, and an output that is not driven by its own cell.
 
-The netlist from the typical Liberty contains these cells. The area is the Liberty
-cell area reported by Yosys, without placement.
-
-================= =====
-Cell              Count
-================= =====
-sg13g2_dllrq_1    11
-sg13g2_and2_1     5
-sg13g2_nand2_1    4
-sg13g2_nor2b_1    4
-sg13g2_inv_1      2
-sg13g2_nand2b_1   2
-sg13g2_nor2_1     2
-sg13g2_buf_1      1
-sg13g2_nand3_1    1
-sg13g2_nor3_1     1
-sg13g2_or2_1      1
-Total             34 (508 um2)
-================= =====
+The netlist from the typical Liberty holds eleven ``sg13g2_dllrq_1``, two
+``sg13g2_dlhrq_1``, a tie cell and 32 gates (``make -f flow/sequencer.mk``; Yosys's
+``stat`` in ``build/sequencer/yosys.log`` lists them with their area).
 
 Verification
 ------------
@@ -116,16 +119,17 @@ schematic netlist of the kit's standard cells, with no wire load.
 Check                                Result
 ==================================== =====================================================
 Converter on a small known netlist   Pins in the kit's order, every bad netlist rejected
-RTL in Icarus against the equations  64 vectors, no mismatch
-Gate netlist in ngspice against RTL  64 vectors, no mismatch at mos_tt, 1.2 V, 25 C
+RTL in Icarus against the equations  93 vectors, no mismatch
+Gate netlist in ngspice against RTL  93 vectors, no mismatch at mos_tt, 1.2 V, 25 C
 ==================================== =====================================================
 
-The vectors are 2 ns apart with 50 ps edges, driven through 200 ohm, and every output
+The vectors are 3 ns apart with 50 ps edges, driven through 200 ohm, and every output
 carries 5 fF of ``cparasitic``. Every output is sampled in the middle of each vector.
 The vectors cover all eight columns, both values of every row address bit, CE at both
 clock levels, address and enable changes while CLK is high (which must not pass) and
-while CLK is low (which must), DONE at both levels of CLKG, and RST_N low while CLK is
-low and while it is high.
+while CLK is low (which must), DONE at both levels of CLKG, a decision taken while CLK
+is high, a read that outlasts CLK (precharge held off, inputs shut, strobe with CLK low),
+and RST_N low while CLK is low, while it is high and during a read that outlasts CLK.
 
 The slow and fast corners, the ends of the temperature range, delays, setup and hold,
 power and layout have not been run.

@@ -6,19 +6,22 @@ set source $::env(SEQUENCER_RTL)
 set netlist $::env(SEQUENCER_JSON)
 set latch_map [file rootname $netlist]_latch_map.v
 
-# Map clear_latch straight onto the generic clearable latch so that dfflibmap
-# picks sg13g2_dllrq_1. read_slang would build it as a plain latch with the
-# clear gating its enable and data.
+# Map clear_latch and set_latch straight onto the generic clearable latches so
+# that dfflibmap picks sg13g2_dllrq_1 and sg13g2_dlhrq_1. read_slang would build
+# them as plain latches with the clear gating their enable and data.
 set map_file [open $latch_map w]
 puts $map_file "module clear_latch (input GATE_N, input RESET_B, input D, output Q);"
 puts $map_file "  \\\$_DLATCH_NN0_ _TECHMAP_REPLACE_ (.E(GATE_N), .R(RESET_B), .D(D), .Q(Q));"
+puts $map_file "endmodule"
+puts $map_file "module set_latch (input GATE, input RESET_B, output Q);"
+puts $map_file "  \\\$_DLATCH_PN0_ _TECHMAP_REPLACE_ (.E(GATE), .R(RESET_B), .D(1'b1), .Q(Q));"
 puts $map_file "endmodule"
 close $map_file
 
 # Read
 read_liberty -lib $liberty
-read_slang -j 1 --top sequencer --blackboxed-module clear_latch $source
-techmap -map $latch_map t:clear_latch
+read_slang -j 1 --top sequencer --blackboxed-module clear_latch --blackboxed-module set_latch $source
+techmap -map $latch_map t:clear_latch t:set_latch
 hierarchy -check -top sequencer
 
 # Generic synthesis
@@ -38,6 +41,7 @@ opt_clean
 # Checks
 check -assert -mapped
 select -assert-count 11 t:sg13g2_dllrq_1
+select -assert-count 2 t:sg13g2_dlhrq_1
 select -assert-none {t:$_*}
 
 stat -liberty $liberty

@@ -87,7 +87,7 @@ def control_lines():
     ysel = " ".join(f"ysel_d{i}" for i in range(8))
     ysel_n = " ".join(f"yseln_d{i}" for i in range(8))
     lines = ["* sequencer and line drivers",
-             f"xseq CLK CE RST_N {address} done clkg pre_n_d sel_en_d sae_d {ysel} {ysel_n} {' '.join(f'ra{i}' for i in range(7))} VDD_LOGIC VSS sequencer",
+             f"xseq CLK CE RST_N {address} done taken clkg pre_n_d sel_en_d sae_d {ysel} {ysel_n} {' '.join(f'ra{i}' for i in range(7))} VDD_LOGIC VSS sequencer",
              "xbsel sel_en sel_en_d VDD_LOGIC VSS sg13g2_buf_2",
              "xbsae sae sae_d VDD_LOGIC VSS sg13g2_buf_8",
              wire("sae", "sae", ARRAY_WIDTH),
@@ -140,7 +140,14 @@ def bit_lines():
              "xsa sa_in sa_inn sae outp outn vref VDD_BIT VSS sense_amp",
              "* SA_IN route, matched to the INN wire inside the amplifier",
              "xwsa sa_in VSS cparasitic c=1f",
-             "xlatch outp outn RST_N DOUT VDD_BIT VSS out_latch",
+             "xlatch outp outn RST_N DOUT taken_bit VDD_BIT VSS out_latch",
+             "* completion: the macro joins the sixteen TAKEN lines in four nand4 and one nor4; the",
+             "* other fifteen bits decide sooner, so their inputs of the two gates are tied off here",
+             "xtake1 taken_group taken_bit VDD_BIT VDD_BIT VDD_BIT VDD_BIT VSS sg13g2_nand4_1",
+             "xtake2 taken_local taken_group VSS VSS VSS VDD_BIT VSS sg13g2_nor4_2",
+             "* a buffer drives the line back to the sequencer, because the nor4's series PMOS rise slowly",
+             "xtake3 taken taken_local VDD_BIT VSS sg13g2_buf_4",
+             wire("taken", "taken", ARRAY_WIDTH),
              "* the other fifteen amplifiers on SAE and VREF, each on a precharged quiet line"]
     for bit in range(BITS - 1):
         lines += [f"xpq{bit} qin{bit} start VDD_LOAD precharge",

@@ -1,14 +1,15 @@
 // The sequencer latches the chip enable and the address while CLK is low and holds
-// them while it is high, and RST_N clears the latches at any time. CLKG is CLK gated
-// by the latched enable, which only moves while CLK is low, so CLKG cannot glitch.
-// CLKG ends the precharge and, with DONE from the pulse generator, fires the sense
-// amplifiers.
+// them for the whole read, and RST_N clears the latches at any time. CLKG is CLK gated
+// by the latched enable, so it cannot glitch. A read runs from the rising CLKG until the
+// output latch has taken the decision (TAKEN): precharge stays off and the input latches
+// stay shut until then, and SAE fires once DONE comes, whatever CLK does meanwhile.
 module sequencer (
   input  logic       CLK,
   input  logic       CE,
   input  logic       RST_N,
   input  logic [9:0] A,
   input  logic       DONE,
+  input  logic       TAKEN,
   output logic       CLKG,
   output logic       PRE_N,
   output logic       SEL_EN,
@@ -21,10 +22,17 @@ module sequencer (
   logic       enable_latched;
   logic [9:0] address_latched;
   logic [2:0] column;
+  logic       reading;
+  logic       sensed;
+  logic       decided;
+  logic       inputs_shut;
 
-  // Low-phase latches
+  // Input latches, shut while CLK is high or a read is in flight
+  assign decided     = sensed | TAKEN;
+  assign inputs_shut = CLK | (reading & ~decided);
+
   clear_latch enable_latch (
-    .GATE_N (CLK),
+    .GATE_N (inputs_shut),
     .RESET_B(RST_N),
     .D      (CE),
     .Q      (enable_latched)
@@ -32,19 +40,37 @@ module sequencer (
 
   for (genvar i = 0; i < 10; i++) begin : address_latch
     clear_latch bit_latch (
-      .GATE_N (CLK),
+      .GATE_N (inputs_shut),
       .RESET_B(RST_N),
       .D      (A[i]),
       .Q      (address_latched[i])
     );
   end
 
-  // Clock gate and enables
+  assign CLKG = CLK & enable_latched;
+
+  // Read in flight: set by CLKG, cleared once the decision is taken
+  set_latch read_latch (
+    .GATE   (CLKG),
+    .RESET_B(RST_N & ~sensed),
+    .Q      (reading)
+  );
+
+  // Decision taken: set by TAKEN, cleared when DONE falls with the next precharge
+  set_latch sense_latch (
+    .GATE   (TAKEN),
+    .RESET_B(RST_N & DONE),
+    .Q      (sensed)
+  );
+
+  // Precharge, enables and strobe
+  // TAKEN acts at once, here and on the input latches, as well as through its latch,
+  // which only has to hold the end of the read after SAE has fallen and the amplifier
+  // has reset.
   always_comb begin
-    CLKG   = CLK & enable_latched;
-    PRE_N  = CLKG;
-    SEL_EN = enable_latched;
-    SAE    = CLKG & DONE;
+    PRE_N   = CLKG | (reading & ~decided);
+    SEL_EN  = enable_latched;
+    SAE     = DONE & ~decided & (CLKG | reading);
   end
 
   // Column select and row address
@@ -69,6 +95,22 @@ module clear_latch (
       Q <= 1'b0;
     else if (!GATE_N)
       Q <= D;
+  end
+
+endmodule
+
+// Latch set while GATE is high, cleared while RESET_B is low; the clear wins
+module set_latch (
+  input  logic GATE,
+  input  logic RESET_B,
+  output logic Q
+);
+
+  always_latch begin
+    if (!RESET_B)
+      Q <= 1'b0;
+    else if (GATE)
+      Q <= 1'b1;
   end
 
 endmodule

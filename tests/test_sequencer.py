@@ -15,12 +15,14 @@ CONVERTER = ROOT / "flow" / "netlist_to_spice.py"
 RTL = ROOT / "rtl" / "sequencer.sv"
 
 VDD = 1.2
-PERIOD = 2e-9
+# The longest path, TAKEN through both set latches to the opened input latches and YSEL,
+# takes about 1.2 ns at tt, so each vector lasts long enough to settle by its middle
+PERIOD = 3e-9
 EDGE = 50e-12
 SOURCE_RESISTANCE = 200
 LOAD = "5f"
 
-INPUTS = ["CLK", "CE", "RST_N", *(f"A{i}" for i in range(10)), "DONE"]
+INPUTS = ["CLK", "CE", "RST_N", *(f"A{i}" for i in range(10)), "DONE", "TAKEN"]
 OUTPUTS = ["CLKG", "PRE_N", "SEL_EN", "SAE",
            *(f"YSEL{i}" for i in range(8)),
            *(f"YSEL_N{i}" for i in range(8)),
@@ -56,25 +58,27 @@ class Vector:
     rst_n: int
     address: int
     done: int
+    taken: int
 
     def inputs(self):
-        values = {"CLK": self.clk, "CE": self.ce, "RST_N": self.rst_n, "DONE": self.done}
+        values = {"CLK": self.clk, "CE": self.ce, "RST_N": self.rst_n, "DONE": self.done,
+                  "TAKEN": self.taken}
         values.update({f"A{i}": self.address >> i & 1 for i in range(10)})
         return values
 
     def __str__(self):
         return (f"CLK={self.clk} CE={self.ce} RST_N={self.rst_n} "
-                f"A=0x{self.address:03x} DONE={self.done}")
+                f"A=0x{self.address:03x} DONE={self.done} TAKEN={self.taken}")
 
 
 def read_vectors():
     vectors = []
-    state = {"clk": 0, "ce": 0, "rst_n": 0, "address": 0, "done": 0}
+    state = {"clk": 0, "ce": 0, "rst_n": 0, "address": 0, "done": 0, "taken": 0}
 
     def step(**changes):
-        # A clock edge never moves a latch input in the same vector, because
-        # the RTL has no delays and that race would have no defined answer.
-        if changes.get("clk", state["clk"]) != state["clk"]:
+        # An edge that shuts or opens the input latches never moves a latch input in the
+        # same vector, because the RTL has no delays and that race would have no defined answer.
+        if any(changes.get(name, state[name]) != state[name] for name in ("clk", "taken")):
             for name in ("ce", "rst_n", "address"):
                 assert changes.get(name, state[name]) == state[name], name
         state.update(changes)
@@ -84,7 +88,8 @@ def read_vectors():
     step()
     step(rst_n=1, ce=1, address=0x2AA)
 
-    # Read cycles through every column and both values of every row bit
+    # Read cycles through every column and both values of every row bit, each decided
+    # while CLK is high
     rows = [0x55, 0x2A, 0x7F, 0x00, 0x0F, 0x70, 0x33, 0x4C]
     enables = [1, 1, 0, 1, 1, 1, 0, 1]
     for column, (row, enable) in enumerate(zip(rows, enables)):
@@ -93,10 +98,25 @@ def read_vectors():
         step(clk=1)
         step(address=address ^ 0x3FF, ce=1 - enable)
         step(done=1)
+        if enable:
+            step(taken=1)
+            step(taken=0)
         step(clk=0)
         step(done=0)
 
-    # Clear while CLK is low, then while CLK is high
+    # A read that outlasts the clock's high phase: the inputs stay shut and the
+    # precharge off until the decision is taken
+    step(address=0x155, ce=1)
+    step(clk=1)
+    step(clk=0)
+    step(address=0x0AA, ce=0)
+    step(done=1)
+    step(taken=1)
+    step(taken=0)
+    step(done=0)
+    step(ce=1)
+
+    # Clear while CLK is low, then while CLK is high, then during a late read
     step(address=0x3FF, ce=1)
     step(rst_n=0)
     step(clk=1)
@@ -109,27 +129,49 @@ def read_vectors():
     step(clk=0)
     step(rst_n=1, address=0x1C6)
     step(clk=1)
+    step(clk=0)
     step(done=1)
-    step(clk=0, done=0)
+    step(rst_n=0)
+    step(done=0)
+    step(rst_n=1)
+    step(clk=1)
+    step(done=1)
+    step(taken=1)
+    step(clk=0, taken=0)
+    step(done=0)
     return vectors
 
 
 def reference(vectors):
-    enable, address = 0, 0
+    enable, address, reading, sensed = 0, 0, 0, 0
     states, expected = [], []
     for vector in vectors:
         if not vector.rst_n:
-            enable, address = 0, 0
-        elif not vector.clk:
-            enable, address = vector.ce, vector.address
+            enable, address, reading, sensed = 0, 0, 0, 0
+        else:
+            # latches settle in a few passes, since each may open another
+            for _ in range(4):
+                if not vector.done:
+                    sensed = 0
+                elif vector.taken:
+                    sensed = 1
+                clkg = vector.clk & enable
+                if sensed:
+                    reading = 0
+                elif clkg:
+                    reading = 1
+                if not (vector.clk or (reading and not (sensed or vector.taken))):
+                    enable, address = vector.ce, vector.address
         clkg = vector.clk & enable
-        outputs = {"CLKG": clkg, "PRE_N": clkg, "SEL_EN": enable, "SAE": clkg & vector.done}
+        decided = sensed | vector.taken
+        outputs = {"CLKG": clkg, "PRE_N": clkg | (reading & (1 - decided)), "SEL_EN": enable,
+                   "SAE": vector.done & (1 - decided) & (clkg | reading)}
         for i in range(8):
             outputs[f"YSEL{i}"] = int(address & 7 == i)
             outputs[f"YSEL_N{i}"] = int(address & 7 != i)
         for i in range(7):
             outputs[f"RA{i}"] = address >> (3 + i) & 1
-        states.append((enable, address))
+        states.append((enable, address, reading, sensed))
         expected.append(outputs)
     return states, expected
 
@@ -151,19 +193,19 @@ def mismatches(vectors, expected, observed, label, reference_label):
 BENCH = """\
 `timescale 1ns/1ps
 module bench;
-  logic CLK, CE, RST_N, DONE;
+  logic CLK, CE, RST_N, DONE, TAKEN;
   logic [9:0] A;
   logic CLKG, PRE_N, SEL_EN, SAE;
   logic [7:0] YSEL, YSEL_N;
   logic [6:0] RA;
-  logic [13:0] vectors [0:COUNT-1];
+  logic [14:0] vectors [0:COUNT-1];
 
   sequencer dut (.*);
 
   initial begin
     $readmemb("vectors.txt", vectors);
     for (int k = 0; k < COUNT; k++) begin
-      {CLK, CE, RST_N, DONE, A} = vectors[k];
+      {CLK, CE, RST_N, DONE, TAKEN, A} = vectors[k];
       #1;
       $display("%b %b %b %b %b %b %b", CLKG, PRE_N, SEL_EN, SAE, YSEL, YSEL_N, RA);
       #1;
@@ -179,7 +221,7 @@ def simulate_rtl(vectors, folder):
     require_tool("vvp")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "vectors.txt").write_text("".join(
-        f"{v.clk}{v.ce}{v.rst_n}{v.done}{v.address:010b}\n" for v in vectors))
+        f"{v.clk}{v.ce}{v.rst_n}{v.done}{v.taken}{v.address:010b}\n" for v in vectors))
     (folder / "bench.sv").write_text(BENCH.replace("COUNT", str(len(vectors))))
     run(["iverilog", "-g2012", "-o", "bench.vvp", "bench.sv", str(RTL)], folder, 60)
     result = run(["vvp", "-n", "bench.vvp"], folder, 60)
@@ -444,7 +486,7 @@ def test_converter_rejects_missing_kit(tmp_path):
 # Waveform sampling
 
 def test_sampling_reads_the_middle_of_each_vector():
-    times = np.array([0, 1e-9, 1.05e-9, 2e-9, 3e-9, 3.05e-9, 4e-9, 6e-9])
+    times = PERIOD * np.array([0, 0.5, 0.525, 1, 1.5, 1.525, 2, 3])
     rising = np.array([0, 0, VDD, VDD, VDD, 0, 0, 0])
     falling = VDD - rising
     table = (["time", "up", "down"], np.column_stack([times, rising, falling]))
@@ -454,7 +496,7 @@ def test_sampling_reads_the_middle_of_each_vector():
 
 
 def test_sampling_flags_a_middle_level():
-    times = np.array([0, 6e-9])
+    times = np.array([0, 3 * PERIOD])
     table = (["time", "up"], np.column_stack([times, [0.6, 0.6]]))
     assert sample_waveforms(table, ["UP"], 3)[0]["UP"] == "0.60V"
 
@@ -467,10 +509,10 @@ def test_waveform_table_rejects_garbled_rows(tmp_path):
 
 
 def test_sampling_rejects_missing_or_short_waveforms():
-    table = (["time", "up"], np.array([[0, 0], [6e-9, 0]]))
+    table = (["time", "up"], np.array([[0, 0], [3 * PERIOD, 0]]))
     with pytest.raises(ValueError, match="no waveform for DOWN"):
         sample_waveforms(table, ["DOWN"], 3)
-    short = (["time", "up"], np.array([[0, 0], [4e-9, 0]]))
+    short = (["time", "up"], np.array([[0, 0], [2 * PERIOD, 0]]))
     with pytest.raises(ValueError, match="before the last sample"):
         sample_waveforms(short, ["UP"], 3)
 
@@ -479,7 +521,8 @@ def test_sampling_rejects_missing_or_short_waveforms():
 
 def test_vectors_cover_the_equations(vectors):
     states, expected = reference(vectors)
-    addresses = [address for _, address in states]
+    latched = [(enable, address) for enable, address, _, _ in states]
+    addresses = [address for _, address in latched]
     assert {address & 7 for address in addresses} == set(range(8))
     for bit in range(3, 10):
         assert {address >> bit & 1 for address in addresses} == {0, 1}, f"A{bit}"
@@ -487,14 +530,24 @@ def test_vectors_cover_the_equations(vectors):
     assert {(out["CLKG"], v.done) for v, out in zip(vectors, expected)} == {
         (0, 0), (0, 1), (1, 0), (1, 1)}
 
-    pairs = list(zip(vectors, vectors[1:], states, states[1:]))
+    pairs = list(zip(vectors, vectors[1:], latched, latched[1:]))
     follows = [now for before, now, _, state in pairs
                if before.clk == now.clk == 0 and now.rst_n
                and now.address != before.address and state == (now.ce, now.address)]
     holds = [now for before, now, old, state in pairs
              if before.clk == now.clk == 1 and now.rst_n and state == old
              and now.address != before.address and now.ce != before.ce]
-    assert follows and holds
+    late_holds = [now for before, now, old, state in pairs
+                  if before.clk == now.clk == 0 and now.rst_n and state == old
+                  and now.address != before.address and now.ce != before.ce]
+    assert follows and holds and late_holds
+
+    # A read that outlasts CLK keeps precharge off and strobes with CLK low, and
+    # a decision taken while CLK is high ends the strobe
+    assert any(not v.clk and out["PRE_N"] and out["SAE"] for v, out in zip(vectors, expected))
+    assert any(v.clk and v.done and out["CLKG"] and not out["SAE"]
+               for v, out in zip(vectors, expected))
+    assert any(not v.clk and not out["PRE_N"] and v.done for v, out in zip(vectors, expected))
 
     for level in (0, 1):
         clears = [now for before, now, old, state in pairs
