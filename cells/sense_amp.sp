@@ -14,10 +14,10 @@ xin_p drain_p INP tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 xin_n drain_n INN tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xin_p
 
 * latch
-xlatch_np OUTN OUTP drain_p VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ regeneration in about 0.15 ns at ss 0 C
-xlatch_nn OUTP OUTN drain_n VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to xlatch_np
-xlatch_pp OUTN OUTP VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ restores the winning output, small to keep output load low
-xlatch_pn OUTP OUTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matched to xlatch_pp
+xlatch_np OUTN OUTP drain_p VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ near the trip at ss 1.08 V 0 C both outputs sit near mid-rail; at 1 um the previous decision moved the trip by 1.1 mV
+xlatch_nn OUTP OUTN drain_n VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xlatch_np
+xlatch_pp OUTN OUTP VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ scaled with the NMOS; 3 um and 1.8 um gave no further gain
+xlatch_pn OUTP OUTN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ matched to xlatch_pp
 
 * reset high while SAE is low
 xreset_op OUTP strobe VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the low phase leaves nanoseconds to reset

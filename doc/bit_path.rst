@@ -62,7 +62,7 @@ precharge PMOS         0.5                    restores a 1 V swing on 18 fF in 0
 mux PMOS, NMOS         0.4, 0.15              deepest SA_IN swing 150 ps after a 20 uA 0-read ends
 input pair             2 and 2                about 8 mV of Vt sigma a device, least channel charge
 tail                   2                      a wider tail gave no faster decision
-latch NMOS, PMOS       1, 0.6                 regeneration in about 0.15 ns at ss 0 C
+latch NMOS, PMOS       2, 1.2                 leaves mid-rail fast enough at ss 0 C that the trip keeps no history
 reset PMOS             0.3 (four)             the low phase leaves nanoseconds to reset
 reference replica      0.4, 0.15 (eight)      same as the mux, one on and seven off
 reference capacitor    cap_cmim 3.2 x 3.2     about 16 fF, the selected bitline with its junctions

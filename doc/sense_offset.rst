@@ -2,10 +2,88 @@ Sense offset in the mismatch margin
 ===================================
 
 The mismatch bench takes SM0 and SM1 as INP - INN when SAE crosses 10% of VDD. Mismatch inside
-the StrongARM does not change that voltage, so the amplifier's own offset is missing from the
-margin's sigma. Eight samples of the sense_offset block bench at slow put that offset's sigma
-near 11 mV, and the staircase below near 8.4 mV, against a spread of 0.45 mV in the margin the
-bench now measures. The row stays open until each sample carries its amplifier's offset.
+the StrongARM does not change that voltage, so each sample also carries its amplifier's offset,
+the input at which the amplifier turns from 0 to 1 (positive when it needs INP above INN to read
+1). The margin of a sample is min(SM0 + offset, SM1 - offset).
+
+Trip history
+------------
+
+The ``sense_history`` bench (``benches/sense_history.sp`` on ``benches/bit_path.inc``) runs the
+slice's own bit path cells with the slice's loads: precharge, the 8:1 mux with seven precharged
+unread columns, the amplifier and the output latch into a kit buffer, with clocks through kit
+buffers and VREF through 200 ohm onto the macro's MIM decoupling. A kit transmission gate joins
+the bitline to a level source while a cell would conduct, so each read ends on a floating
+bitline. A trial is two reads: the first sets the previous decision (a 0-read 600 mV under VREF
+or a 1-read 240 mV over it), the second is at the trial level. Ten bisection steps over
++-100 mV bracket the trip to about 0.2 mV, measured as INP - INN at SAE 10% and judged on DOUT.
+``benches/sense_trip.py`` turns the printed trials into the four trips and their largest
+difference (``history_mv``).
+
+Two causes came out of it.
+
+The larger one is the strobe. Falling with a 2.9 ns clock high, SAE is high for about 0.3 ns
+at slow. Near the trip both amplifier outputs hang near mid-rail for up to 1 ns, and the strobe
+ends before the output latch has flipped, so DOUT keeps the previous value. With the present
+strobe the bench (run by hand at slow, schematic, before the mend) read 0 after a 0 up to
++94 mV, and 1 after a 1 down to -81 mV, the end of its range. A 1-read with less than about
+95 mV of SM1 after a 0-read is lost. This is the lost read of design review R14, and the read
+that ends by itself cures it, so the bench holds SAE for 0.9 ns on the 4.5 ns cycle, as that
+read will. It stays listed as ``sense_lost_read`` until the slice has it.
+
+The smaller one is the amplifier itself. With the strobe held, the trip at slow was 0.43 mV
+after a 0 and -0.67 mV after a 1 on the 4.5 ns cycle, -0.12 and -0.11 mV on the 10 ns cycle
+(1.1 mV apart), while tt and fast showed no history. Near the trip at ss, 1.08 V and 0 C the
+latch spends about 0.5 ns with both outputs near 0.55 V, where its devices are barely on, and
+the floating tail starts each read 23 mV apart after a 0 and after a 1 (0.553 V against
+0.576 V at SAE 10%). These runs were made by hand with sizes altered:
+
+=======================================  ==========  ==========  =========  =========  =========
+Amplifier at slow, strobe held            after 0,   after 1,    after 0,   after 1,   largest
+                                          4.5 ns     4.5 ns      10 ns      10 ns      difference
+=======================================  ==========  ==========  =========  =========  =========
+first cut (latch NMOS 1 um, PMOS 0.6 um)  0.43       -0.67       -0.12      -0.11      1.10
+sampling PMOS 0.6 um, dummy 0.4 um        0.03       -1.18                             1.21
+sampling PMOS 1.2 um, dummy 0.8 um        -0.88      -2.12                             1.24
+tail reset PMOS 0.3 um to VDD             1.48       -0.70       0.40       0.40       2.18
+latch NMOS 2 um, PMOS 1.2 um (kept)       0.39       -0.50       0.07       -0.11      0.89
+latch NMOS 3 um, PMOS 1.8 um              0.55       -0.52       0.07       0.08       1.07
+=======================================  ==========  ==========  =========  =========  =========
+
+All trips are in mV. A faster reference sampler moves both trips together, so the recovery of
+the INN hold node is not the cause, and resetting the tail made it worse. A latch twice as
+wide regenerates faster out of mid-rail and brings the four trips within 1 mV. The figures of
+the kept sizes at each corner come from ``signoff sim signoff/arisegrom.toml sense_history``
+(schematic):
+
+=======  ==============  ==============  =============  =============  ==========
+Corner   after 0, 4.5    after 1, 4.5    after 0, 10    after 1, 10    history_mv
+=======  ==============  ==============  =============  =============  ==========
+slow     0.393           -0.497          0.070          -0.112         0.891
+tt       0.056           0.059           0.066          0.066          0.010
+fast     0.065           0.066           0.066          0.065          0.001
+=======  ==============  ==============  =============  =============  ==========
+
+Offset of each mismatch sample
+------------------------------
+
+The mismatch bench stays a plain deck, and a ``post`` script (``benches/sense_trip.py
+mismatch``) runs after each sample. It takes the header of the sample's own deck (models with
+mismatch, seed, temperature and supply) and its cells, runs the ``sense_history`` deck cut to
+one case, the trip after a 0 on the 4.5 ns cycle, which is the condition of the bench's 1-read,
+and prints ``offset_mv`` and the margin with it as ``margin_mv``. The margin at the inputs
+stays in the log as ``input_margin_mv``.
+
+Measuring the slice's own amplifier after its three reads was not chosen. A bisection needs
+about ten more read cycles of the whole slice, some 45 ns, which would take a sample that is
+already at 120 s to several minutes. The bit path deck with the sample's seed is an independent
+draw of the same distribution. The
+input margin is set by the cells and the bitline and the offset by the amplifier's devices, and
+the two share no device, so adding an independent offset to the input margin gives the margin's
+distribution, which is what the 40-sample row and its sigma judge. The same seed in the smaller
+deck hands the amplifier's devices other draws of the kit's mismatch models, so the offset of
+a sample is not that of the slice's own amplifier, and the row does not need it to be. One case serves, because the four
+trips agree within 1 mV after the mend while the offset's sigma is near 8 mV.
 
 First attempt, not kept
 -----------------------
@@ -67,8 +145,8 @@ the next thing to try.
 How far the trip moves with the previous decision and with the bitline's history at slow is
 itself worth a block bench of the amplifier.
 
-What the missing term is worth here
------------------------------------
+What the missing term was worth
+-------------------------------
 
 Four mismatch samples at slow 1.08 V (``signoff sim signoff/arisegrom.toml mismatch --corner
 slow --samples 4``, schematic) gave a margin of 216.5 to 217.6 mV with a sigma of 0.45 mV. The
