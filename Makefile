@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arisegrom.toml
 XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
 
-.PHONY: all build netlists readback test signoff clean cases
+.PHONY: all build netlists readback test signoff clean cases mismatch-long
 all: readback
 
 include flow/sequencer.mk
@@ -51,6 +51,13 @@ test: build
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# Design review R7: 200 fixed-seed mismatch samples at slow, outside CI, recorded in doc/
+# A failing sample must not stop the record, so the run's status is left to the record script.
+LONG_SAMPLES := 200
+mismatch-long: build
+	-$(SIGNOFF) sim $(CONFIG) mismatch --corner slow --samples $(LONG_SAMPLES) -j 2 --out build/signoff/mismatch_long
+	$(PYTHON) benches/mismatch_record.py build/signoff/mismatch_long/spec/mismatch --expect $(LONG_SAMPLES) --out doc/mismatch_long.csv
 
 clean:
 	rm -rf build

@@ -95,12 +95,13 @@ estimates that the first transistor cut replaced.
      - The mismatch margin is taken at the amplifier's inputs, where the amplifier's own offset
        never shows, so sigma leaves out the sense path.
      - Overstates the mismatch margin
-     - Not built yet. Each sample needs its amplifier's offset, measured at the read cycle's
-       strobe timing and applied with opposite signs to SM0 and SM1. A copy strobed faster than
-       the read cycle, and two searches at the read cycle, were tried and not kept: the first
-       read its own cadence, the searches bunched near the no-mismatch answer because the trip
-       moves by a few mV with the copy's conditions (note: Sense offset in the mismatch margin).
-     - Open, listed as ``mismatch_offset``
+     - Each sample's margin is min(SM0 + offset, SM1 - offset), with the offset from a trip search
+       on the bit path after a 0-read on the 4.5 ns cycle, run with the sample's seed. The trip
+       had kept the previous decision, through a strobe too short for the output latch (R14) and
+       a slow latch at slow, 1.08 V, 0 C. The latch was widened to 2 um and 1.2 um, and the four
+       trips now agree within 0.9 mV (note: Sense offset in the mismatch margin).
+     - ``mismatch`` bench (``offset_mv``, ``margin_mv``); ``sense_history`` bench (``history_mv``);
+       the short strobe is listed as ``sense_lost_read``
    * - R13
      - A NAND output latch is forced when both StrongARM outputs return high, so a 0 just read
        turns into a 1 for the whole low phase and through standby.

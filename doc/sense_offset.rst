@@ -25,9 +25,9 @@ Two causes came out of it.
 The larger one is the strobe. Falling with a 2.9 ns clock high, SAE is high for about 0.3 ns
 at slow. Near the trip both amplifier outputs hang near mid-rail for up to 1 ns, and the strobe
 ends before the output latch has flipped, so DOUT keeps the previous value. With the present
-strobe the bench (run by hand at slow, schematic, before the mend) read 0 after a 0 up to
-+94 mV, and 1 after a 1 down to -81 mV, the end of its range. A 1-read with less than about
-95 mV of SM1 after a 0-read is lost. This is the lost read of design review R14, and the read
+strobe the bench (run by hand at slow, schematic) read 0 after a 0 up to +94 mV, and 1 after a
+1 still at -81 mV, the end of its search. With the latch widened as below it read 0 after a 0
+at +106 mV. A 1-read with less than about 110 mV of SM1 after a 0-read is lost. This is the lost read of design review R14, and the read
 that ends by itself cures it, so the bench holds SAE for 0.9 ns on the 4.5 ns cycle, as that
 read will. It stays listed as ``sense_lost_read`` until the slice has it.
 
@@ -38,17 +38,17 @@ latch spends about 0.5 ns with both outputs near 0.55 V, where its devices are b
 the floating tail starts each read 23 mV apart after a 0 and after a 1 (0.553 V against
 0.576 V at SAE 10%). These runs were made by hand with sizes altered:
 
-=======================================  ==========  ==========  =========  =========  =========
-Amplifier at slow, strobe held            after 0,   after 1,    after 0,   after 1,   largest
-                                          4.5 ns     4.5 ns      10 ns      10 ns      difference
-=======================================  ==========  ==========  =========  =========  =========
-first cut (latch NMOS 1 um, PMOS 0.6 um)  0.43       -0.67       -0.12      -0.11      1.10
-sampling PMOS 0.6 um, dummy 0.4 um        0.03       -1.18                             1.21
-sampling PMOS 1.2 um, dummy 0.8 um        -0.88      -2.12                             1.24
-tail reset PMOS 0.3 um to VDD             1.48       -0.70       0.40       0.40       2.18
-latch NMOS 2 um, PMOS 1.2 um (kept)       0.39       -0.50       0.07       -0.11      0.89
-latch NMOS 3 um, PMOS 1.8 um              0.55       -0.52       0.07       0.08       1.07
-=======================================  ==========  ==========  =========  =========  =========
+==========================================  ==========  ==========  ==========  ==========  ==========
+Amplifier at slow, strobe held              after 0,    after 1,    after 0,    after 1,    largest
+                                            4.5 ns      4.5 ns      10 ns       10 ns       difference
+==========================================  ==========  ==========  ==========  ==========  ==========
+first cut (latch NMOS 1 um, PMOS 0.6 um)    0.43        -0.67       -0.12       -0.11       1.10
+sampling PMOS 0.6 um, dummy 0.4 um          0.03        -1.18                               1.21
+sampling PMOS 1.2 um, dummy 0.8 um          -0.88       -2.12                               1.24
+tail reset PMOS 0.3 um to VDD               1.48        -0.70       0.40        0.40        2.18
+latch NMOS 2 um, PMOS 1.2 um (kept)         0.39        -0.50       0.07        -0.11       0.89
+latch NMOS 3 um, PMOS 1.8 um                0.55        -0.52       0.07        0.08        1.07
+==========================================  ==========  ==========  ==========  ==========  ==========
 
 All trips are in mV. A faster reference sampler moves both trips together, so the recovery of
 the INN hold node is not the cause, and resetting the tail made it worse. A latch twice as
@@ -85,8 +85,35 @@ deck hands the amplifier's devices other draws of the kit's mismatch models, so 
 a sample is not that of the slice's own amplifier, and the row does not need it to be. One case serves, because the four
 trips agree within 1 mV after the mend while the offset's sigma is near 8 mV.
 
+Three samples at slow 1.08 V (``signoff sim signoff/arisegrom.toml mismatch --corner slow
+--samples 3 -j 2``, schematic) gave:
+
+======  ================  ==========  ==========
+Seed    input margin, mV  offset, mV  margin, mV
+======  ================  ==========  ==========
+1       216.5             -8.0        224.5
+2       216.8             -14.6       231.5
+3       216.9             10.4        206.5
+======  ================  ==========  ==========
+
+Sigma over mean of the margin is 0.058 against 0.25 for the row. A sample took about 130 s for
+the slice deck and 19 s for the trip search on one core. The 200-sample run of design review
+R7 is ``make mismatch-long``, which records each sample and the mean, sigma and worst sample in
+``doc/mismatch_long.csv``; at about 150 s a sample it takes some four hours on two cores, and
+it has not been run yet.
+
+Note that after the latch was widened, access in xcase4 at slow rose from 3.58 to 3.66 ns
+(``signoff sim signoff/arisegrom.toml xcase4 --corner slow --at vdd=1.08``, schematic), while
+SM0 (668.5 mV), SM1 (238.9 mV) and the margin did not move.
+
+Earlier attempts
+----------------
+
+The three ways below were tried before the history was understood. Each strobed its copy with
+the amplifier still carrying the 1 um latch.
+
 First attempt, not kept
------------------------
+^^^^^^^^^^^^^^^^^^^^^^^
 
 A second bit path of the same cells (mux, amplifier, output latch, 15 fF bitline) was run
 beside the slice in the mismatch deck, with its own mismatch draw. A switch held its bitline on
@@ -102,7 +129,7 @@ behind INN, recharged through a 0.3 um switch, did not recover from each strobe'
 the next. A copy strobed faster than the read measures its own cadence, not the read.
 
 Second attempt, not kept
-------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^
 
 The same copy, strobed every 4 ns with SAE high for 0.65 ns and a first strobe only to bring
 it into the cycle, ran a successive-approximation search (steps of 24, 12, 6 and 3 mV) inside a
@@ -120,7 +147,7 @@ just read 1 carries on reading 1 and lands low. The search narrowed the spread i
 measure, so it was not kept.
 
 Third attempt, not kept
------------------------
+^^^^^^^^^^^^^^^^^^^^^^^
 
 The search was run again with a strobe that reads a clear 0 (bitline 100 mV under the search
 level) 4 ns before every search strobe, so that each search decision follows a 0, as the
@@ -135,23 +162,13 @@ the trip moves with the conditions by a few mV. Until the copy reproduces the sl
 conditions that closely, its offset is not measured to better than about 5 mV, against a
 sigma of about 8 mV.
 
-Fix still to build: the offset that matters for SM1 is the trip in the conditions of the
-benches' 1-read, which follows a 0-read on a precharged bitline. A staircase from below comes
-closest but needs some 60 strobes at 4 ns, which takes the mismatch run far past its budget of
-R10, already missed. Measuring the slice's own amplifier after its three reads, with the bench
-driving the bitline through the precharge and the real read cycle, keeps the conditions and is
-the next thing to try.
+The searches moved with their conditions because the trip itself kept the previous decision,
+through the short strobe and the slow 1 um latch described above.
 
-How far the trip moves with the previous decision and with the bitline's history at slow is
-itself worth a block bench of the amplifier.
+Margin at the inputs alone
+^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-What the missing term was worth
--------------------------------
-
-Four mismatch samples at slow 1.08 V (``signoff sim signoff/arisegrom.toml mismatch --corner
-slow --samples 4``, schematic) gave a margin of 216.5 to 217.6 mV with a sigma of 0.45 mV. The
-1-read sets the margin, and its bitline barely moves, so cell and bitline mismatch hardly reach
-it. An amplifier offset with the staircase's sigma of 8.4 mV and mean of 4.5 mV would then
-dominate sigma and put sigma over mean near 0.04, under the 0.25 of the row, with the mean some
-25 sigma out. That is an estimate from two separate runs, not a measurement of one sample, so
-the row's open item stays.
+Four mismatch samples at slow 1.08 V, before the offset was added (``signoff sim
+signoff/arisegrom.toml mismatch --corner slow --samples 4``, schematic), gave a margin of 216.5
+to 217.6 mV with a sigma of 0.45 mV. The 1-read sets the margin, and its bitline barely moves,
+so cell and bitline mismatch hardly reach it, and the amplifier's offset now sets the sigma.

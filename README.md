@@ -27,14 +27,14 @@ All figures are from the schematic with estimated wire loads (`cparasitic`), not
 | x1_reads to x9_reads | all five, 1.08 and 1.32 V | 0 in each of 90 runs | 0 |
 | x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 200.7 mV (X6) to 240.3 mV (X1) | at least 60 mV |
 | mismatch_reads | slow, 40 samples | 0 in each | 0 |
-| mismatch_spread, sigma/mean of margin_mv | slow, 40 samples | 0.0041 (without the amplifier's own offset) | at most 0.25 |
+| mismatch_spread, sigma/mean of margin_mv | slow, 40 samples | 0.0041 (without the amplifier's own offset, see below) | at most 0.25 |
 | read_power, scaled from the column bench | tt | 0.665 mW | at most 1.2 mW |
 | standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 7.96 uA | at most 12 uA |
 | access_stretch (stretch goal) | slow | 3.595 ns, missed | at most 2.5 ns |
 | x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | no strobe: the read outlasts the 2.9 ns clock high | 0 |
 | X4 detail: SM0, SM1, aggressor_mv, window_ns | slow 1.08 V | 668.5 mV, 238.9 mV, 1093.9 mV, 1.01 ns | |
 
-At slow every 0-read discharges its bitline almost fully, so SM0 is about 590 to 760 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. The mismatch margin does not yet include the sense amplifier's own offset, whose sigma is near 8 mV at slow (note in `doc/`: Sense offset in the mismatch margin); that item is open. The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice). Rows and parts not met or not built yet are listed in `signoff/pending`.
+At slow every 0-read discharges its bitline almost fully, so SM0 is about 590 to 760 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. Since the CI run in the table, each mismatch sample carries its sense amplifier's offset, measured by a trip search on the bit path with the sample's seed; three samples at slow gave margins of 206.5 to 231.5 mV and sigma/mean 0.058 (`signoff sim signoff/arisegrom.toml mismatch --corner slow --samples 3`, schematic; note in `doc/`: Sense offset in the mismatch margin). The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice). Rows and parts not met or not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -55,7 +55,7 @@ The project needs ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 w
 | `romc/` | the ROM compiler (image check, segmentation, dummies, via map, column report, strip netlist, read plans) |
 | `rtl/`, `flow/` | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
 | `netlist/` | the generator of `rom_slice`, the critical-column netlist |
-| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `mismatch`, `column`, `sense_offset`) and the stimulus generator |
+| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `mismatch`, `column`, `sense_offset`, `sense_history`) and the stimulus generator |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, generated images in `tests/cases/`, the planted fault in `tests/faults/` |
 | `doc/` | design notes and the design review table |
