@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arisegrom.toml
 XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
 
-.PHONY: all build netlists readback test signoff clean cases
+.PHONY: all build netlists layout readback test signoff clean cases
 all: readback
 
 include flow/sequencer.mk
@@ -13,7 +13,7 @@ include flow/sequencer.mk
 # Image compile, one folder an image
 build/cases/%/strip.sp: tests/cases/%.hex $(wildcard romc/*.py)
 	$(PYTHON) -m romc compile $< --out build/cases/$* $(if $(PLAN_$*),--plan $(PLAN_$*))
-build/cases/%/plan.inc build/cases/%/columns.csv: build/cases/%/strip.sp
+build/cases/%/plan.inc build/cases/%/columns.csv build/cases/%/strip.inc build/cases/%/viamap.txt: build/cases/%/strip.sp
 	@test -f $@
 
 $(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))
@@ -32,11 +32,23 @@ build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
 build/slice/rom_slice.sp: netlist/make_slice.py
 	$(PYTHON) netlist/make_slice.py $@
 
-CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp) \
+CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
 	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc
 
+# Drawn strips, one leaf cell an image, tiled by Magic from the via map
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+STRIP_IMAGES := $(XCASES) mismatch default allzero
+build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildcard layout/*.mag)
+	@mkdir -p build/layout
+	STRIP_VIAMAP=$< STRIP_NAME=rom_strip_$* STRIP_OUT=build/layout \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/strip.tcl > build/layout/rom_strip_$*.log 2>&1 \
+		|| { cat build/layout/rom_strip_$*.log; exit 1; }
+	@test -f $@
+
+layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
+
 netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
-build: netlists $(CASE_FILES)
+build: netlists $(CASE_FILES) layout
 
 # The built-in default image, read back at the typical corner
 readback: build

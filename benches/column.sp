@@ -1,5 +1,5 @@
 Arisegrom column bench: all-zero image, reads at 100 MHz, then standby
-.include build/cases/allzero/strip.sp
+.include build/cases/allzero/strip.inc
 .include build/cases/column/stimulus.inc
 .include benches/slice_bench.inc
 

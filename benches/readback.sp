@@ -1,5 +1,5 @@
 Arisegrom readback of the default image at 100 MHz
-.include build/cases/default/strip.sp
+.include build/cases/default/strip.inc
 .include build/cases/default/stimulus.inc
 .include benches/slice_bench.inc
 .save v(DOUT)

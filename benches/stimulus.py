@@ -158,7 +158,7 @@ def floating_victim(columns, values, victim=123):
         return []
     if "victim_segment" not in values:
         raise PlanError("the plan names no victim_segment")
-    return ["* victim segment left floating at 0 V", f".ic v(xslice.xstrip.lbl{victim - 120}_{values['victim_segment']})=0"]
+    return ["* victim segment left floating at 0 V", f".ic v(xslice.xstrip.xarray.lbl{victim - 120}_{values['victim_segment']})=0"]
 
 
 def main(argv=None):

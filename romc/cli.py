@@ -10,7 +10,7 @@ from .image import ImageError, read_image
 from .plans import KINDS, PlanError, make_plan
 from .reports import band_warnings, columns_csv, viamap_text
 from .segmentation import Array
-from .strip import strip_text
+from .strip import strip_text, wrapper_text
 
 
 def compile_image(image, out, plan_kind=None):
@@ -21,10 +21,12 @@ def compile_image(image, out, plan_kind=None):
         return 2
 
     array = Array(words_to_cells(words))
+    name = os.path.splitext(os.path.basename(image))[0]
     outputs = {
         "viamap.txt": viamap_text(array, image),
         "columns.csv": columns_csv(array),
-        "strip.sp": strip_text(array, image),
+        "strip.sp": strip_text(array, image, name),
+        "strip.inc": wrapper_text(name),
     }
     if plan_kind:
         try:

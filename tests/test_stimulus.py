@@ -114,7 +114,7 @@ def test_floating_victim_only_when_segmented(tmp_path):
     header = "column,decision\n"
     segmented = write(tmp_path, header + "122,segmented\n123,segmented\n", "seg.csv")
     continuous = write(tmp_path, header + "123,continuous\n122,segmented\n", "cont.csv")
-    assert stimulus.floating_victim(segmented, {"victim_segment": 2})[-1] == ".ic v(xslice.xstrip.lbl3_2)=0"
+    assert stimulus.floating_victim(segmented, {"victim_segment": 2})[-1] == ".ic v(xslice.xstrip.xarray.lbl3_2)=0"
     assert stimulus.floating_victim(continuous, {"victim_segment": 2}) == []
     with pytest.raises(stimulus.PlanError):
         stimulus.floating_victim(write(tmp_path, header + "122,segmented\n", "none.csv"), {"victim_segment": 2})
