@@ -37,7 +37,7 @@ estimates that the first transistor cut replaced.
      - Blocks X8
      - 0.8 um column pitch, a grounded Metal3 track between GBLs and a VSS track between LBLs,
        Cc/C of 0.10 a side at most.
-     - Strip coupling row after extraction (strip not drawn yet, listed as pending)
+     - The strip configuration's coupling row on the extracted X8 strip
    * - R4
      - Aggressors are never selected, so they lack 3 fF of mux and sense load and swing about 1.39
        times the heaviest selected 0-read. A band on one capacitance never places a dummy.

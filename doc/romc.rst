@@ -12,7 +12,7 @@ It is run from the repository root::
     python3 -m romc compile IMAGE --out DIR [--plan xcase|mismatch|readback]
     python3 -m romc cases --out DIR
 
-``compile`` writes ``viamap.txt``, ``columns.csv`` and ``strip.sp`` into DIR,
+``compile`` writes ``viamap.txt``, ``columns.csv``, ``strip.sp`` and ``strip.inc`` into DIR,
 and ``plan.inc`` when a plan is asked for. ``cases`` writes the generated test
 images described at the end.
 
@@ -156,13 +156,16 @@ refill_mv                refill part of that drop
 Strip netlist
 -------------
 
-``strip.sp`` holds ``.subckt rom_strip WL0 .. WL127 SS0 .. SS7 GBL1 .. GBL5 VSS``
-for columns 121 to 125 of bit 15. Column 120+k has the port ``GBLk``, segment
-nodes ``lbl<k>_<s>``, cells ``xcell<k>_<row>``, switch or strap sites
-``xswitch<k>_<i>`` or ``xstrap<k>_<i>`` and dummies ``xdummy<k>_<j>``. Only
-the wire parts of the element table are ``cparasitic`` instances (GBL wire,
-LBL wire, GBL and LBL coupling). The junctions come from the device instances.
-The outer sides of columns 121 and 125 couple to VSS as a quiet neighbour.
+``strip.sp`` holds the leaf cell ``rom_strip_IMAGE`` (IMAGE is the image file's
+name) with the ports ``WL0 .. WL127 SS0 .. SS7 GBL1 .. GBL5 VSS`` for columns 121
+to 125 of bit 15. Column 120+k has the port ``GBLk``, cells ``xcell<k>_<row>``,
+and dummies ``xdummy<k>_<j>``. A segmented column has segment nodes
+``lbl<k>_<s>`` and switch pairs ``xswitch<k>_<i>``. A continuous column's straps
+are metal, so its cells sit straight on ``GBLk``. The netlist has no wire or
+coupling capacitors, because LVS matches it against the drawn strip and the
+benches simulate the extraction. ``strip.inc`` defines the generic ``rom_strip``
+with the same ports and one instance ``xarray`` of the leaf, so a probe of a
+segment reads ``xslice.xstrip.xarray.lbl3_2``.
 
 Read plans
 ----------

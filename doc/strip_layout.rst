@@ -1,0 +1,115 @@
+Drawn strip
+===========
+
+The strip that the slice simulates (columns 121 to 125 of bit 15, 128 rows, four switch sites,
+eight dummy sites) is drawn in Magic on the kit's own technology file. Hand-drawn unit cells in
+``layout/`` are tiled by one short script, ``layout/strip.tcl``, which reads the compiler's via map
+and paints the long tracks in the top cell. ``make layout`` (part of ``make build``) writes one leaf
+cell for each programmed image into ``build/layout/``, named ``rom_strip_xcase1`` to
+``rom_strip_xcase9``, ``rom_strip_mismatch``, ``rom_strip_default`` and ``rom_strip_allzero``.
+The compiler writes the matching leaf netlist (``strip.sp``, with no estimated wire) and a wrapper
+``strip.inc`` that defines the generic ``rom_strip`` around it, so the slice and the benches stay the
+same for every image and signoff supplies the extracted leaf.
+
+Unit cells
+----------
+
+=================  ===========================================================================
+Cell               Content
+=================  ===========================================================================
+``rom_cell0``      One sg13_lv NMOS, W 0.3 um, L 0.13 um, with its own drain, the drain contact,
+                   the Metal1 pad and the Via1 to the local bitline. Half of the shared source,
+                   the Metal1 source rail and the Via1 to the VSS track on its right
+``rom_cell1``      The same cell without the drain Via1, so its drain floats
+``seg_switch``     The switch pair (two NMOS, W 0.6 um) sharing one GBL contact, stacked Via1 and
+                   Via2 to the GBL, the two segment select gates, and a substrate tie strip
+``seg_strap``      The same site in a continuous column: Metal2 joining both segments and a Via2
+                   to the GBL, the select lines crossing no device, and the tie strip
+``dummy_switch``   A switch-sized NMOS with its own drain and source, gate on a line tied to VSS,
+                   drain on a short Metal2 riser with stacked vias to the GBL
+``dummy_slot``     An empty dummy site: the tied gate line and the source rail only
+``tap_top``        The substrate tie strip above the dummy sites
+``edge_row``,      Left edge of a row pair, a switch site, a dummy site and the top tie: the poly
+``edge_site``,     lines end in a poly contact and a Metal1 strap that carries the port label,
+``edge_dummy``,    the dummy gate lines are tied to VSS, and the leftmost VSS track gets its vias
+``edge_tap``
+=================  ===========================================================================
+
+Rows are drawn in mirrored pairs. The odd row is the even row's cell flipped about the shared
+source, so the source contact, rail and VSS via of the two cells overlap exactly and every drain
+stays the cell's own. A drain via can therefore never program two rows.
+
+Pitches and size
+----------------
+
+The row pitch is 0.765 um, 1.53 um a pair. Along a pair we need the drain contact's 0.07 um
+enclosure in Activ (Cnt.c), the 0.16 um contact (Cnt.a), 0.11 um from contact to gate (Cnt.f), the
+0.13 um gate, the shared source with a contact 0.11 um from each gate, the second gate and drain,
+and then the 0.21 um Activ space (Act.b) before the next pair.
+
+The column pitch is 0.82 um. On Metal3 each column holds its GBL (0.20 um, M3.a) and one grounded
+shield track, each 0.21 um from the next (M3.b). Metal2 holds the local bitline over the cells and a
+VSS track between columns at the same widths and spaces, and the 0.30 um Activ of a cell leaves
+0.52 um to the next column.
+
+Each switch site adds 2.45 um and each dummy site 1.02 um, with 0.8 um for the top tie strip. The
+strip measures 5.17 um by 116.68 um (603.24 um\ :sup:`2`, from ``signoff run signoff/strip.toml``).
+The GBLs and the shields run the full height on Metal3, and the Metal2 VSS tracks stop at each
+switch site, where they join the shields through Via2 so the GBL pad can be 0.5 um wide.
+Substrate ties sit in every switch site and above the dummy sites, so no NMOS is more than about
+12 um from a tie (LU.b allows 20 um).
+
+Results
+-------
+
+``signoff run signoff/strip.toml`` ends SIGNOFF PASS in 56 s on this machine: KLayout DRC clean and
+LVS matched on all twelve strips, the planted fault caught, and the coupling row met.
+
+The coupling bench (``benches/coupling.sp``) uses the X8 strip. Its victim is segmented and has no
+dummy, so its selected load is the bare GBL, which is the lightest victim of any image and gives
+the largest ratio. The victim is precharged by a kit PMOS and released, then each neighbouring
+GBL in turn is pulled down by a kit NMOS, and the ratio is the victim's drop over the aggressor's.
+
+===========  ==============  ===============  =============
+Corner       Left (GBL2)     Right (GBL4)     Limit
+===========  ==============  ===============  =============
+tt           0.0049          0.0049           0.10 a side
+slow         0.0049          0.0049           0.10 a side
+fast         0.0050          0.0050           0.10 a side
+===========  ==============  ===============  =============
+
+These are from ``signoff sim signoff/strip.toml coupling`` at each corner, extracted. The shields
+leave only about 0.12 fF between neighbouring GBLs and 0.05 fF from a GBL to each neighbour's
+segment.
+
+The same extraction gives each GBL about 52 fF to VSS, against the 9 fF of wire that the schematic
+assumed. Nearly all of it is Metal3 sidewall to the two shields at minimum space, which Magic's
+extraction rules put at about 0.23 fF/um a side. The 0-reads therefore swing less, and at slow
+1.08 V SM0 falls from about 670 mV to about 68 mV (table below, from ``signoff sim
+signoff/arisegrom.toml BENCH --corner slow --at vdd=1.08`` on the extracted strips, schematic for
+the rest of the slice). A wider pitch would trade area for swing, since shields 0.30 um away would
+cut the sidewall to about 0.15 fF/um a side.
+
+.. include:: strip_layout_runs.inc
+
+Failures met
+------------
+
+**Metal2 gap at the dummy sites.** The first dummy's Metal2 riser started at its cell edge, 0.11 um
+from the end of segment 7's local bitline (M2.b needs 0.21 um). The riser now starts 0.11 um into its
+own cell and runs 0.11 um into the next, so a lone riser still meets the Metal2 area rule.
+
+**Poly overhang at the right edge.** The 0.6 um switch and dummy devices of the last column had
+only 0.11 um of poly past Activ (Gat.c needs 0.18 um), because the poly of each tile ends at the
+column edge. The script paints short poly end caps on the select and dummy gate lines.
+
+**Odd dummy counts.** Dummies first shared a source in pairs like the bit cells. With seven
+dummies the last pair was half filled, and its source diffusion came 0.04 um from the empty
+neighbour's gate line (Gat.d needs 0.07 um). Each dummy site now has its own source.
+
+**Port labels on space.** Labels placed in the top cell over a tile's metal were moved to space by
+Magic, so they named no net. The script paints a small piece of the label's layer under each label.
+
+**Victim not yet precharged.** The first coupling bench released the victim at 1 ns, when the
+55 fF GBL had reached only 0.78 V at slow through the macro's 0.5 um precharge PMOS. The lines
+now precharge for 4 ns, and the victim drifts about 0.03 mV while the drops are about 5 mV.

@@ -17,7 +17,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (`cparasitic`), not from an extracted layout, which is not drawn yet. The table comes from the whole `signoff run signoff/arisegrom.toml` that CI ran on clean clones of commits ea2a0ec and 2b8e2d4, which gave the same figures (SIGNOFF OPEN, every miss on the pending list); the X4 detail row comes from `signoff sim signoff/arisegrom.toml xcase4 --corner slow` on the same benches.
+The strip of five columns is now drawn in Magic and extracted (`doc/strip_layout.rst`), and every bench simulates the extracted strip inside the schematic slice. The table below predates it: its figures are from the schematic with estimated wire loads (`cparasitic`). The table comes from the whole `signoff run signoff/arisegrom.toml` that CI ran on clean clones of commits ea2a0ec and 2b8e2d4, which gave the same figures (SIGNOFF OPEN, every miss on the pending list); the X4 detail row comes from `signoff sim signoff/arisegrom.toml xcase4 --corner slow` on the same benches.
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
@@ -42,15 +42,16 @@ Two commands do all the set-up on a machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the built-in default image (`tests/cases/default.hex`) and the test images, builds the slice and sequencer netlists, and reads the default image back at the typical corner |
+| `make` | compiles the built-in default image (`tests/cases/default.hex`) and the test images, draws their strips in Magic, builds the slice and sequencer netlists, and reads the default image back at the typical corner |
 | `make test` | builds the same and runs the tests (compiler, stimulus, sequencer against its transistor netlist) |
 
-The project needs ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
+The project needs ngspice, Magic, Yosys (with `read_slang`), Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
+| `layout/` | the hand-drawn unit cells of the strip and the Magic script that tiles them from the via map |
 | `cells/` | leaf blocks, one SPICE subcircuit a file, with the reason for each size beside the device |
 | `romc/` | the ROM compiler (image check, segmentation, dummies, via map, column report, strip netlist, read plans) |
 | `rtl/`, `flow/` | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
