@@ -90,7 +90,25 @@ signoff/arisegrom.toml BENCH --corner slow --at vdd=1.08`` on the extracted stri
 the rest of the slice). A wider pitch would trade area for swing, since shields 0.30 um away would
 cut the sidewall to about 0.15 fF/um a side.
 
-.. include:: strip_layout_runs.inc
+=======  ========  ========  ==============  =========  =======
+Bench    SM0 (mV)  SM1 (mV)  Aggressor (mV)  Wrong      Run (s)
+=======  ========  ========  ==============  =========  =======
+xcase1   67.8      293.6     570.1           0          130
+xcase2   67.8      277.6     568.2           0          135
+xcase3   67.7      248.0     567.6           0          137
+xcase4   68.5      293.5     601.6           0          129
+xcase5   68.5      277.3     599.9           0          158
+xcase6   68.5      247.0     600.1           0          134
+xcase7   57.6      293.5     537.9           0          337
+xcase8   57.6      277.7     536.5           0          171
+xcase9   57.6      247.4     536.8           0          291
+=======  ========  ========  ==============  =========  =======
+
+Every read is correct and the wordline window stays at 1.01 ns, but X7 to X9 miss the 60 mV margin
+at slow. Their first 0-read is on column 121, which carries seven dummies that the compiler placed
+for a 9 fF GBL. With the extracted GBL those dummies are no longer needed, and SM1 is now four
+times SM0, so the element table's refit and one re-centring of VOFF are the fixes, and the three
+rows are on the pending list until then. The run times are for two runs at once on this machine.
 
 Failures met
 ------------
