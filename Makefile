@@ -36,14 +36,15 @@ CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/st
 	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc
 
 # Drawn strips, one leaf cell an image, tiled by Magic from the via map
+# Magic exits 0 after a script error, so the rule checks that the cell was written.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STRIP_IMAGES := $(XCASES) mismatch default allzero
 build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildcard layout/*.mag)
 	@mkdir -p build/layout
+	@rm -f $@
 	STRIP_VIAMAP=$< STRIP_NAME=rom_strip_$* STRIP_OUT=build/layout \
-		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/strip.tcl > build/layout/rom_strip_$*.log 2>&1 \
-		|| { cat build/layout/rom_strip_$*.log; exit 1; }
-	@test -f $@
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/strip.tcl < /dev/null > build/layout/rom_strip_$*.log 2>&1 \
+		&& test -f $@ || { cat build/layout/rom_strip_$*.log; exit 1; }
 
 layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
 
