@@ -62,8 +62,9 @@ Substrate ties sit in every switch site and above the dummy sites, so no NMOS is
 Results
 -------
 
-``signoff run signoff/strip.toml`` ends SIGNOFF PASS in 56 s on this machine: KLayout DRC clean and
-LVS matched on all twelve strips, the planted fault caught, and the coupling row met.
+``signoff run signoff/strip.toml`` ends SIGNOFF PASS in 56 s on this machine, and in 74 s with
+``-j 1`` on a fresh clone: KLayout DRC clean and LVS matched on all twelve strips, the planted fault
+caught by LVS, and the coupling row met.
 
 The coupling bench (``benches/coupling.sp``) uses the X8 strip. Its victim is segmented and has no
 dummy, so its selected load is the bare GBL, which is the lightest victim of any image and gives
@@ -79,8 +80,8 @@ fast         0.0050          0.0050           0.10 a side
 ===========  ==============  ===============  =============
 
 These are from ``signoff sim signoff/strip.toml coupling`` at each corner, extracted. The shields
-leave only about 0.12 fF between neighbouring GBLs and 0.05 fF from a GBL to each neighbour's
-segment.
+leave only about 0.12 fF between neighbouring GBLs and 0.05 fF from a GBL to each segment of a
+neighbour.
 
 The same extraction gives each GBL about 52 fF to VSS, against the 9 fF of wire that the schematic
 assumed. Nearly all of it is Metal3 sidewall to the two shields at minimum space, which Magic's
@@ -109,6 +110,10 @@ at slow. Their first 0-read is on column 121, which carries seven dummies that t
 for a 9 fF GBL. With the extracted GBL those dummies are no longer needed, and SM1 is now four
 times SM0, so the element table's refit and one re-centring of VOFF are the fixes, and the three
 rows are on the pending list until then. The run times are for two runs at once on this machine.
+
+The column bench on the extracted all-zero strip gives 1.00 mW of scaled read power at tt
+(0.665 mW on the schematic) and 8.03 uA of scaled standby leakage at fast (7.96 uA), both within
+the specification (``signoff sim signoff/arisegrom.toml column`` at each corner, 189 s and 171 s).
 
 Failures met
 ------------
