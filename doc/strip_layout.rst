@@ -64,7 +64,10 @@ Results
 
 ``signoff run signoff/strip.toml`` ends SIGNOFF PASS in 56 s on this machine, and in 74 s with
 ``-j 1`` on a fresh clone: KLayout DRC clean and LVS matched on all twelve strips, the planted fault
-caught by LVS, and the coupling row met.
+caught by LVS, and the coupling row met. The planted fault
+(``tests/faults/strip_rows_swapped_in_pair.patch``) makes the script take each mirrored cell's bit
+from the other row of its pair, and LVS finds the local bitlines of ``rom_strip_default`` wired
+differently from its netlist.
 
 The coupling bench (``benches/coupling.sp``) uses the X8 strip. Its victim is segmented and has no
 dummy, so its selected load is the bare GBL, which is the lightest victim of any image and gives
