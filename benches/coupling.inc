@@ -19,8 +19,8 @@ xpre5 GBL5 0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xdis2 GBL2 dis2 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdis4 GBL4 dis4 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* gate drive through 100 ohm with 50 ps edges: the lines precharge for 4 ns, which the 55 fF extracted GBL
-* needs at slow, then the victim is released and each aggressor steps in turn
+* gate drive through 100 ohm with 50 ps edges: the lines precharge for 4 ns, which the extracted GBL needs
+* at slow, then the victim is released and each aggressor steps in turn
 vpre3 pre3_src 0 pwl(0 0 4n 0 4.05n {vdd})
 vpre2 pre2_src 0 pwl(0 0 5n 0 5.05n {vdd})
 vdis2 dis2_src 0 pwl(0 0 5.1n 0 5.15n {vdd})

@@ -47,13 +47,15 @@ enclosure in Activ (Cnt.c), the 0.16 um contact (Cnt.a), 0.11 um from contact to
 0.13 um gate, the shared source with a contact 0.11 um from each gate, the second gate and drain,
 and then the 0.21 um Activ space (Act.b) before the next pair.
 
-The column pitch is 0.82 um. On Metal3 each column holds its GBL (0.20 um, M3.a) and one grounded
-shield track, each 0.21 um from the next (M3.b). Metal2 holds the local bitline over the cells and a
-VSS track between columns at the same widths and spaces, and the 0.30 um Activ of a cell leaves
-0.52 um to the next column.
+The rules give a column pitch of 0.82 um. On Metal3 each column holds its GBL (0.20 um, M3.a) and
+one grounded shield track, each 0.21 um from the next (M3.b), and Metal2 holds the local bitline
+over the cells and a VSS track between columns at the same widths and spaces. We draw 1.00 um
+instead, so the GBL and its shields are 0.30 um apart. At 0.82 um the extracted GBL was too heavy
+for the 0-reads at slow (see Failures met below), and the 0.18 um costs 18% in width. The 0.30 um
+Activ of a cell leaves 0.70 um to the next column.
 
 Each switch site adds 2.45 um and each dummy site 1.02 um, with 0.8 um for the top tie strip. The
-strip measures 5.17 um by 116.68 um (603.24 um\ :sup:`2`, from ``signoff run signoff/strip.toml``).
+strip measures 6.07 um by 116.68 um (708.25 um\ :sup:`2`, from ``signoff run signoff/strip.toml``).
 The GBLs and the shields run the full height on Metal3, and the Metal2 VSS tracks stop at each
 switch site, where they join the shields through Via2 so the GBL pad can be 0.5 um wide.
 Substrate ties sit in every switch site and above the dummy sites, so no NMOS is more than about
@@ -62,12 +64,11 @@ Substrate ties sit in every switch site and above the dummy sites, so no NMOS is
 Results
 -------
 
-``signoff run signoff/strip.toml`` ends SIGNOFF PASS in 56 s on this machine, and in 74 s with
-``-j 1`` on a fresh clone: KLayout DRC clean and LVS matched on all twelve strips, the planted fault
-caught by LVS, and the coupling row met. The planted fault
-(``tests/faults/strip_rows_swapped_in_pair.patch``) makes the script take each mirrored cell's bit
-from the other row of its pair, and LVS finds the local bitlines of ``rom_strip_default`` wired
-differently from its netlist.
+``signoff run signoff/strip.toml -j 1`` ends SIGNOFF PASS in 76 s on this machine: KLayout DRC
+clean and LVS matched on all twelve strips, the planted fault caught by LVS, and the coupling row
+met. The planted fault (``tests/faults/strip_rows_swapped_in_pair.patch``) makes the script take
+each mirrored cell's bit from the other row of its pair, and LVS finds the local bitlines of
+``rom_strip_default`` wired differently from its netlist.
 
 The coupling bench (``benches/coupling.sp``) uses the X8 strip. Its victim is segmented and has no
 dummy, so its selected load is the bare GBL, which is the lightest victim of any image and gives
@@ -77,49 +78,50 @@ GBL in turn is pulled down by a kit NMOS, and the ratio is the victim's drop ove
 ===========  ==============  ===============  =============
 Corner       Left (GBL2)     Right (GBL4)     Limit
 ===========  ==============  ===============  =============
-tt           0.0049          0.0049           0.10 a side
-slow         0.0049          0.0049           0.10 a side
-fast         0.0050          0.0050           0.10 a side
+tt           0.0042          0.0042           0.10 a side
+slow         0.0042          0.0042           0.10 a side
+fast         0.0043          0.0043           0.10 a side
 ===========  ==============  ===============  =============
 
-These are from ``signoff sim signoff/strip.toml coupling`` at each corner, extracted. The shields
-leave only about 0.12 fF between neighbouring GBLs and 0.05 fF from a GBL to each segment of a
-neighbour.
+These come from the coupling bench of that run, extracted. The shields leave about 0.17 fF
+between neighbouring GBLs, and each GBL has 34 to 38 fF to VSS, nearly all of it Metal3 sidewall
+to its two shields.
 
-The same extraction gives each GBL about 52 fF to VSS, against the 9 fF of wire that the schematic
-assumed. Nearly all of it is Metal3 sidewall to the two shields at minimum space, which Magic's
-extraction rules put at about 0.23 fF/um a side. The 0-reads therefore swing less, and at slow
-1.08 V SM0 falls from about 670 mV to about 68 mV (table below, from ``signoff sim
-signoff/arisegrom.toml BENCH --corner slow --at vdd=1.08`` on the extracted strips, schematic for
-the rest of the slice). A wider pitch would trade area for swing, since shields 0.30 um away would
-cut the sidewall to about 0.15 fF/um a side.
+Every bench of the slice now simulates the extracted strip. The X benches at slow 1.08 V give the
+figures below (``signoff sim signoff/arisegrom.toml BENCH --corner slow --at vdd=1.08 -j 1``,
+extracted strip in the schematic slice, two runs at once).
 
-=======  ========  ========  ==============  =========  =======
-Bench    SM0 (mV)  SM1 (mV)  Aggressor (mV)  Wrong      Run (s)
-=======  ========  ========  ==============  =========  =======
-xcase1   67.8      293.6     570.1           0          130
-xcase2   67.8      277.6     568.2           0          135
-xcase3   67.7      248.0     567.6           0          137
-xcase4   68.5      293.5     601.6           0          129
-xcase5   68.5      277.3     599.9           0          158
-xcase6   68.5      247.0     600.1           0          134
-xcase7   57.6      293.5     537.9           0          337
-xcase8   57.6      277.7     536.5           0          171
-xcase9   57.6      247.4     536.8           0          291
-=======  ========  ========  ==============  =========  =======
+=======  ========  ========  ==============  =====  =======
+Bench    SM0 (mV)  SM1 (mV)  Aggressor (mV)  Wrong  Run (s)
+=======  ========  ========  ==============  =====  =======
+xcase1   229.4     300.7     776.9           0      121
+xcase2   229.5     285.3     775.9           0      120
+xcase3   228.9     261.1     775.2           0      130
+xcase4   243.4     300.6     811.7           0      124
+xcase5   243.5     285.1     810.7           0      124
+xcase6   242.9     260.8     810.7           0      128
+xcase7   115.7     300.8     720.8           0      133
+xcase8   116.1     285.7     719.7           0      125
+xcase9   115.5     261.4     719.6           0      122
+=======  ========  ========  ==============  =====  =======
 
-Every read is correct and the wordline window stays at 1.01 ns, but X7 to X9 miss the 60 mV margin
-at slow. Their first 0-read is on column 121, which carries seven dummies that the compiler placed
-for a 9 fF GBL. With the extracted GBL those dummies are no longer needed, and SM1 is now four
-times SM0, so the element table's refit and one re-centring of VOFF are the fixes, and the three
-rows are on the pending list until then. The run times are for two runs at once on this machine.
-
-The column bench on the extracted all-zero strip gives 1.00 mW of scaled read power at tt
-(0.665 mW on the schematic) and 8.03 uA of scaled standby leakage at fast (7.96 uA), both within
-the specification (``signoff sim signoff/arisegrom.toml column`` at each corner, 189 s and 171 s).
+The wordline window stays at 1.01 ns. X7 to X9 have the smallest SM0 because their first 0-read is
+on column 121, which carries seven dummies that the compiler placed for a 9 fF GBL. The column
+bench on the extracted all-zero strip gives 0.958 mW of scaled read power at tt and 8.05 uA of
+scaled standby leakage at fast, both within the specification (``signoff sim
+signoff/arisegrom.toml column`` at each corner, 174 s and 167 s).
 
 Failures met
 ------------
+
+**Heavy GBL at the rules' pitch.** The first strip was drawn at 0.82 um, with the shields 0.21 um
+from each GBL. Its extraction gave each GBL about 52 fF to VSS against the 9 fF of wire that the
+schematic assumed, because Magic's rules put Metal3 sidewall at about 0.23 fF/um a side at that
+space. The 0-reads then swung less, and at slow 1.08 V SM0 fell from about 670 mV on the schematic
+to 67.7 to 68.5 mV on X1 to X6 and 57.6 mV on X7 to X9, under the 60 mV of the specification. Two
+mismatch samples gave SM0 of 38.5 and 93.6 mV. The same benches as above ran on that strip. At
+1.00 um the shields are 0.30 um away, the sidewall drops to about 0.15 fF/um a side, and X8 gives
+116.1 mV.
 
 **Metal2 gap at the dummy sites.** The first dummy's Metal2 riser started at its cell edge, 0.11 um
 from the end of segment 7's local bitline (M2.b needs 0.21 um). The riser now starts 0.11 um into its
@@ -137,5 +139,6 @@ neighbour's gate line (Gat.d needs 0.07 um). Each dummy site now has its own sou
 Magic, so they named no net. The script paints a small piece of the label's layer under each label.
 
 **Victim not yet precharged.** The first coupling bench released the victim at 1 ns, when the
-55 fF GBL had reached only 0.78 V at slow through the macro's 0.5 um precharge PMOS. The lines
-now precharge for 4 ns, and the victim drifts about 0.03 mV while the drops are about 5 mV.
+55 fF GBL of the 0.82 um strip had reached only 0.78 V at slow through the macro's 0.5 um
+precharge PMOS. The lines now precharge for 4 ns, and the victim drifts about 0.03 mV while the
+coupled drops are about 4.5 mV.

@@ -3,10 +3,10 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << poly >>
-rect -82 89 82 115
+rect -100 89 100 115
 << metal1 >>
-rect -82 137 82 169
-rect 53 132 111 174
+rect -100 137 100 169
+rect 71 132 129 174
 << via1 >>
-rect 62 133 102 173
+rect 80 133 120 173
 << end >>

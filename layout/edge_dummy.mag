@@ -3,13 +3,13 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << poly >>
-rect -210 89 -82 115
-rect -210 72 -150 132
+rect -228 89 -100 115
+rect -228 72 -168 132
 << pc >>
-rect -196 86 -164 118
+rect -214 86 -182 118
 << metal1 >>
-rect -206 86 -110 174
-rect -111 132 -53 174
+rect -224 86 -128 174
+rect -129 132 -71 174
 << via1 >>
-rect -102 133 -62 173
+rect -120 133 -80 173
 << end >>

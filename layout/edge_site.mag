@@ -3,20 +3,20 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << poly >>
-rect -210 264 -82 290
-rect -210 247 -150 307
-rect -210 366 -82 392
-rect -210 349 -150 409
+rect -228 264 -100 290
+rect -228 247 -168 307
+rect -228 366 -100 392
+rect -228 349 -168 409
 << pc >>
-rect -196 261 -164 293
-rect -196 363 -164 395
+rect -214 261 -182 293
+rect -214 363 -182 395
 << metal1 >>
-rect -267 261 -154 293
-rect -267 363 -154 395
-rect -111 65 -53 107
+rect -285 261 -172 293
+rect -285 363 -172 395
+rect -129 65 -71 107
 << via1 >>
-rect -102 66 -62 106
+rect -120 66 -80 106
 << via2 >>
-rect -102 66 -62 106
-rect -102 429 -62 469
+rect -120 66 -80 106
+rect -120 429 -80 469
 << end >>

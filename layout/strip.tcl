@@ -7,7 +7,7 @@ set name $env(STRIP_NAME)
 set out_dir $env(STRIP_OUT)
 
 # Geometry, in internal units of 5 nm
-set pitch 164
+set pitch 200
 set pair_height 306
 set site_height 490
 set tap_height 160
@@ -181,13 +181,13 @@ for {set segment 0} {$segment < $segments} {incr segment} {
     for {set pair 0} {$pair < $rows_per_segment / 2} {incr pair} {
         set row [expr {$segment * $rows_per_segment + 2 * $pair}]
         set y [expr {$base + $pair * $pair_height}]
-        port_label WL$row metal1 -210 [expr {$y + 102}]
-        port_label WL[expr {$row + 1}] metal1 -210 [expr {$y + 204}]
+        port_label WL$row metal1 -228 [expr {$y + 102}]
+        port_label WL[expr {$row + 1}] metal1 -228 [expr {$y + 204}]
     }
 }
 foreach base $site_base site {0 1 2 3} {
-    port_label SS[expr {2 * $site}] metal1 -210 [expr {$base + 277}]
-    port_label SS[expr {2 * $site + 1}] metal1 -210 [expr {$base + 379}]
+    port_label SS[expr {2 * $site}] metal1 -228 [expr {$base + 277}]
+    port_label SS[expr {2 * $site + 1}] metal1 -228 [expr {$base + 379}]
 }
 
 file mkdir $out_dir

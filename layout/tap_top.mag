@@ -3,14 +3,14 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << psd >>
-rect -82 56 82 116
+rect -100 56 100 116
 << psc >>
 rect -16 70 16 102
 << metal1 >>
-rect -82 70 82 102
-rect 53 65 111 107
+rect -100 70 100 102
+rect 71 65 129 107
 << via1 >>
-rect 62 66 102 106
+rect 80 66 120 106
 << via2 >>
-rect 62 66 102 106
+rect 80 66 120 106
 << end >>
