@@ -51,7 +51,7 @@ The rules give a column pitch of 0.82 um. On Metal3 each column holds its GBL (0
 one grounded shield track, each 0.21 um from the next (M3.b), and Metal2 holds the local bitline
 over the cells and a VSS track between columns at the same widths and spaces. We draw 1.00 um
 instead, so the GBL and its shields are 0.30 um apart. At 0.82 um the extracted GBL was too heavy
-for the 0-reads at slow (see Failures met below), and the 0.18 um costs 18% in width. The 0.30 um
+for the 0-reads at slow (see Failures met below), and the 0.18 um costs 22% in array width. The 0.30 um
 Activ of a cell leaves 0.70 um to the next column.
 
 Each switch site adds 2.45 um and each dummy site 1.02 um, with 0.8 um for the top tie strip. The
@@ -110,6 +110,12 @@ on column 121, which carries seven dummies that the compiler placed for a 9 fF G
 bench on the extracted all-zero strip gives 0.958 mW of scaled read power at tt and 8.05 uA of
 scaled standby leakage at fast, both within the specification (``signoff sim
 signoff/arisegrom.toml column`` at each corner, 174 s and 167 s).
+
+SM0 is now the smaller margin and depends on how far the cell discharges the GBL, so it moves with
+cell mismatch. Two samples of the mismatch bench (``--samples 2``, 253 s) read correctly with SM0
+of 82.8 and 143.7 mV and SM1 near 285 mV. Two samples say little about sigma, but a spread like
+this would miss the 0.25 bound on sigma over mean unless the mean margin rises, which a VOFF
+re-centred between SM0 and SM1 would give. The 40-sample run was not made here.
 
 Failures met
 ------------
