@@ -1,0 +1,23 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< psd >>
+rect -100 56 100 116
+<< poly >>
+rect -100 264 100 290
+rect -100 366 100 392
+<< psc >>
+rect -16 70 16 102
+<< metal1 >>
+rect -100 70 100 102
+rect 71 65 129 107
+<< metal2 >>
+rect -20 0 20 490
+<< via1 >>
+rect 80 66 120 106
+<< via2 >>
+rect 80 66 120 106
+rect 80 429 120 469
+rect -20 308 20 348
+<< end >>
