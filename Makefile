@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arisegrom.toml
 XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
 
-.PHONY: all build netlists readback test signoff clean cases
+.PHONY: all build netlists readback test signoff clean cases reference
 all: readback
 
 include flow/sequencer.mk
@@ -29,8 +29,10 @@ build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.
 build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --standby
 
-build/slice/rom_slice.sp: netlist/make_slice.py
-	$(PYTHON) netlist/make_slice.py $@
+# Every row that a plan reads gets its full wordline driver in the slice; the others are stand-ins
+PLANS := $(foreach c,$(XCASES) mismatch default,build/cases/$(c)/plan.inc) benches/column_plan.inc
+build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp $(PLANS)
+	$(PYTHON) netlist/make_slice.py $@ --plans $(PLANS)
 
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp) \
 	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc
@@ -41,6 +43,22 @@ build: netlists $(CASE_FILES)
 # The built-in default image, read back at the typical corner
 readback: build
 	$(SIGNOFF) sim $(CONFIG) readback --corner tt
+
+# Reference figures, outside CI: the benches as they ran before the stand-ins and the read benches' solver,
+# in a copy under build/reference with every wordline driver and amplifier as its own instance
+REFERENCE_BENCHES ?= xcase4 xcase6 mismatch readback
+REFERENCE_CORNER ?= slow
+REFERENCE_AT ?= --at vdd=1.08
+reference: build
+	rm -rf build/reference
+	mkdir -p build/reference/build
+	cp -rp benches cells signoff tests build/reference/
+	cp -rp build/cases build/sequencer build/reference/build/
+	$(PYTHON) netlist/make_slice.py build/reference/build/slice/rom_slice.sp --full
+	echo "* reference: the configuration's solver options alone" > build/reference/benches/solver.inc
+	cd build/reference && for bench in $(REFERENCE_BENCHES); do \
+	  /usr/bin/time -f "$$bench took %e s" $(SIGNOFF) sim signoff/arisegrom.toml $$bench -j 1 \
+	    --samples $$(test $$bench = mismatch && echo 2 || echo 0) --corner $(REFERENCE_CORNER) $(REFERENCE_AT) || exit 1; done
 
 # Regenerate the committed images (tests compare them)
 cases:

@@ -1,4 +1,5 @@
 * Three reads of a crosstalk or mismatch image: margins, aggressor swing and wordline window
+.include benches/solver.inc
 .save v(DOUT) v(xslice.sae) v(xslice.sa_in) v(xslice.sa_inn) v(xslice.gbl2) v(xslice.gbl3) v(xslice.gbl4) v(xslice.wlf40)
 .tran 0.2n {stimulus_end}
 

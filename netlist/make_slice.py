@@ -2,12 +2,20 @@
 
 import argparse
 import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+CELLS = HERE.parent / "cells"
+sys.path.insert(0, str(HERE.parent / "benches"))
+from stimulus import PlanError, read_plan  # noqa: E402
 
 ROWS = 128
 COLUMNS = 128
 STRIP = (1, 2, 3, 4, 5)
 QUIET = (0, 6, 7)
 BITS = 16
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Device widths of the leaf cells that the slice repeats as merged gate loads (um)
 CELL_WIDTH = 0.3
@@ -16,6 +24,9 @@ PRECHARGE_WIDTH = 0.5
 MUX_NMOS_WIDTH = 0.15
 MUX_PMOS_WIDTH = 0.4
 NAND3_GATE = (1.0, 0.6)
+# One cell gate at 0 V, the level of an unselected wordline: 123 gates gave 33.8, 35.0 and 36.0 fF at
+# ss 0 C, tt 27 C and ff 105 C in an AC run of the kit model (benches/idle_gate.sp)
+IDLE_CELL_GATE_FF = 0.285
 
 # Estimated wire loads (fF per um) and lengths (um)
 WIRE_FF_PER_UM = 0.1
@@ -25,6 +36,94 @@ ARRAY_WIDTH = COLUMNS * COLUMN_PITCH
 ARRAY_HEIGHT = ROWS * ROW_PITCH
 # Metal1 over a half array, 0.16 um wide at about 0.11 ohm a square; the kit has no metal resistor model
 HALF_ROW_OHMS = 35
+
+
+class CellError(Exception):
+    pass
+
+
+def read_cell(path, name):
+    """The ports and element lines of one subcircuit in a cell file, comments and continuations removed."""
+    lines, body, ports = [], None, None
+    for raw in path.read_text().splitlines():
+        text = raw.split("$", 1)[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+        elif text.strip() and not text.lstrip().startswith("*"):
+            lines.append(text.strip())
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, body = words[2:], []
+        elif words[0].lower() == ".ends" and body is not None:
+            return ports, body
+        elif body is not None:
+            body.append(words)
+    raise CellError(f"{path}: no complete subcircuit {name}")
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def merged_cell(path, name, copies):
+    """A subcircuit that stands for `copies` instances of one cell whose inputs are all equal.
+
+    Every MOS gets m (the kit's device scales current, charge, junctions and mismatch with it),
+    each cparasitic is scaled, and each MIM capacitor is repeated."""
+    ports, body = read_cell(path, name)
+    merged_name = f"{name}_x{copies}"
+    lines = [f".subckt {merged_name} {' '.join(ports)}"]
+    for words in body:
+        plain = [word for word in words if "=" not in word]
+        values = parameters(words)
+        model = plain[-1]
+        if model in DEVICES:
+            values["m"] = str(int(values.get("m", "1")) * copies)
+            lines.append(" ".join(plain + [f"{key}={value}" for key, value in values.items()]))
+        elif model == "cparasitic":
+            farads = re.fullmatch(r"([\d.]+)f", values.get("c", ""))
+            if not farads:
+                raise CellError(f"{path}: {words[0]} has no capacitance in fF")
+            lines.append(" ".join(plain) + f" c={float(farads[1]) * copies:.4g}f")
+        elif model == "cap_cmim":
+            for copy in range(copies):
+                lines.append(" ".join([f"{plain[0]}_{copy}"] + plain[1:] + [word for word in words if "=" in word]))
+        else:
+            raise CellError(f"{path}: {name} holds {words[0]} ({model}), which the merge does not handle")
+    lines.append(f".ends {merged_name}")
+    return merged_name, lines
+
+
+def driver_stand_in(path):
+    """The devices of the wordline driver sorted by what each does in an unselected row:
+    gates on PA, PB or PCW load those lines, and the output pair holds or leaks the wordline."""
+    ports, body = read_cell(path, "wl_driver")
+    inputs = {port: [] for port in ("PA", "PB", "PCW")}
+    hold, leak = [], []
+    for words in body:
+        plain = [word for word in words if "=" not in word]
+        if len(plain) != 6 or plain[-1] not in DEVICES:
+            raise CellError(f"{path}: {words[0]} is not a kit MOS")
+        drain, gate, source = plain[1:4]
+        device = (plain[-1], parameters(words))
+        if gate in inputs:
+            inputs[gate].append(device)
+        elif "WL" in (drain, source):
+            (hold if plain[-1] == "sg13_lv_nmos" else leak).append(device)
+        elif gate != "wlb" and "wlb" not in (drain, source):
+            raise CellError(f"{path}: {words[0]} fits no part of the stand-in")
+    if len(hold) != 1 or len(leak) != 1:
+        raise CellError(f"{path}: the wordline inverter is not one NMOS and one PMOS")
+    return inputs, hold[0], leak[0]
+
+
+def device_line(name, drain, gate, source, bulk, device, copies=1, **changes):
+    model, values = device
+    values = dict(values, **changes)
+    if copies > 1:
+        values["m"] = str(int(values.get("m", "1")) * copies)
+    return f"x{name} {drain} {gate} {source} {bulk} {model} " + " ".join(f"{key}={value}" for key, value in values.items())
 
 
 def wire(name, node, length_um):
@@ -37,17 +136,45 @@ def gate_load(name, node, kind, fingers, width, rail):
     return f"xg{name} {rail} {node} {rail} {rail} {device} w={fingers * width:.4g}u l=0.13u ng={fingers}"
 
 
-def row_lines():
+def row_lines(driven):
+    """Full drivers on the rows that a bench reads; every other row is a stand-in that holds its wordline low.
+
+    A stand-in row keeps its own wordline node, wire and cell gates (the strip's cells couple to it) and the
+    driver's pull-down. Its line never leaves 0 V, so the other columns' cell gates are their capacitance there. The driver's input gates are merged onto PA, PB and PCW, and its off pull-ups into
+    one device for their leakage."""
     lines = ["* wordline drivers and lines"]
+    inputs, hold, leak = driver_stand_in(CELLS / "wl_driver.sp")
+    idle = [row for row in range(ROWS) if row not in driven]
     for row in range(ROWS):
         segment, within = divmod(row, 16)
         pa, pb = within % 4, within // 4
-        lines.append(f"xwld{row} pa{pa} pb{pb} pcw{segment} wl{row} VDD_ROW VSS wl_driver")
-        lines.append(wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2))
-        lines.append(gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"))
-        lines.append(f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}")
-        lines.append(wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2))
-        lines.append(gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - len(STRIP), CELL_WIDTH, "VSS"))
+        if row in driven:
+            lines += [f"xwld{row} pa{pa} pb{pb} pcw{segment} wl{row} VDD_ROW VSS wl_driver",
+                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2),
+                      gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
+                      f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
+                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2),
+                      gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - len(STRIP), CELL_WIDTH, "VSS")]
+        else:
+            lines += [device_line(f"wlh{row}", f"wl{row}", "VDD_ROW", "VSS", "VSS", hold),
+                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2),
+                      f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
+                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2),
+                      f"xgwlf{row} wlf{row} VSS cparasitic c={(COLUMNS - len(STRIP)) * IDLE_CELL_GATE_FF:.4g}f"]
+    if not idle:
+        return lines
+
+    lines.append("* stand-in rows: driver input gates on the predecoded lines, and the off pull-ups' leakage")
+    for port, devices in inputs.items():
+        for line in range({"PA": 4, "PB": 4, "PCW": 8}[port]):
+            rows = [row for row in idle if line == {"PA": row % 4, "PB": row % 16 // 4, "PCW": row // 16}[port]]
+            for index, device in enumerate(devices):
+                rail = "VSS" if device[0] == "sg13_lv_nmos" else "VDD_ROW"
+                if rows:
+                    lines.append(device_line(f"gi{port.lower()}{line}_{index}", rail, f"{port.lower()}{line}", rail, rail,
+                                             device, copies=len(rows)))
+    # The wordlines of the stand-in rows sit at VSS, so each off pull-up sees the full supply across it.
+    lines.append(device_line("wlleak", "VSS", "VDD_ROW", "VDD_ROW", "VDD_ROW", leak, copies=len(idle)))
     return lines
 
 
@@ -131,7 +258,7 @@ def column_lines():
     return lines
 
 
-def bit_lines():
+def bit_lines(full):
     gbl = " ".join(f"gbl{i}" for i in range(8))
     ysel = " ".join(f"ysel{i}" for i in range(8))
     ysel_n = " ".join(f"yseln{i}" for i in range(8))
@@ -140,37 +267,77 @@ def bit_lines():
              "xsa sa_in sa_inn sae outp outn vref VDD_BIT VSS sense_amp",
              "* SA_IN route, matched to the INN wire inside the amplifier",
              "xwsa sa_in VSS cparasitic c=1f",
-             "xlatch outp outn RST_N DOUT VDD_BIT VSS out_latch",
-             "* the other fifteen amplifiers on SAE and VREF, each on a precharged quiet line"]
-    for bit in range(BITS - 1):
-        lines += [f"xpq{bit} qin{bit} start VDD_LOAD precharge",
-                  f"xwqin{bit} qin{bit} VSS cparasitic c=15f",
-                  f"xsaq{bit} qin{bit} qinn{bit} sae qoutp{bit} qoutn{bit} vref VDD_LOAD VSS sense_amp",
-                  f"xwqop{bit} qoutp{bit} VSS cparasitic c=2f",
-                  f"xwqon{bit} qoutn{bit} VSS cparasitic c=2f"]
+             "xlatch outp outn RST_N DOUT VDD_BIT VSS out_latch"]
+    quiet = BITS - 1
+    if full:
+        lines.append("* the other fifteen amplifiers on SAE and VREF, each on a precharged quiet line")
+        for bit in range(quiet):
+            lines += [f"xpq{bit} qin{bit} start VDD_LOAD precharge",
+                      f"xwqin{bit} qin{bit} VSS cparasitic c=15f",
+                      f"xsaq{bit} qin{bit} qinn{bit} sae qoutp{bit} qoutn{bit} vref VDD_LOAD VSS sense_amp",
+                      f"xwqop{bit} qoutp{bit} VSS cparasitic c=2f",
+                      f"xwqon{bit} qoutn{bit} VSS cparasitic c=2f"]
+    else:
+        lines += ["* the other fifteen amplifiers on SAE and VREF, each on a precharged quiet line; all fifteen see the",
+                  "* same inputs, so they are one merged copy with every device, wire and capacitor taken fifteen times",
+                  f"xpq qin start VDD_LOAD precharge_x{quiet}",
+                  f"xwqin qin VSS cparasitic c={15 * quiet}f",
+                  f"xsaq qin qinn sae qoutp qoutn vref VDD_LOAD VSS sense_amp_x{quiet}",
+                  f"xwqop qoutp VSS cparasitic c={2 * quiet}f",
+                  f"xwqon qoutn VSS cparasitic c={2 * quiet}f"]
     lines += ["* VREF decoupling on the macro",
               "xvref vref VSS cap_cmim w=25u l=25u",
               wire("vref", "vref", ARRAY_WIDTH)]
     return lines
 
 
-def slice_netlist():
+def merged_cells(full):
+    if full:
+        return []
+    lines = ["* merged stand-ins, written from the cells"]
+    for cell in ("precharge", "sense_amp"):
+        lines += merged_cell(CELLS / f"{cell}.sp", cell, BITS - 1)[1] + [""]
+    return lines
+
+
+def slice_netlist(driven, full):
     address = " ".join(f"A{i}" for i in range(10))
     body = [f".subckt rom_slice CLK CE RST_N {address} vref DOUT VDD_STRIP VDD_BIT VDD_ROW VDD_LOGIC VDD_LOAD VQUIET VSS"]
-    for part in (control_lines, predecoder_lines, row_lines, replica_lines, column_lines, bit_lines):
+    for part in (control_lines, predecoder_lines, lambda: row_lines(driven), replica_lines, column_lines, lambda: bit_lines(full)):
         body += [""] + part()
     body.append(".ends rom_slice")
     head = ["* rom_slice, generated by netlist/make_slice.py; do not edit"]
-    return "\n".join(head + body) + "\n"
+    return "\n".join(head + merged_cells(full) + body) + "\n"
 
 
-def main():
+def read_rows(plans):
+    rows = set()
+    for plan in plans:
+        reads, _ = read_plan(plan)
+        rows.update(row for row, _, _ in reads)
+    return rows
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=pathlib.Path)
-    output = parser.parse_args().output
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(slice_netlist())
+    parser.add_argument("--plans", nargs="*", default=[], help="read plans; each row that one reads gets its full driver")
+    parser.add_argument("--full", action="store_true",
+                        help="every row's driver and every amplifier as its own instance, with no stand-in")
+    args = parser.parse_args(argv)
+    try:
+        driven = set(range(ROWS)) if args.full else read_rows(args.plans)
+        text = slice_netlist(driven, args.full)
+    except (PlanError, CellError, OSError) as error:
+        print(f"make_slice: {error}", file=sys.stderr)
+        return 2
+    if not driven:
+        print("make_slice: no read plan names a row, so no wordline could rise; give --plans or --full", file=sys.stderr)
+        return 2
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
