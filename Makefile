@@ -28,6 +28,9 @@ build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.
 	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4
 build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --standby
+# The dummy-heavy X7 image's own reads at 100 MHz, then standby
+build/cases/xcase7/standby.inc: build/cases/xcase7/plan.inc benches/stimulus.py
+	$(PYTHON) benches/stimulus.py $< --out $@ --standby
 
 # Every row that a plan reads gets its full wordline driver in the slice; the others are stand-ins
 PLANS := $(foreach c,$(XCASES) mismatch default,build/cases/$(c)/plan.inc) benches/column_plan.inc
@@ -35,7 +38,8 @@ build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_dri
 	$(PYTHON) netlist/make_slice.py $@ --plans $(PLANS)
 
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp) \
-	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc
+	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
+	build/cases/xcase7/standby.inc
 
 netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES)
@@ -46,17 +50,18 @@ readback: build
 
 # Reference figures, outside CI: the benches as they ran before the stand-ins and the read benches' solver,
 # in a copy under build/reference with every wordline driver and amplifier as its own instance
+REFERENCE_DIR ?= build/reference
 REFERENCE_BENCHES ?= xcase4 xcase6 mismatch readback
 REFERENCE_CORNER ?= slow
 REFERENCE_AT ?= --at vdd=1.08
 reference: build
-	rm -rf build/reference
-	mkdir -p build/reference/build
-	cp -rp benches cells signoff tests build/reference/
-	cp -rp build/cases build/sequencer build/reference/build/
-	$(PYTHON) netlist/make_slice.py build/reference/build/slice/rom_slice.sp --full
-	echo "* reference: the configuration's solver options alone" > build/reference/benches/solver.inc
-	cd build/reference && for bench in $(REFERENCE_BENCHES); do \
+	rm -rf $(REFERENCE_DIR)
+	mkdir -p $(REFERENCE_DIR)/build
+	cp -rp benches cells signoff tests $(REFERENCE_DIR)/
+	cp -rp build/cases build/sequencer $(REFERENCE_DIR)/build/
+	$(PYTHON) netlist/make_slice.py $(REFERENCE_DIR)/build/slice/rom_slice.sp --full
+	echo "* reference: the configuration's solver options alone" > $(REFERENCE_DIR)/benches/solver.inc
+	cd $(REFERENCE_DIR) && for bench in $(REFERENCE_BENCHES); do \
 	  /usr/bin/time -f "$$bench took %e s" $(SIGNOFF) sim signoff/arisegrom.toml $$bench -j 1 \
 	    --samples $$(test $$bench = mismatch && echo 2 || echo 0) --corner $(REFERENCE_CORNER) $(REFERENCE_AT) || exit 1; done
 

@@ -10,7 +10,9 @@
 vstrip VDD_STRIP 0 pwl(0 0 {tramp} {vdd})
 vbit VDD_BIT 0 pwl(0 0 {tramp} {vdd})
 vrow VDD_ROW 0 pwl(0 0 {tramp} {vdd})
-vlogic VDD_LOGIC 0 pwl(0 0 {tramp} {vdd})
+* The logic supply's last point only marks the end of the stimulus as a time step, so a window that
+* closes there is not stretched by the long steps of a standby run.
+vlogic VDD_LOGIC 0 pwl(0 0 {tramp} {vdd} {stimulus_end} {vdd})
 vload VDD_LOAD 0 pwl(0 0 {tramp} {vdd})
 vquiet VQUIET 0 pwl(0 0 {tramp} {vdd})
 

@@ -1,4 +1,4 @@
 * Solver of the read benches
-* Trapezoidal integration at reltol 3e-4 gives the read benches the margins and access of gear at 1e-4
+* Trapezoidal integration at reltol 2e-4 gives the read benches the margins and access of gear at 1e-4
 * in about half the time. Gear stays for the long standby run, where trapezoidal steps can ring.
-.options method=trap reltol=3e-4
+.options method=trap reltol=2e-4

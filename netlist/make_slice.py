@@ -23,19 +23,36 @@ SWITCH_WIDTH = 0.6
 PRECHARGE_WIDTH = 0.5
 MUX_NMOS_WIDTH = 0.15
 MUX_PMOS_WIDTH = 0.4
-NAND3_GATE = (1.0, 0.6)
 # One cell gate at 0 V, the level of an unselected wordline: 123 gates gave 33.8, 35.0 and 36.0 fF at
 # ss 0 C, tt 27 C and ff 105 C in an AC run of the kit model (benches/idle_gate.sp)
 IDLE_CELL_GATE_FF = 0.285
 
-# Estimated wire loads (fF per um) and lengths (um)
-WIRE_FF_PER_UM = 0.1
-ROW_PITCH = 0.72
-COLUMN_PITCH = 0.8
+# Drawn pitches of the strip (um), a row pair with shared sources, a switch site, a dummy site and the tap row
+ROW_PITCH = 0.765
+COLUMN_PITCH = 0.82
+SWITCH_SITE_HEIGHT = 2.45
+DUMMY_SITE_HEIGHT = 1.02
+DUMMY_SITES = 8
+TAP_HEIGHT = 0.8
+SEGMENT_HEIGHT = 16 * ROW_PITCH
 ARRAY_WIDTH = COLUMNS * COLUMN_PITCH
-ARRAY_HEIGHT = ROWS * ROW_PITCH
-# Metal1 over a half array, 0.16 um wide at about 0.11 ohm a square; the kit has no metal resistor model
-HALF_ROW_OHMS = 35
+DECODER_HEIGHT = 8 * SEGMENT_HEIGHT + 4 * SWITCH_SITE_HEIGHT
+ARRAY_HEIGHT = DECODER_HEIGHT + DUMMY_SITES * DUMMY_SITE_HEIGHT + TAP_HEIGHT
+
+# Wire capacitance (fF per um) of each kind of line, from the kit's Magic extraction rules (nominal) on
+# three parallel 100 um lines (netlist/wire_rules.tcl); the rules give, in aF, area per um2 and fringe and
+# sidewall numerator per um: Metal1 35.0, 39.6, 28.7; Metal2 18.2, 34.8, 41.0; Metal3 12.0, 31.4, 37.7.
+# The kit's OpenROAD layer values for routed designs are 0.169 (Metal2) and 0.183 (Metal3) fF per um.
+WIRE_FF_PER_UM = {
+    "row": 0.130,      # Metal1 0.16 um strap along a row, neighbours at the row pitch
+    "bitline": 0.448,  # Metal3 0.20 um bitline between grounded Metal3 shields 0.21 um away
+    "route": 0.153,    # Metal2 0.20 um periphery route at twice the minimum pitch
+}
+# Metal1 at 0.110 ohm a square over half a row, 0.16 um wide; the kit has no metal resistor model
+HALF_ROW_OHMS = round(ARRAY_WIDTH / 2 / 0.16 * 0.110)
+# Pulse generator to the predecoder's WLP inputs, and DONE back to the sequencer, beside the decoder
+WLP_LENGTH = 100
+DONE_LENGTH = 100
 
 
 class CellError(Exception):
@@ -126,8 +143,8 @@ def device_line(name, drain, gate, source, bulk, device, copies=1, **changes):
     return f"x{name} {drain} {gate} {source} {bulk} {model} " + " ".join(f"{key}={value}" for key, value in values.items())
 
 
-def wire(name, node, length_um):
-    return f"xw{name} {node} VSS cparasitic c={length_um * WIRE_FF_PER_UM:.3g}f"
+def wire(name, node, length_um, kind):
+    return f"xw{name} {node} VSS cparasitic c={length_um * WIRE_FF_PER_UM[kind]:.3g}f"
 
 
 def gate_load(name, node, kind, fingers, width, rail):
@@ -150,16 +167,16 @@ def row_lines(driven):
         pa, pb = within % 4, within // 4
         if row in driven:
             lines += [f"xwld{row} pa{pa} pb{pb} pcw{segment} wl{row} VDD_ROW VSS wl_driver",
-                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2),
+                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
                       gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
                       f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
-                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2),
+                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
                       gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - len(STRIP), CELL_WIDTH, "VSS")]
         else:
             lines += [device_line(f"wlh{row}", f"wl{row}", "VDD_ROW", "VSS", "VSS", hold),
-                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2),
+                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
                       f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
-                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2),
+                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
                       f"xgwlf{row} wlf{row} VSS cparasitic c={(COLUMNS - len(STRIP)) * IDLE_CELL_GATE_FF:.4g}f"]
     if not idle:
         return lines
@@ -178,33 +195,55 @@ def row_lines(driven):
     return lines
 
 
+def pcw_length(segment):
+    """A PCW line climbs the decoder from the predecoder at row 0 to its segment, then runs past its 16 drivers."""
+    return segment * SEGMENT_HEIGHT + (segment + 1) // 2 * SWITCH_SITE_HEIGHT + SEGMENT_HEIGHT
+
+
+def site_height(segment):
+    """Height of the switch site that segment select SS[segment] crosses, above row 0."""
+    site = segment // 2
+    return (2 * site + 1) * SEGMENT_HEIGHT + site * SWITCH_SITE_HEIGHT
+
+
 def replica_lines():
-    return [
-        "* replica row, loaded like a real one",
-        wire("rpcw", "rpcw", ARRAY_HEIGHT / 8),
-        gate_load("rpcwn", "rpcw", "n", 15, NAND3_GATE[0], "VSS"),
-        gate_load("rpcwp", "rpcw", "p", 15, NAND3_GATE[1], "VDD_ROW"),
+    # The replica PCW carries the longest real PCW's wire and gates, so the replica is never the faster row
+    inputs, _, _ = driver_stand_in(CELLS / "wl_driver.sp")
+    lines = ["* replica row, loaded like the farthest real one",
+             wire("rpcw", "rpcw", pcw_length(7), "route")]
+    for index, device in enumerate(inputs["PCW"]):
+        rail = "VSS" if device[0] == "sg13_lv_nmos" else "VDD_ROW"
+        lines.append(device_line(f"grpcw{index}", rail, "rpcw", rail, rail, device, copies=15))
+    return lines + [
         "xrwld VDD_ROW VDD_ROW rpcw rwl VDD_ROW VSS wl_driver",
-        wire("rwln", "rwl", ARRAY_WIDTH / 2),
+        wire("rwln", "rwl", ARRAY_WIDTH / 2, "row"),
         gate_load("rwln", "rwl", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
         f"rrwl rwl rwlf {HALF_ROW_OHMS}",
-        wire("rwlf", "rwlf", ARRAY_WIDTH / 2),
+        wire("rwlf", "rwlf", ARRAY_WIDTH / 2, "row"),
         gate_load("rwlf", "rwlf", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
         "xpulse start rwlf wlp done VDD_ROW VSS pulse_gen",
+        "* WLP to the predecoder and DONE back to the sequencer, Metal2 beside the decoder",
+        wire("wlp", "wlp", WLP_LENGTH, "route"),
+        wire("done", "done", DONE_LENGTH, "route"),
     ]
 
 
 def predecoder_lines():
     outputs = " ".join([f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)] + [f"pcw{i}" for i in range(8)] + [f"ss{i}" for i in range(8)])
-    lines = ["* predecoders and their lines",
+    lines = ["* predecoders and their lines, Metal2 up the decoder",
              f"xpre {' '.join(f'ra{i}' for i in range(7))} wlp sel_en {outputs} rpcw VDD_ROW VSS row_predecoder"]
-    for name in [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)] + [f"pcw{i}" for i in range(8)]:
-        lines.append(wire(name, name, ARRAY_HEIGHT if name[1] != "c" else ARRAY_HEIGHT / 8))
+    for name in [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)]:
+        lines.append(wire(name, name, DECODER_HEIGHT, "route"))
     for segment in range(8):
-        lines.append(wire(f"ssn{segment}", f"ss{segment}", ARRAY_WIDTH / 2))
+        lines.append(wire(f"pcw{segment}", f"pcw{segment}", pcw_length(segment), "route"))
+
+    lines.append("* segment selects, up the decoder to their switch site, then Metal1 across the array")
+    for segment in range(8):
+        lines.append(wire(f"ssr{segment}", f"ss{segment}", site_height(segment), "route"))
+        lines.append(wire(f"ssn{segment}", f"ss{segment}", ARRAY_WIDTH / 2, "row"))
         lines.append(gate_load(f"ssn{segment}", f"ss{segment}", "n", COLUMNS // 2, SWITCH_WIDTH, "VSS"))
         lines.append(f"rss{segment} ss{segment} ssf{segment} {HALF_ROW_OHMS}")
-        lines.append(wire(f"ssf{segment}", f"ssf{segment}", ARRAY_WIDTH / 2))
+        lines.append(wire(f"ssf{segment}", f"ssf{segment}", ARRAY_WIDTH / 2, "row"))
         lines.append(gate_load(f"ssf{segment}", f"ssf{segment}", "n", COLUMNS // 2 - len(STRIP), SWITCH_WIDTH, "VSS"))
     return lines
 
@@ -217,25 +256,25 @@ def control_lines():
              f"xseq CLK CE RST_N {address} done clkg pre_n_d sel_en_d sae_d {ysel} {ysel_n} {' '.join(f'ra{i}' for i in range(7))} VDD_LOGIC VSS sequencer",
              "xbsel sel_en sel_en_d VDD_LOGIC VSS sg13g2_buf_2",
              "xbsae sae sae_d VDD_LOGIC VSS sg13g2_buf_8",
-             wire("sae", "sae", ARRAY_WIDTH),
+             wire("sae", "sae", ARRAY_WIDTH, "route"),
              "xbpre pre_n pre_n_d VDD_LOGIC VSS sg13g2_buf_16"]
     for column in range(8):
         lines += [f"xbys{column} ysel{column} ysel_d{column} VDD_LOGIC VSS sg13g2_buf_2",
                   f"xbysn{column} yseln{column} yseln_d{column} VDD_LOGIC VSS sg13g2_buf_2",
-                  wire(f"ys{column}", f"ysel{column}", ARRAY_WIDTH),
-                  wire(f"ysn{column}", f"yseln{column}", ARRAY_WIDTH),
+                  wire(f"ys{column}", f"ysel{column}", ARRAY_WIDTH, "route"),
+                  wire(f"ysn{column}", f"yseln{column}", ARRAY_WIDTH, "route"),
                   gate_load(f"ys{column}", f"ysel{column}", "n", BITS - 1, MUX_NMOS_WIDTH, "VSS"),
                   gate_load(f"ysn{column}", f"yseln{column}", "p", BITS - 1, MUX_PMOS_WIDTH, "VDD_BIT")]
 
     # PRE_N runs across all 128 columns; the strip group sits at the far end, so START is taken there
-    lines.append("* precharge line, far end returns as START")
+    lines.append("* precharge line on Metal2 along the columns, far end returns as START")
     sections = 4
     per_section = COLUMNS // sections
     node = "pre_n"
     for section in range(sections):
         far = "start" if section == sections - 1 else f"pre_n{section + 1}"
         lines.append(f"rpre{section} {node} {far} {HALF_ROW_OHMS // 2}")
-        lines.append(wire(f"pre{section}", far, ARRAY_WIDTH / sections))
+        lines.append(wire(f"pre{section}", far, ARRAY_WIDTH / sections, "route"))
         local = per_section - (8 if section == sections - 1 else 0)
         lines.append(gate_load(f"pre{section}", far, "p", local, PRECHARGE_WIDTH, "VDD_STRIP"))
         node = far
@@ -254,7 +293,7 @@ def column_lines():
     lines.append("* quiet columns of the group")
     for column in QUIET:
         lines.append(f"xpc{column} gbl{column} start VQUIET precharge")
-        lines.append(f"xwq{column} gbl{column} VSS cparasitic c=12f")
+        lines.append(wire(f"q{column}", f"gbl{column}", ARRAY_HEIGHT, "bitline"))
     return lines
 
 
@@ -287,7 +326,7 @@ def bit_lines(full):
                   f"xwqon qoutn VSS cparasitic c={2 * quiet}f"]
     lines += ["* VREF decoupling on the macro",
               "xvref vref VSS cap_cmim w=25u l=25u",
-              wire("vref", "vref", ARRAY_WIDTH)]
+              wire("vref", "vref", ARRAY_WIDTH, "route")]
     return lines
 
 
@@ -303,7 +342,9 @@ def merged_cells(full):
 def slice_netlist(driven, full):
     address = " ".join(f"A{i}" for i in range(10))
     body = [f".subckt rom_slice CLK CE RST_N {address} vref DOUT VDD_STRIP VDD_BIT VDD_ROW VDD_LOGIC VDD_LOAD VQUIET VSS"]
-    for part in (control_lines, predecoder_lines, lambda: row_lines(driven), replica_lines, column_lines, lambda: bit_lines(full)):
+    # The rows come last, so a seeded mismatch sample draws the same values for the sequencer, predecoder,
+    # strip and bit path with or without the stand-ins.
+    for part in (control_lines, predecoder_lines, replica_lines, column_lines, lambda: bit_lines(full), lambda: row_lines(driven)):
         body += [""] + part()
     body.append(".ends rom_slice")
     head = ["* rom_slice, generated by netlist/make_slice.py; do not edit"]

@@ -1,0 +1,76 @@
+Wire loads of the slice
+=======================
+
+Until the macro is drawn, every line of ``rom_slice`` carries an estimated wire capacitance as a
+kit ``cparasitic``. The estimate is the line's length times a capacitance per micron for its kind
+of wire, and the lengths follow the drawn pitches of the strip, which ``netlist/make_slice.py``
+holds as constants (row pitch 0.765 um, column pitch 0.82 um, switch site 2.45 um, dummy site
+1.02 um, tap row 0.8 um). The array is then 105.0 um wide, the decoder 107.7 um high from row 0
+to the top of segment 7, and a bitline 116.7 um long.
+
+Capacitance per micron
+----------------------
+
+The values come from the kit's Magic extraction rules in their nominal style, the rules with which
+the strip will be extracted. ``netlist/wire_rules.tcl`` draws three parallel 100 um lines for each
+kind of wire, and Magic extracts the middle one against its grounded neighbours.
+
+============  ======================================================  ==========
+Kind          Geometry                                                fF per um
+============  ======================================================  ==========
+row           Metal1, 0.16 um wide, neighbours at the row pitch       0.130
+bitline       Metal3, 0.20 um wide, grounded shields 0.21 um away     0.448
+route         Metal2, 0.20 um wide, neighbours at twice min. pitch    0.153
+============  ======================================================  ==========
+
+In aF, the rules give an area term per um² of 35.0 (Metal1), 18.2 (Metal2) and 12.0 (Metal3), a
+fringe per um of open edge of 39.6, 34.8 and 31.4, and a sidewall coupling of 28.7, 41.0 and 37.7
+divided by the spacing (less a small offset). The sidewall dominates wherever a neighbour is close,
+so a minimum-width Metal3 bitline between shields at minimum space has 0.22 fF/um to each shield
+and 0.45 fF/um in all, more than twice the 0.2 fF/um of the first estimate. For comparison, the
+kit's OpenROAD layer values, fitted on routed designs, are 0.169 fF/um for Metal2 and 0.183 fF/um
+for Metal3, close to the route kind above.
+
+Routes in the periphery are not drawn yet, so we assume a minimum-width Metal2 line with a free
+track on each side. Lines that cross above or below are left out.
+
+Each line
+---------
+
+Metal1 resistance is 0.110 ohm a square in the same rules, so half a row (52.5 um at 0.16 um) is
+36 ohm, placed between the near and far halves of each wordline and segment select.
+
+========================  =======  =============  ============  ===========
+Line                      Kind     Length (um)    Wire (fF)     Before (fF)
+========================  =======  =============  ============  ===========
+Wordline, each half       row      52.5           6.82          5.12
+PA0 to PA3, PB0 to PB3    route    107.7          16.5          9.2
+PCW0 to PCW7              route    12.2 to 107.7  1.87 to 16.5  1.15
+Replica PCW               route    107.7          16.5          1.15
+SS feeder up the decoder  route    12.2 to 93.0   1.87 to 14.2  none
+SS across, each half      row      52.5           6.82          5.12
+WLP                       route    100            15.3          none
+DONE                      route    100            15.3          none
+PRE_N, each quarter       route    26.2           4.01          2.56
+SAE                       route    105.0          16.1          10.2
+YSEL and YSEL_N, each     route    105.0          16.1          10.2
+VREF                      route    105.0          16.1          10.2
+Quiet bitlines (3)        bitline  116.7          52.3          12
+========================  =======  =============  ============  ===========
+
+A PCW line climbs the decoder from the predecoder beside row 0 to its segment and then runs past
+the segment's 16 wordline drivers. The replica PCW gets the wire of the farthest one, PCW7, and the
+gates of 15 real drivers' PCW inputs, so the replica row is never faster than a real row and the
+window it times is never shorter than T_WL. Each segment select climbs to its switch site before
+it crosses the array.
+
+Open points
+-----------
+
+The strip's own bitline wire comes from the compiler's element table (9 fF a column), not from the
+slice. At the drawn pitch with its shields the rules above give 52 fF, so the extracted strip will
+load each bitline far more than the schematic does, and the swing and SM0 at slow will fall.
+
+The drawn cells carry each wordline on GatPoly across the array with no Metal1 strap, while the
+slice still assumes a Metal1 strap of 36 ohm a half row. A poly wordline has several kilohms end
+to end and would delay the far end of the row well beyond the replica's present timing.
