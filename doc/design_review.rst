@@ -80,9 +80,10 @@ estimates that the first transistor cut replaced.
    * - R10
      - 90 X runs, mismatch, readback and fault reruns come to about 260 CPU-minutes.
      - Costs CI time
-     - Short X and mismatch runs (three reads on a 4.5 ns cycle, gear, only measured nodes saved),
-       circuit faults aimed at single-run rows.
-     - CI wall time printed by the CI script
+     - Short X and mismatch runs (three reads on a 4.5 ns cycle, only measured nodes saved),
+       stand-ins for the unread wordline drivers and the quiet amplifiers, trapezoidal integration
+       at reltol 2e-4 for the read benches, circuit faults aimed at single-run rows.
+     - CI wall time printed by the CI script; ``make reference`` against the full slice
    * - R11
      - A victim segment left floating by standby leaks to 0 V. Selected 1 ns before the edge it
        recharges through its switch and steals about 30 mV from the victim's GBL, while the X

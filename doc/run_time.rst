@@ -1,16 +1,98 @@
-Bench run times over budget
-===========================
+Bench run time
+==============
 
-R10 budgets an X or mismatch run at 50 s on one core at slow and readback at 4 minutes. On the
-schematic an X run takes 131 s and a mismatch sample about 120 s at slow 1.08 V, and readback
-350 s at tt (``signoff sim`` runs, one ngspice thread each); the whole signoff run took 42 and
-50 minutes of CI's 48 and 56 in two runs on clean clones.
+Every whole-circuit bench simulates the slice with the kit's PSP models on one ngspice thread.
+Nearly all of the time goes into evaluating the models at each Newton iteration. With ngspice's
+accounting on xcase4 at slow, the slice as first built took 1482 time points (459 of them
+rejected) and 5645 iterations, and spent 116 s of its 135 s loading the device models and 12.5 s
+factoring the matrix. The run time therefore follows the number of MOS devices times the number
+of iterations, and the stimulus length matters much less: the quiet half nanosecond before the
+first clock edge holds fewer than ten of the 1000 accepted time points.
 
-Cause: each run simulates the whole slice (128 wordline drivers, predecoders, sequencer, the
-strip and sixteen amplifiers) with the kit's PSP models, gear integration and reltol 1e-4,
-which the kit needs to avoid 'timestep too small'. Model evaluation, not the matrix, sets the
-time: the KLU solver in place of Sparse gave 131 s for the same xcase4 run.
+Two changes bring the X and mismatch runs under 50 s and readback under 4 minutes.
 
-Fix, not built: stand-ins for the parts of the slice that only load a line (the 127 unselected
-wordline drivers and the fifteen other amplifiers) once a bench shows they give the same
-margins, or fewer and shorter reads per run. Listed as R10_run_budget.
+Stand-ins
+---------
+
+Only the rows that some read plan reads keep their wordline drivers (13 rows and the replica).
+Every other row keeps its wordline node, wire and the driver's pull-down, which holds the line at
+0 V as the driver would. Its cell gates are a ``cparasitic`` of their capacitance at 0 V (0.285 fF
+a gate from an AC run of the kit model in ``benches/idle_gate.sp``). The stand-in rows' NAND3
+inputs are merged kit devices on PA, PB and PCW, and their off pull-ups are one merged PMOS with
+the full supply across it, for their leakage. The fifteen quiet sense amplifiers see identical
+inputs, so they become one copy of the amplifier with every MOS at ``m=15``, every wire fifteen
+times larger and fifteen MIM capacitors. The generator writes this copy from the amplifier's own
+file, so it follows the cell. The slice goes from 3298 MOS devices to about 1900.
+
+Solver
+------
+
+The read benches (X, mismatch and readback) take ``.options method=trap reltol=2e-4`` from
+``benches/solver.inc``, after the configuration's gear at 1e-4. The column benches keep gear,
+because their long standby stretch is taken in steps of up to 20 ns, where trapezoidal steps can
+ring.
+
+Looser settings were tried on xcase4 at slow with the stand-ins. Gear at reltol 1e-3 ran in
+39 s but put access 96 ps late and SM0 12 mV high. Gear at 1e-4 with trtol 70 gave the same
+error, and gear at 1e-3 with trtol 1 none, so the error comes from the time-step control (local
+truncation), not from Newton's tolerance. Gear at 3e-4 (60 s) and gear at 1e-3 with chgtol 1e-15
+(65 s) were still slower than trapezoidal integration. Trapezoidal at 1e-4 took 57 s and at 3e-4
+41 s, but 3e-4 left SM0 of xcase6 2.4 mV off, so 2e-4 is used.
+
+Comparison
+----------
+
+``make reference`` copies the benches into ``build/reference`` (``REFERENCE_DIR``), writes the full slice there with
+``make_slice.py --full``, empties ``solver.inc`` so the configuration's gear at 1e-4 applies, and
+runs ``signoff sim`` on xcase4, xcase6, mismatch (two samples) and readback at slow 1.08 V
+(``REFERENCE_BENCHES``, ``REFERENCE_CORNER`` and ``REFERENCE_AT`` choose others). The
+table compares it with the same benches after the change, on the schematic, both with the wire
+estimates that the slice had before the wire loads note (Wire loads of the slice). Times are the
+elapsed seconds of ``signoff sim`` on one core, on a machine shared with other simulations
+(load average 4 to 16 on 8 cores), so they vary by about 20%.
+
+=========  ======  =========  ======================  ==============================
+Bench      Corner  Run        Seconds                 Figures
+=========  ======  =========  ======================  ==============================
+xcase4     slow    reference  132 and 123             SM1 238.94, SM0 668.53 mV,
+                                                      access 3.5808 ns, window 1.0089 ns
+xcase4     slow    new        37                      SM1 238.94, SM0 670.22 mV,
+                                                      access 3.5897 ns, window 1.0124 ns
+xcase6     slow    reference  154                     SM1 200.65, SM0 668.80 mV,
+                                                      access 3.5817 ns, window 1.0096 ns
+xcase6     slow    new        37                      SM1 200.65, SM0 670.28 mV,
+                                                      access 3.5837 ns, window 1.0122 ns
+readback   slow    reference  382                     errors 0, access 3.5951 ns
+readback   slow    new        121                     errors 0, access 3.6102 ns
+=========  ======  =========  ======================  ==============================
+
+SM1, the smaller margin, moved by less than 0.01 mV, SM0 by up to 1.7 mV, and access by at most
+0.42%. The new runs in the table were made with ngspice on the decks that ``signoff sim`` writes,
+with the solver line changed from reltol 3e-4, which the first ``signoff sim`` runs used (xcase4
+48 s, xcase6 37 s, readback 132 s under a load near 15).
+
+MISMATCH_TEXT
+
+The column bench checks the stand-ins' currents, since the row periphery's leakage is part of the
+standby figure. At fast, with the wire estimates of the wire loads note, the full slice gave
+9.067 uA of scaled standby and 0.8559 mW of read power, the slice with stand-ins 8.977 uA and
+0.8566 mW (``signoff sim`` on the column bench, schematic, 174 s and 94 s). The stand-ins leave
+out the leakage of the unread rows' NAND3 stacks, 0.09 uA of the row periphery's 5.16 uA.
+
+Standby
+-------
+
+The column benches read at 100 MHz, then hold CE low with the clock stopped for 6 us. The
+segments that the reads leave charged leak down within the first 2 us at fast, so standby is the
+average over the sixth microsecond and the fifth is printed beside it (``standby_drift_pct``).
+At fast the two agreed within 0.003%. After the reads the time step may grow to 20 ns. To keep
+the read power window from being stretched to the next long step, the bench's logic supply has a
+point at the end of the stimulus, which puts a time step there. Without it the read power at fast
+read 3% high in the slice with stand-ins and 1% high in the full slice.
+
+The X7 image, with seven dummy switches in four of the five strip columns, has its own standby
+bench (``column_dummies``) and row, ``standby_dummies``, with the same 12 uA bound at fast. It gave
+8.918 uA against 8.977 uA for the all-zero image (``signoff sim`` at fast, schematic, 74 s). The
+dummies do not dominate: the strip draws 13.3 nA a column on X7 and 13.5 nA on the all-zero image,
+whose 0 cells leak from their segments instead, and the row periphery (5.07 uA: wordline drivers,
+predecoders and segment select drivers) is more than half of either figure.

@@ -13,8 +13,15 @@ Line loads
 Every control line carries its whole load. Where a line drives more than a hundred gates that
 never switch on their own (each wordline, each segment select, PRE_N, each YSEL), the gates outside
 the strip and bit path are one kit device with a finger a gate, split at the middle of the line
-with the wire estimate and a Metal1 resistance. The 15 extra sense amplifiers are real instances,
-so SAE and VREF see their charge. START is the far end of PRE_N.
+with the wire estimate and a Metal1 resistance. The wire estimates and their sources are in the
+wire loads note (Wire loads of the slice). START is the far end of PRE_N.
+
+Only the rows that a bench's read plan reads keep their wordline drivers. The other rows are
+stand-ins that hold their wordlines at 0 V with the driver's own pull-down and load PA, PB and PCW
+with the drivers' input gates, and the fifteen quiet sense amplifiers on SAE and VREF are one
+merged copy. Both are described, with the runs that check them, in the run time note (Bench run
+time). ``make_slice.py --full`` writes the slice with every driver and amplifier as its own
+instance.
 
 Supplies
 --------
@@ -26,7 +33,5 @@ leakage to the macro (row periphery and logic as simulated, 16 bit paths, 128 st
 Run time
 --------
 
-One X run (three reads on a 4.5 ns cycle) took 131 s on one core at slow, and a readback run
-(eight reads and a CE-low cycle at 100 MHz) 418 s at tt. Both are over the architecture's budgets
-of 50 s and 4 minutes. Most of the time goes to the 128 wordline drivers and the five strip
-columns, about 3,500 devices in all.
+An X run takes about 40 s on one core at slow and readback about two minutes, after the stand-ins
+and the read benches' solver (Bench run time).

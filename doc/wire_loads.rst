@@ -74,3 +74,31 @@ load each bitline far more than the schematic does, and the swing and SM0 at slo
 The drawn cells carry each wordline on GatPoly across the array with no Metal1 strap, while the
 slice still assumes a Metal1 strap of 36 ohm a half row. A poly wordline has several kilohms end
 to end and would delay the far end of the row well beyond the replica's present timing.
+
+Effect on the benches
+---------------------
+
+The heavier lines slow the read chain at slow by about 0.37 ns. The replica PCW alone went from
+1.15 fF and weaker gates to 16.5 fF and the gates of 15 real PCW inputs, and WLP and DONE gained
+15 fF each. On xcase4 at slow 1.08 V the far wordline of the 1-read is now on from 1.41 ns to
+2.55 ns after the clock edge (1.35 ns to 2.36 ns before), so DONE comes after the X benches' 2.9 ns
+clock high has ended. SAE is CLKG and DONE, so it never rises, and the 1-read is lost. This is the
+failure that the read ending by itself (R14) removes. These runs were made after the change, all
+on the schematic with the stand-ins and the read benches' solver (Bench run time):
+
+==============  ======  =======  ============================================================
+Bench           Corner  Seconds  Figures
+==============  ======  =======  ============================================================
+xcase4          slow    31       no strobe after the clock high ends, the 1-read is lost
+xcase6          slow    34       no strobe, as xcase4
+xcase4, 3.4 ns  slow    33       SM1 232.5, SM0 720.5 mV, access 3.98 ns, window 1.14 ns
+readback        slow    116      errors 0, access 3.998 ns (full slice with gear: 3.986 ns, 385 s)
+column          tt      105      read power 0.682 mW, standby 0.089 uA, drift 0.2%
+column          fast    94       standby 8.977 uA, drift 0.002%, read power 0.857 mW
+column_dummies  fast    74       standby 8.918 uA, drift 0.013%
+==============  ======  =======  ============================================================
+
+The xcase4 run with 3.4 ns of clock high is ngspice on the deck that ``signoff sim`` wrote, with
+only the clock source changed, and shows the margins that the X benches will give once the read
+no longer depends on the clock high. Readback, whose clock high is 5 ns, still reads correctly,
+but its access at slow is 2 ps inside the 4.0 ns limit on the schematic.
