@@ -22,7 +22,7 @@ inputs are merged kit devices on PA, PB and PCW, and their off pull-ups are one 
 the full supply across it, for their leakage. The fifteen quiet sense amplifiers see identical
 inputs, so they become one copy of the amplifier with every MOS at ``m=15``, every wire fifteen
 times larger and fifteen MIM capacitors. The generator writes this copy from the amplifier's own
-file, so it follows the cell. The slice goes from 3298 MOS devices to about 1900.
+file, so it follows the cell. The slice goes from 3298 MOS devices to 1856.
 
 Solver
 ------
@@ -42,14 +42,14 @@ truncation), not from Newton's tolerance. Gear at 3e-4 (60 s) and gear at 1e-3 w
 Comparison
 ----------
 
-``make reference`` copies the benches into ``build/reference`` (``REFERENCE_DIR``), writes the full slice there with
-``make_slice.py --full``, empties ``solver.inc`` so the configuration's gear at 1e-4 applies, and
+``make reference`` copies the benches into ``build/reference`` (``REFERENCE_DIR``), writes the
+full slice there with ``make_slice.py --full``, empties ``solver.inc`` so the configuration's gear at 1e-4 applies, and
 runs ``signoff sim`` on xcase4, xcase6, mismatch (two samples) and readback at slow 1.08 V
 (``REFERENCE_BENCHES``, ``REFERENCE_CORNER`` and ``REFERENCE_AT`` choose others). The
 table compares it with the same benches after the change, on the schematic, both with the wire
-estimates that the slice had before the wire loads note (Wire loads of the slice). Times are the
-elapsed seconds of ``signoff sim`` on one core, on a machine shared with other simulations
-(load average 4 to 16 on 8 cores), so they vary by about 20%.
+estimates that the slice had before the wire loads note (Wire loads of the slice). Times are
+elapsed seconds on one core, on a machine shared with other simulations (load average 4 to 16 on
+8 cores), so they vary by about 20%.
 
 =========  ======  =========  ======================  ==============================
 Bench      Corner  Run        Seconds                 Figures
@@ -71,24 +71,41 @@ SM1, the smaller margin, moved by less than 0.01 mV, SM0 by up to 1.7 mV, and ac
 with the solver line changed from reltol 3e-4, which the first ``signoff sim`` runs used (xcase4
 48 s, xcase6 37 s, readback 132 s under a load near 15).
 
-MISMATCH_TEXT
+The mismatch bench was compared with the wire estimates of the wire loads note and, because the
+read at slow then outlasts the 2.9 ns clock high, with 3.4 ns of clock high in both runs. The
+slice puts the rows after the strip and the bit path, so a seeded sample draws the same values for
+those with or without the stand-ins. Two samples, ``signoff sim``, schematic:
+
+======  =========  ============  ==========================================
+Sample  Run        Seconds       Figures
+======  =========  ============  ==========================================
+1       reference  116           SM1 211.88, SM0 745.04 mV, access 3.9692 ns
+1       new        38            SM1 211.89, SM0 745.31 mV, access 3.9729 ns
+2       reference  118           SM1 211.41, SM0 687.50 mV, access 3.9906 ns
+2       new        38            SM1 211.51, SM0 685.75 mV, access 3.9929 ns
+======  =========  ============  ==========================================
+
+An X run now takes 31 to 37 s, a mismatch sample about 38 s and readback at slow about 2 minutes,
+within the budgets of 50 s and 4 minutes. Readback was timed at slow only.
 
 The column bench checks the stand-ins' currents, since the row periphery's leakage is part of the
 standby figure. At fast, with the wire estimates of the wire loads note, the full slice gave
 9.067 uA of scaled standby and 0.8559 mW of read power, the slice with stand-ins 8.977 uA and
-0.8566 mW (``signoff sim`` on the column bench, schematic, 174 s and 94 s). The stand-ins leave
-out the leakage of the unread rows' NAND3 stacks, 0.09 uA of the row periphery's 5.16 uA.
+0.8566 mW (``signoff sim`` on the column bench, schematic, 174 s and 94 s). The stand-ins miss
+0.09 uA of the row periphery's 5.16 uA, the leakage of driver parts that they leave out, such as
+the unread rows' NAND3 stacks.
 
 Standby
 -------
 
 The column benches read at 100 MHz, then hold CE low with the clock stopped for 6 us. The
-segments that the reads leave charged leak down within the first 2 us at fast, so standby is the
-average over the sixth microsecond and the fifth is printed beside it (``standby_drift_pct``).
-At fast the two agreed within 0.003%. After the reads the time step may grow to 20 ns. To keep
-the read power window from being stretched to the next long step, the bench's logic supply has a
-point at the end of the stimulus, which puts a time step there. Without it the read power at fast
-read 3% high in the slice with stand-ins and 1% high in the full slice.
+segments that the reads leave charged need about 2 us to leak down at fast (R18), so standby is
+the average over the sixth microsecond, and its drift from the fifth is printed beside it
+(``standby_drift_pct``). The two agreed within 0.003% at fast and 0.2% at tt. After the reads the
+time step may grow to 20 ns. To keep the read power window from being stretched to the next long
+step, the bench's logic supply has a point at the end of the stimulus, which puts a time step
+there. Without it the read power at fast read 3% high in the slice with stand-ins and 1% high in
+the full slice.
 
 The X7 image, with seven dummy switches in four of the five strip columns, has its own standby
 bench (``column_dummies``) and row, ``standby_dummies``, with the same 12 uA bound at fast. It gave
