@@ -42,14 +42,14 @@ truncation), not from Newton's tolerance. Gear at 3e-4 (60 s) and gear at 1e-3 w
 Comparison
 ----------
 
-``make reference`` copies the benches into ``build/reference`` (``REFERENCE_DIR``), writes the
-full slice there with ``make_slice.py --full``, empties ``solver.inc`` so the configuration's gear at 1e-4 applies, and
-runs ``signoff sim`` on xcase4, xcase6, mismatch (two samples) and readback at slow 1.08 V
-(``REFERENCE_BENCHES``, ``REFERENCE_CORNER`` and ``REFERENCE_AT`` choose others). The
+``make reference`` copies the benches into ``build/reference`` (``REFERENCE_DIR``), writes the full
+slice there with ``make_slice.py --full``, empties ``solver.inc`` so the configuration's gear at
+1e-4 applies, and runs ``signoff sim`` on xcase4, xcase6, mismatch (two samples) and readback at
+slow 1.08 V (``REFERENCE_BENCHES``, ``REFERENCE_CORNER`` and ``REFERENCE_AT`` choose others). The
 table compares it with the same benches after the change, on the schematic, both with the wire
 estimates that the slice had before the wire loads note (Wire loads of the slice). Times are
-elapsed seconds on one core, on a machine shared with other simulations (load average 4 to 16 on
-8 cores), so they vary by about 20%.
+elapsed seconds on one core, on a machine shared with other simulations (load average 4 to 16 on 8
+cores), so they vary by about 20%.
 
 =========  ======  =========  ======================  ==============================
 Bench      Corner  Run        Seconds                 Figures
