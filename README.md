@@ -43,9 +43,9 @@ Two commands do all the set-up on a machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make` | compiles the built-in default image (`tests/cases/default.hex`) and the test images, builds the slice and sequencer netlists, and reads the default image back at the typical corner |
-| `make test` | builds the same and runs the tests (compiler, stimulus, sequencer against its transistor netlist) |
+| `make test` | builds the same and runs the tests (compiler, stimulus, slice generator, sequencer against its transistor netlist) |
 
-The project needs ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
+The project needs ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. `make reference`, outside CI, runs xcase4, xcase6, mismatch and readback at slow on the full slice with gear integration, the reference for the slice's stand-ins and the read benches' solver. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -54,8 +54,8 @@ The project needs ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 w
 | `cells/` | leaf blocks, one SPICE subcircuit a file, with the reason for each size beside the device |
 | `romc/` | the ROM compiler (image check, segmentation, dummies, via map, column report, strip netlist, read plans) |
 | `rtl/`, `flow/` | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
-| `netlist/` | the generator of `rom_slice`, the critical-column netlist |
-| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `mismatch`, `column`, `sense_offset`) and the stimulus generator |
+| `netlist/` | the generator of `rom_slice`, the critical-column netlist, and the Magic script behind its wire estimates |
+| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `mismatch`, `column`, `column_dummies`, `sense_offset`, `idle_gate`), their shared includes and the stimulus generator |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, generated images in `tests/cases/`, the planted fault in `tests/faults/` |
 | `doc/` | design notes and the design review table |
