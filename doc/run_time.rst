@@ -85,8 +85,9 @@ Sample  Run        Seconds       Figures
 2       new        38            SM1 211.51, SM0 685.75 mV, access 3.9929 ns
 ======  =========  ============  ==========================================
 
-An X run now takes 31 to 37 s, a mismatch sample about 38 s and readback at slow about 2 minutes,
-within the budgets of 50 s and 4 minutes. Readback was timed at slow only.
+An X run now takes 31 to 40 s, a mismatch sample about 38 s and readback 109 to 117 s at fast,
+tt, sf and slow (each read correctly, ``signoff sim``, schematic), within the budgets of 50 s and
+4 minutes. The fs corner was not timed.
 
 The column bench checks the stand-ins' currents, since the row periphery's leakage is part of the
 standby figure. At fast, with the wire estimates of the wire loads note, the full slice gave
