@@ -7,7 +7,9 @@ accounting on xcase4 at slow, the slice as first built took 1482 time points (45
 rejected) and 5645 iterations, and spent 116 s of its 135 s loading the device models and 12.5 s
 factoring the matrix. The run time therefore follows the number of MOS devices times the number
 of iterations, and the stimulus length matters much less: the quiet half nanosecond before the
-first clock edge holds fewer than ten of the 1000 accepted time points.
+first clock edge holds fewer than ten of the 1000 accepted time points. The benches already save
+only the nodes that their measures read, so neither a shorter stimulus nor fewer saved nodes was
+worth a change.
 
 Two changes bring the X and mismatch runs under 50 s and readback under 4 minutes.
 
