@@ -20,16 +20,17 @@ $(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))
 PLAN_mismatch := mismatch
 PLAN_default := readback
 
-# Stimulus: the crosstalk and mismatch benches read three times on a 6 ns cycle, readback at 100 MHz
-# The read ends by itself after the output latch has taken the decision, about 4.7 ns after the
-# clock edge at slow 1.08 V, and the precharge needs about 0.7 ns more, so 6 ns is the shortest
-# round cycle there. The clock high phase stays at 2.9 ns, which the read outlasts at slow.
-MARGIN_TIMING := --period 6e-9 --high 2.9e-9
+# Stimulus: the crosstalk and mismatch benches read three times on a 7 ns cycle, readback at 100 MHz
+# The read ends by itself once the output latch has taken the decision, about 4.2 ns after the
+# clock edge at slow 1.08 V; the release of the precharge follows 1.35 ns later, and the extracted
+# bitlines, left near 0.3 V by a 0-read, need about 1.2 ns to precharge. The clock high phase stays
+# at 2.9 ns, which the read outlasts at slow, and each run stops 5 ns after its last edge.
+MARGIN_TIMING := --period 7e-9 --high 2.9e-9 --tail 5e-9
 build/cases/%/stimulus.inc: build/cases/%/plan.inc benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $< --out $@ $(MARGIN_TIMING) --columns build/cases/$*/columns.csv
 # The short-high X bench: the read outlasts the clock's high phase at slow
 build/cases/xcase6/stimulus_short.inc: build/cases/xcase6/plan.inc benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py $< --out $@ --period 6e-9 --high 1.8e-9 --columns build/cases/xcase6/columns.csv
+	$(PYTHON) benches/stimulus.py $< --out $@ --period 7e-9 --high 1.8e-9 --tail 5e-9 --columns build/cases/xcase6/columns.csv
 build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4
 build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py

@@ -33,11 +33,10 @@
 .meas tran window_ns param='1e9*(min(wl_off, sae2) - wl_on)'
 
 * capture slack: the output latch's set or reset pulse against the precharge release at the
-* far column (START falling), each read; reads 1 and 3 are 0-reads, read 2 a 1-read
+* far column (START falling); read 1 is a 0-read and read 2 the 1-read, and the run ends before
+* read 3's release
 .meas tran taken1 when v(xslice.xlatch.reset)={vdd/2} rise=1 td={edge1}
 .meas tran taken2 when v(xslice.xlatch.set)={vdd/2} rise=1 td={edge2}
-.meas tran taken3 when v(xslice.xlatch.reset)={vdd/2} rise=1 td={edge3}
 .meas tran release1 when v(xslice.start)={vdd/2} fall=1 td={edge1}
 .meas tran release2 when v(xslice.start)={vdd/2} fall=1 td={edge2}
-.meas tran release3 when v(xslice.start)={vdd/2} fall=1 td={edge3}
-.meas tran capture_ns param='1e9*min(release1 - taken1, min(release2 - taken2, release3 - taken3))'
+.meas tran capture_ns param='1e9*min(release1 - taken1, release2 - taken2)'

@@ -5,7 +5,7 @@ Sense amplifier trip after a 0 and after a 1, at the X and readback cadences
 .include ../cells/sense_amp.sp
 .include ../cells/out_latch.sp
 .param vdd=1.08
-.param voff=0.30
+.include reference.inc
 .param first_edge=0.5n period=4.5n high=3.6n
 .include bit_path.inc
 .option method=gear reltol=1e-4

@@ -1,8 +1,7 @@
 * The slice with its supplies, reference and output load, shared by every whole-circuit bench
 .include build/slice/rom_slice.sp
 
-* VOFF is fixed once, from V0min and the largest victim drop at slow
-.param voff=0.30
+.include benches/reference.inc
 
 * supplies, one for each part that the power figures scale; they rise from 0 V over tramp,
 * set by the stimulus with its inputs (200 ps), with reset held, because the powered slice's

@@ -5,7 +5,7 @@
 xmp1 tick RWL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ recharges the timing node while RWL is low
 xmn1 tick RWL n1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.12p ps=1.6u $ switch-sized, gate on the replica far end
 xmn2 n1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.12p pd=1.6u as=0.102p ps=1.28u $ cell-sized and always on, so the delay follows the cell current over corners
-xcap tick VSS cap_cmim w=2.0u l=2.0u $ about 6 fF; the gates after it add about 0.5 ns at slow, so the window lands near 0.7 ns
+xcap tick VSS cap_cmim w=1.14u l=1.14u $ the kit's smallest, about 2 fF beside the gates' 5 fF; the gate chain after it sets most of the window
 
 * start, buffered
 xmp3 rel START VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ START is the far end of PRE_N, a slow edge
@@ -29,11 +29,11 @@ xmn9 held timeout VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.10
 xmn10 wlp_b tick n10 VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.24p ps=2.8u $ three in series
 xmn11 n10 held n11 VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.24p pd=2.8u as=0.24p ps=2.8u $ stack
 xmn12 n11 go VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.24p pd=2.8u as=0.408p ps=3.08u $ stack bottom
-xmp10 wlp_b tick VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ fast end of the pulse
+xmp10 wlp_b tick VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ fast end of the pulse
 xmp11 wlp_b held VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ holds the end
 xmp12 wlp_b go VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ clears with START
 xmp13 WLP wlp_b VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ nine NAND4 inputs and the wire, about 35 fF
-xmn13 WLP wlp_b VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p pd=2.76u as=0.68p ps=4.68u $ the falling edge ends the window
+xmn13 WLP wlp_b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the falling edge ends the window, so as strong as the pull-up
 
 * DONE once the replica far end has fallen after the timeout
 xmp14 done_p held VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ NOR2 series pull-up

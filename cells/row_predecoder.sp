@@ -71,7 +71,7 @@ xmp2 yb B VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.272p ps=2.
 xmp3 yb C VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.272p ps=2.28u $ same
 xmp4 yb D VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.272p ps=2.28u $ same
 xmp5 Y yb VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ 16 NAND3 inputs and wire, about 40 fF, fast edge for the window
-xmn5 Y yb VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p pd=2.76u as=0.68p ps=4.68u $ the falling PCW ends the window
+xmn5 Y yb VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the falling PCW ends the window and times DONE, so as strong as the pull-up
 .ends predecode_and4
 
 .subckt select_and4 A B C D Y VDD VSS

@@ -54,20 +54,21 @@ column adds the mux and sense load.
 
 The band is set on swing. V_min is the swing of the heaviest selected 0-read
 the architecture allows, a selected read of a full segment with no dummy
-(19.6 fF, 510.2 mV). Every unselected 0-read must swing at most 1.2 V_min, so
-its load must be at least 19.6 / 1.2 = 16.33 fF. For each segmented column the
+(53.36 fF, 558.9 mV). Every unselected 0-read must swing at most 1.2 V_min, so
+its load must be at least 53.36 / 1.2 = 44.47 fF. For each segmented column the
 lightest unselected read is the segment with the fewest zeros (at least one).
 We add the fewest dummies that lift it into the band. The count is capped so
-that the column's own heaviest selected read stays at or below 19.6 fF, since
+that the column's own heaviest selected read stays at or below 53.36 fF, since
 a heavier one would lower V_min for the whole array, and at 8 sites. When no
 allowed count reaches the band, the column gets the largest allowed count and
 stays out of the band. The report marks it, and the compiler prints one
 warning line for it on stderr. This is not an error.
 
 Because the dummies sit on the GBL, they lift the heaviest and the lightest
-read alike. A column can only reach the band when the zero counts of its
-segments differ by at most one, so with the present element table most
-columns of a random image stay out of it.
+read alike. With the extracted GBL near 37 fF the segment is a small part of
+any load, so a light column needs one dummy at most, and a column whose
+heaviest segment is nearly full can take none and stays just outside the band
+(a ratio of at most 1.221).
 
 Victim load and coupled drop
 ----------------------------
@@ -77,9 +78,9 @@ cut-off, so its load is the GBL part alone plus the selected load. A continuous
 victim carries its eight strapped segments as well. The coupled drop follows
 equation (2) of the same paper, summed over both sides, with every coupling
 capacitance inside the victim load. A continuous victim couples through its
-GBL and its strapped segment (0.9 + 0.1 fF a side). A segmented victim couples
+GBL and its strapped segment (0.17 + 0.06 fF a side). A segmented victim couples
 through its GBL, and the aggressors' local lines pull its selected segment down
-by 0.1 fF a side, which the switch refills from the GBL. That refill term is
+by 0.06 fF a side, which the switch refills from the GBL. That refill term is
 reported on its own and is also part of the total drop.
 
 The aggressors are the two real neighbours, unselected, each at its own swing
@@ -91,24 +92,31 @@ line on their outer side.
 Element table
 -------------
 
-Every value lives in ``romc/elements.py``. They are first estimates for the
-schematic and will be refitted from block runs and then from the extracted
-strip.
+Every value lives in ``romc/elements.py``. They were refitted once, at slow,
+1.08 V and 0 C, from the extracted strip and block runs. Wire values come from
+``signoff extract signoff/arisegrom.toml rom_strip_xcase8`` (capacitance only),
+the cell current and the selected load from the ``element_fit`` bench
+(``signoff sim signoff/arisegrom.toml element_fit --corner slow``), and the
+window from read 1 of ``xcase4`` at slow (582 mV on the table's 51.1 fF at
+40.3 uA). Junctions stay estimates from the drawn diffusion, because the
+extraction keeps them in the devices. The window is the time that the cells
+see at their average current, shorter than the 0.95 ns that the far wordline
+is above half the supply.
 
 =====================================================  ==========
 Element                                                Value
 =====================================================  ==========
-GBL wire to VSS (Metal3 over 92 um, shield tracks)     9.0 fF
-GBL coupling to each neighbour GBL                     0.9 fF
-Fixed devices on every GBL                             2.1 fF
-Selected column (mux on, sense input)                  3.0 fF
-LBL segment wire to VSS                                1.0 fF
-LBL coupling to each neighbour's segment               0.1 fF
-Switch source junction on a segment                    0.1 fF
-Each 0 cell on a segment                               0.15 fF
-One dummy switch                                       0.3 fF
-Cell and switch discharge current                      20 uA
-T_WL                                                   0.5 ns
+GBL wire to VSS (Metal3 between shields, extracted)    36.8 fF
+GBL coupling to each neighbour GBL (extracted)         0.17 fF
+Fixed devices on every GBL (estimate)                  2.1 fF
+Selected column, mux on and sense input (element_fit)  7.4 fF
+LBL segment wire to VSS (extracted)                    4.1 fF
+LBL coupling to each neighbour's segment (extracted)   0.06 fF
+Switch source junction on a segment (estimate)         0.1 fF
+Each 0 cell on a segment (estimate)                    0.15 fF
+One dummy switch, riser extracted, junction estimate   0.76 fF
+Cell and switch discharge current (element_fit)        40.3 uA
+T_WL (fitted to xcase4)                                0.74 ns
 Dummy sites a column                                   8
 Band, lightest unselected over V_min                   1.2
 =====================================================  ==========
@@ -125,7 +133,7 @@ strap) and its dummy count::
 
     # viamap 1, generated by romc from tests/cases/xcase7.hex
     ...
-    122 SSSS 7
+    122 SSSS 1
     123 TTTT 0
 
 Column report
@@ -224,7 +232,7 @@ hold the same words. The default image comes from a 16-bit Galois LFSR (taps
 Figures of the X images
 -----------------------
 
-These figures come from the compiler's element table (the first estimates
+These figures come from the compiler's element table (the refitted values
 above), not from a simulation. They were printed by
 ``python3 -m romc compile tests/cases/xcaseN.hex --out DIR`` for each image and
 read from the rows of columns 122 to 124 of ``columns.csv``.
@@ -232,19 +240,21 @@ read from the rows of columns 122 to 124 of ``columns.csv``.
 =====  ==========  ===========  ===========  ==========  ================
 Case   Victim      Victim load  Aggressor    Drop        Refill in drop
 =====  ==========  ===========  ===========  ==========  ================
-X1     continuous  25.5 fF      602.4 mV     47.2 mV     0
-X2     segmented   15.9 fF      602.4 mV     75.8 mV     7.6 mV
-X3     segmented   15.9 fF      602.4 mV     75.8 mV     7.6 mV
-X4     continuous  25.5 fF      696.9 mV     54.7 mV     0
-X5     segmented   15.9 fF      696.9 mV     87.7 mV     8.8 mV
-X6     segmented   15.9 fF      696.9 mV     87.7 mV     8.8 mV
-X7     continuous  25.5 fF      607.9 mV     47.7 mV     0
-X8     segmented   15.9 fF      607.9 mV     76.5 mV     7.6 mV
-X9     segmented   15.9 fF      607.9 mV     76.5 mV     7.6 mV
+X1     continuous  80.4 fF      648.9 mV     3.7 mV      0
+X2     segmented   46.64 fF     648.9 mV     6.4 mV      1.7 mV
+X3     segmented   46.64 fF     648.9 mV     6.4 mV      1.7 mV
+X4     continuous  80.4 fF      682.3 mV     3.9 mV      0
+X5     segmented   46.64 fF     682.3 mV     6.7 mV      1.8 mV
+X6     segmented   46.64 fF     682.3 mV     6.7 mV      1.8 mV
+X7     continuous  80.4 fF      670.6 mV     3.8 mV      0
+X8     segmented   46.64 fF     670.6 mV     6.6 mV      1.7 mV
+X9     segmented   46.64 fF     670.6 mV     6.6 mV      1.7 mV
 =====  ==========  ===========  ===========  ==========  ================
 
-The same table gives V_min = 510.2 mV. The aggressors of X4 to X6 swing 1.366
+The same table gives V_min = 558.9 mV. The aggressors of X4 to X6 swing 1.221
 times V_min, because their full segments leave no room for a dummy. The
-default image has 112 segmented columns, all out of the band with ratios from
-1.202 to 1.311, and its worst coupled drop is 78.6 mV. None of these figures
-has been compared with a simulation yet.
+default image has 112 segmented columns, 57 of them just outside the band with
+ratios above 1.200 up to 1.221, and its worst coupled drop is 6.6 mV. The shields
+leave so little coupling that the drop is no longer what limits a 1-read at
+slow; the extracted X runs compare these loads with the transistors (note:
+Element table refit and VOFF).

@@ -255,7 +255,9 @@ def control_lines():
     lines = ["* sequencer and line drivers",
              f"xseq CLK CE RST_N {address} done taken clkg pre_n_d sel_en_d sae_d {ysel} {ysel_n} {' '.join(f'ra{i}' for i in range(7))} VDD_LOGIC VSS sequencer",
              "xbsel sel_en sel_en_d VDD_LOGIC VSS sg13g2_buf_2",
-             "xbsae sae sae_d VDD_LOGIC VSS sg13g2_buf_8",
+             "* SAE taper: the sequencer's small gate drives a buf_2, which drives the buf_16 on the line",
+             "xbsae1 sae_taper sae_d VDD_LOGIC VSS sg13g2_buf_2",
+             "xbsae sae sae_taper VDD_LOGIC VSS sg13g2_buf_16",
              wire("sae", "sae", ARRAY_WIDTH, "route"),
              "xbpre pre_n pre_n_d VDD_LOGIC VSS sg13g2_buf_16"]
     for column in range(8):

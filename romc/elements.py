@@ -1,19 +1,21 @@
 """Element table and the swing and coupled-drop equations."""
 
 # Element table
-# These are first estimates for the schematic. They are refitted from block
-# runs and then from the extracted strip, so every value lives here once.
-GBL_WIRE_FF = 9.0          # Metal3 over 92 um with shield tracks
-GBL_COUPLE_FF = 0.9        # to each neighbour GBL
+# Refitted once from the extracted strip and block runs at slow, 1.08 V, 0 C. The wires come
+# from rom_strip_xcase8 (signoff extract, capacitance only), the currents and loads from the
+# element_fit bench and the window from xcase4 (signoff sim, extracted strip in the slice).
+# Junctions are estimates from the drawn diffusion, since extraction leaves them in the devices.
+GBL_WIRE_FF = 36.8         # victim GBL3 total less its two neighbour couplings, no dummy
+GBL_COUPLE_FF = 0.17       # to each neighbour GBL across the grounded shield
 GBL_DEVICES_FF = 2.1       # precharge drain, unselected mux junction, four switch-site contacts
-SELECTED_FF = 3.0          # mux on and sense input, selected column only
-LBL_WIRE_FF = 1.0          # one Metal2 segment
-LBL_COUPLE_FF = 0.1        # to each neighbour's segment of the same index
+SELECTED_FF = 7.4          # element_fit: mux on and sense input, selected column only
+LBL_WIRE_FF = 4.1          # one Metal2 segment between VSS tracks, with its GBL overlap
+LBL_COUPLE_FF = 0.06       # to each neighbour's segment of the same index
 SWITCH_JUNCTION_FF = 0.1   # switch source on the segment
 ZERO_CELL_FF = 0.15        # drain of each 0 cell on the segment
-DUMMY_FF = 0.3             # one dummy switch on the GBL
-CELL_CURRENT_UA = 20.0     # cell in series with its switch
-T_WL_NS = 0.5
+DUMMY_FF = 0.76            # dummy riser and vias (0.46 extracted) and the drain junction
+CELL_CURRENT_UA = 40.3     # element_fit: cell and switch, averaged over a 0.6 V droop
+T_WL_NS = 0.74             # xcase4 read 1: 582 mV on 51.1 fF at 40.3 uA, the window the cells see
 DUMMY_SITES = 8
 BAND = 1.2                 # lightest unselected swing over V_min
 

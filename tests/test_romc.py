@@ -57,21 +57,21 @@ def test_bit_0_of_address_8_is_row_1_column_0():
 # Equations with known answers
 
 def test_heaviest_selected_read():
-    # 9.0 + 2.1 + 2 * 0.9 GBL, 1.0 + 2 * 0.1 + 0.1 + 16 * 0.15 segment, 3.0 selected
-    assert el.C_HEAVIEST_FF == pytest.approx(19.6, abs=1e-9)
-    # 20 uA * 0.5 ns = 10 fC, over 19.6 fF
-    assert el.V_MIN_MV == pytest.approx(510.2, abs=0.1)
+    # 36.8 + 2.1 + 2 * 0.17 GBL, 4.1 + 2 * 0.06 + 0.1 + 16 * 0.15 segment, 7.4 selected
+    assert el.C_HEAVIEST_FF == pytest.approx(53.36, abs=1e-9)
+    # 40.3 uA * 0.74 ns = 29.822 fC, over 53.36 fF
+    assert el.V_MIN_MV == pytest.approx(558.9, abs=0.1)
 
 
 def test_lightest_unselected_read_and_its_swing():
-    assert el.read_load_ff(0, 1, selected=False) == pytest.approx(14.35, abs=1e-9)
-    assert el.swing_mv(14.35) == pytest.approx(696.9, abs=0.1)
+    assert el.read_load_ff(0, 1, selected=False) == pytest.approx(43.71, abs=1e-9)
+    assert el.swing_mv(43.71) == pytest.approx(682.3, abs=0.1)
 
 
 def test_victim_loads():
-    assert el.victim_load_ff(continuous=False, dummies=0) == pytest.approx(15.9, abs=1e-9)
-    assert el.victim_load_ff(continuous=False, dummies=2) == pytest.approx(16.5, abs=1e-9)
-    assert el.victim_load_ff(continuous=True, dummies=0) == pytest.approx(25.5, abs=1e-9)
+    assert el.victim_load_ff(continuous=False, dummies=0) == pytest.approx(46.64, abs=1e-9)
+    assert el.victim_load_ff(continuous=False, dummies=2) == pytest.approx(48.16, abs=1e-9)
+    assert el.victim_load_ff(continuous=True, dummies=0) == pytest.approx(80.4, abs=1e-9)
 
 
 def test_coupled_drop_sums_both_sides():
@@ -83,11 +83,11 @@ def test_coupled_drop_sums_both_sides():
 # Dummies and lightest or heaviest segment
 
 @pytest.mark.parametrize("heaviest, lightest, expected", [
-    (1, 1, 7),     # 14.35 + 7 * 0.3 = 16.45 reaches 16.333, and 19.45 stays under 19.6
-    (4, 3, 6),     # 14.65 + 1.8 = 16.45, and the heavy read lands exactly on 19.6
-    (12, 2, 2),    # needs 7, but 19.0 + 0.3 d caps it at 2
+    (1, 1, 1),     # 43.71 + 0.76 = 44.47 reaches 44.467, and 51.87 stays under 53.36
+    (4, 3, 1),     # 44.01 + 0.76 = 44.77, and the heavy read 52.32 stays under 53.36
+    (12, 2, 0),    # needs 1, but 52.76 + 0.76 would pass 53.36
     (16, 1, 0),    # a full segment leaves no room
-    (16, 16, 0),   # 16.6 is already in the band
+    (16, 16, 0),   # 45.96 is already in the band
 ])
 def test_place_dummies(heaviest, lightest, expected):
     assert place_dummies(heaviest, lightest) == expected
@@ -106,26 +106,27 @@ def test_lightest_and_heaviest_segment_in_both_orders(segments):
 # Hand-worked image
 #
 # All ones except five columns. With the element table, a GBL with d dummies
-# is 9.0 + 2.1 + 1.8 + 0.3 d = 12.9 + 0.3 d fF and a switched segment with z
-# zeros is 1.3 + 0.15 z fF. The heaviest selected read is 19.6 fF, so every
-# unselected read must be at least 19.6 / 1.2 = 16.333 fF, and no column's own
-# heaviest selected read may pass 19.6 fF.
+# is 36.8 + 2.1 + 0.34 + 0.76 d = 39.24 + 0.76 d fF and a switched segment with
+# z zeros is 4.32 + 0.15 z fF. The heaviest selected read is 53.36 fF, so every
+# unselected read must be at least 53.36 / 1.2 = 44.467 fF, and no column's own
+# heaviest selected read may pass 53.36 fF.
 #
-# Column 10, one zero at row 5. Light 14.35 + 0.3 d >= 16.333 needs d = 7, and
-#   heavy 17.35 + 0.3 d <= 19.6 allows d = 7. Seven dummies, in band.
-# Column 20, rows 48 to 63 (all of segment 3). Light 16.6 is in band with no
-#   dummy. Heavy 19.6.
+# Column 10, one zero at row 5. Light 43.71 + 0.76 d >= 44.467 needs d = 1, and
+#   heavy 51.11 + 0.76 d <= 53.36 allows it. One dummy, in band.
+# Column 20, rows 48 to 63 (all of segment 3). Light 45.96 is in band with no
+#   dummy. Heavy 53.36.
 # Column 30, rows 16 to 31 and row 100. The full segment allows no dummy, so the
-#   one-zero segment stays at 14.35 fF. Out of band, ratio 19.6 / 14.35 = 1.366.
-# Column 40, rows 80 to 82 and 112 to 115. Light 14.65 + 0.3 d needs d = 6, and
-#   heavy 17.8 + 0.3 d allows exactly 6. Six dummies, in band.
-# Column 50, rows 0 and 1, rows 64 to 75. Light 14.5 + 0.3 d needs 7, heavy
-#   19.0 + 0.3 d allows 2. Two dummies, out of band, ratio 19.6 / 15.1 = 1.298.
+#   one-zero segment stays at 43.71 fF. Out of band, ratio 53.36 / 43.71 = 1.221.
+# Column 40, rows 80 to 82 and 112 to 115. Light 44.01 + 0.76 d needs d = 1, and
+#   heavy 51.56 + 0.76 d allows it. One dummy, in band.
+# Column 50, rows 0 and 1, rows 64 to 75. Light 43.86 + 0.76 d needs 1, heavy
+#   52.76 + 0.76 d allows none. Out of band, ratio 53.36 / 43.86 = 1.217.
 # Every other column has no zero and is continuous with straps.
 #
-# Column 11 is a continuous victim (25.5 fF) beside column 10, whose row 5 swings
-# 10 fC / 16.45 fF = 607.9 mV. Its coupling is 0.9 + 0.1 fF a side, so its drop
-# is 1.0 * 607.9 / 25.5 = 23.8 mV. Column 9 sees the same aggressor on its right.
+# Column 11 is a continuous victim (46.64 + 8 * 4.22 = 80.4 fF) beside column 10,
+# whose row 5 swings 29.822 fC / 44.47 fF = 670.6 mV. Its coupling is 0.17 + 0.06 fF
+# a side, so its drop is 0.23 * 670.6 / 80.4 = 1.92 mV. Column 9 sees the same
+# aggressor on its right.
 
 HAND_ZEROS = {
     10: [5],
@@ -136,11 +137,11 @@ HAND_ZEROS = {
 }
 HAND_EXPECTED = {
     # column: (dummies, in band, band ratio, light fF, heavy fF)
-    10: (7, True, 19.6 / 16.45, 16.45, 19.45),
-    20: (0, True, 19.6 / 16.6, 16.6, 19.6),
-    30: (0, False, 19.6 / 14.35, 14.35, 19.6),
-    40: (6, True, 19.6 / 16.45, 16.45, 19.6),
-    50: (2, False, 19.6 / 15.1, 15.1, 19.6),
+    10: (1, True, 53.36 / 44.47, 44.47, 51.87),
+    20: (0, True, 53.36 / 45.96, 45.96, 53.36),
+    30: (0, False, 53.36 / 43.71, 43.71, 53.36),
+    40: (1, True, 53.36 / 44.77, 44.77, 52.32),
+    50: (0, False, 53.36 / 43.86, 43.86, 52.76),
 }
 
 
@@ -180,8 +181,8 @@ def test_hand_worked_decisions_and_dummies(hand_result):
 def test_hand_worked_victim_drop(hand_result):
     rows = read_columns(hand_result)
     for column in (9, 11):
-        assert float(rows[column]["victim_load_ff"]) == pytest.approx(25.5, abs=1e-3)
-        assert float(rows[column]["coupled_drop_mv"]) == pytest.approx(23.8, abs=0.1)
+        assert float(rows[column]["victim_load_ff"]) == pytest.approx(80.4, abs=1e-3)
+        assert float(rows[column]["coupled_drop_mv"]) == pytest.approx(1.9, abs=0.1)
         assert float(rows[column]["refill_mv"]) == 0.0
     assert float(rows[12]["coupled_drop_mv"]) == 0.0
 
@@ -214,8 +215,8 @@ def test_out_of_band_columns_warn_once_each(tmp_path, capsys):
     assert compile_to(image, tmp_path / "out") == 0
     warnings = [line for line in capsys.readouterr().err.splitlines() if "warning" in line]
     assert len(warnings) == 2
-    assert "column 30 " in warnings[0] and "1.366" in warnings[0]
-    assert "column 50 " in warnings[1] and "1.298" in warnings[1]
+    assert "column 30 " in warnings[0] and "1.221" in warnings[0]
+    assert "column 50 " in warnings[1] and "1.217" in warnings[1]
 
 
 # Worst row and neighbour swings in both orders
@@ -234,12 +235,12 @@ def test_worst_row_follows_the_lighter_aggressor(light_row, heavy_row):
     array = Array(victim_drop_cells(light_row, heavy_row))
     victim = array.columns[61]
     assert victim.worst_row == light_row
-    # Aggressors 60 and 62 hold a full segment, so no dummy: 696.9 mV at the
-    # one-zero segment. Victim 61 has one zero in segment 7, needs 7 dummies:
-    # 12.9 + 2.1 + 3.0 = 18.0 fF. Drop 2 * (0.9 + 0.1) * 696.9 / 18.0.
-    assert victim.victim_load_ff == pytest.approx(18.0, abs=1e-9)
-    assert victim.coupled_drop_mv == pytest.approx(2 * 696.9 / 18.0, abs=0.1)
-    assert victim.refill_mv == pytest.approx(2 * 0.1 * 696.9 / 18.0, abs=0.05)
+    # Aggressors 60 and 62 hold a full segment, so no dummy: 682.3 mV at the
+    # one-zero segment. Victim 61 has one zero in segment 7, needs 1 dummy:
+    # 39.24 + 0.76 + 7.4 = 47.4 fF. Drop 2 * (0.17 + 0.06) * 682.3 / 47.4.
+    assert victim.victim_load_ff == pytest.approx(47.4, abs=1e-9)
+    assert victim.coupled_drop_mv == pytest.approx(2 * 0.23 * 682.3 / 47.4, abs=0.01)
+    assert victim.refill_mv == pytest.approx(2 * 0.06 * 682.3 / 47.4, abs=0.01)
 
 
 @pytest.mark.parametrize("light_side, heavy_side", [(60, 62), (62, 60)])
@@ -249,10 +250,10 @@ def test_neighbours_in_both_orders(light_side, heavy_side):
     victim = array.columns[61]
     light = el.swing_mv(el.read_load_ff(array.columns[light_side].dummies, 1, selected=False))
     heavy = el.swing_mv(el.read_load_ff(0, 16, selected=False))
-    assert light == pytest.approx(607.9, abs=0.1)
-    assert heavy == pytest.approx(602.4, abs=0.1)
+    assert light == pytest.approx(670.6, abs=0.1)
+    assert heavy == pytest.approx(648.9, abs=0.1)
     assert victim.worst_row == 20
-    assert victim.coupled_drop_mv == pytest.approx((light + heavy) / 18.0, abs=0.05)
+    assert victim.coupled_drop_mv == pytest.approx(0.23 * (light + heavy) / 47.4, abs=0.01)
 
 
 # Garbled images
@@ -391,7 +392,7 @@ def test_strip_cells_switches_and_dummies(x7_strip):
 
     # X7: the victim has no zero, the aggressors one each
     assert "xswitch3_0" not in by_name and "xswitch2_0" in by_name
-    assert report[123]["dummies"] == "0" and report[122]["dummies"] == "7"
+    assert report[123]["dummies"] == "0" and report[122]["dummies"] == "1"
 
 
 def test_strip_has_no_estimated_wire(x7_strip):

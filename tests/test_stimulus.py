@@ -96,6 +96,26 @@ def test_checks_sum_every_read_and_time_only_moving_reads(tmp_path):
     assert "wrong2 param='abs((dout2 > vdd/2) - 1)'" in text
 
 
+def test_tail_cuts_the_last_cycle(tmp_path):
+    plan = write(tmp_path, PLAN)
+    out = tmp_path / "stimulus.inc"
+    assert stimulus.main([str(plan), "--out", str(out), "--period", "7e-9", "--high", "2.9e-9",
+                          "--tail", "5e-9"]) == 0
+    text = out.read_text()
+    # edges at 2, 9 and 16 ns; the run ends 5 ns after the last, and read 3 is checked just before
+    assert ".param stimulus_end=2.1e-08" in text
+    assert re.search(r"dout3 find v\(DOUT\) at=2\.09e-08", text)
+    # read 2 keeps its check before the next edge
+    assert re.search(r"dout2 find v\(DOUT\) at=1\.59e-08", text)
+
+
+@pytest.mark.parametrize("tail", ["2e-9", "8e-9"])
+def test_tail_outside_the_cycle_fails(tmp_path, tail):
+    plan = write(tmp_path, PLAN)
+    assert stimulus.main([str(plan), "--out", str(tmp_path / "out.inc"), "--period", "7e-9",
+                          "--high", "2.9e-9", "--tail", tail]) == 2
+
+
 def test_idle_cycle_holds_dout(tmp_path):
     reads, _ = stimulus.read_plan(write(tmp_path, PLAN))
     timing = stimulus.Timing(10e-9, 5e-9, 2e-9, 0.6e-9, idle_after=2)
