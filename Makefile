@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arisegrom.toml
 XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
 
-.PHONY: all build netlists layout readback test signoff clean cases python-packages mismatch-long reference
+.PHONY: all build netlists layout readback test signoff clean cases python-packages mismatch-long reference crossings crossings-doc
 all: readback
 
 include flow/sequencer.mk
@@ -108,6 +108,21 @@ LONG_SAMPLES := 200
 mismatch-long: build
 	-$(SIGNOFF) sim $(CONFIG) mismatch --corner slow --samples $(LONG_SAMPLES) -j 2 --out build/signoff/mismatch_long
 	$(PYTHON) benches/mismatch_record.py build/signoff/mismatch_long/spec/mismatch --expect $(LONG_SAMPLES) --out doc/mismatch_long.csv
+
+# The crossings of the specified ranges, outside CI: the shortest bench of each block at each crossing.
+# The run's source is taken before it starts, since the tree may change while it runs. A missed row
+# must not stop the record, so the verdict is left to the table, which prints it.
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_DIR ?= build/signoff/crossings
+CROSSINGS_JOBS ?= 3
+crossings: build
+	source="commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	$(SIGNOFF) run $(CROSSINGS_CONFIG) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_DIR); \
+	printf '%s\n%s\n' "$$source" "signoff run $(CROSSINGS_CONFIG) -j $(CROSSINGS_JOBS)" > $(CROSSINGS_DIR)/source.txt
+	$(MAKE) crossings-doc
+
+crossings-doc:
+	$(PYTHON) crossings/table.py $(CROSSINGS_DIR) --config $(CROSSINGS_CONFIG) --out doc/crossings.rst
 
 clean:
 	rm -rf build
