@@ -122,7 +122,7 @@ crossings: build
 	$(MAKE) crossings-doc
 
 crossings-doc:
-	$(PYTHON) crossings/table.py $(CROSSINGS_DIR) --config $(CROSSINGS_CONFIG) --out doc/crossings.rst
+	$(PYTHON) crossings/table.py $(CROSSINGS_DIR) --config $(CROSSINGS_CONFIG) --findings crossings/findings.rst --out doc/crossings.rst
 
 clean:
 	rm -rf build

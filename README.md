@@ -45,7 +45,7 @@ Two commands do all the set-up on a machine with the tools below:
 | `make` | compiles the built-in default image (`tests/cases/default.hex`) and the test images, draws their strips in Magic, builds the slice and sequencer netlists, and reads the default image back at the typical corner |
 | `make test` | builds the same, installs the Python packages that the tests import when they are missing, and runs the tests (compiler, stimulus, slice generator, layout script, measurements, sequencer against its transistor netlist) |
 
-The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. `make reference`, outside CI, runs xcase4, xcase6, mismatch and readback at slow on the full slice with gear integration, the reference for the slice's stand-ins and the read benches' solver. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
+The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. `make crossings`, outside CI, runs the shortest bench of each block at the crossings of the specified ranges (`crossings/crossings.toml`) and writes their figures into `doc/crossings.rst`. `make reference`, outside CI, runs xcase4, xcase6, mismatch and readback at slow on the full slice with gear integration, the reference for the slice's stand-ins and the read benches' solver. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -57,6 +57,7 @@ The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Ic
 | `rtl/`, `flow/` | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
 | `netlist/` | the generator of `rom_slice`, the critical-column netlist, and the Magic script behind its wire estimates |
 | `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `xshort`, `mismatch`, `column`, `column_dummies`, `coupling`, `sense_offset`, `sense_history`, `idle_gate`), their shared includes, the stimulus generator and the measurement scripts |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configuration, the cells and solver options it shares with the crossings (`signoff/include/cells.toml`), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, outside CI, and the script that tabulates its run |
 | `tests/` | pytest tests, generated images in `tests/cases/`, the planted fault in `tests/faults/` |
 | `doc/` | design notes and the design review table |
