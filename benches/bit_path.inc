@@ -16,7 +16,9 @@ vdrive drive_src 0 pulse(0 {vdd} {first_edge + 1.3n} 50p 50p 1n {period})
 vrst rst_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
 xbpre pre_d pre_src vdd 0 sg13g2_buf_2
 xbpre16 pre_n pre_d vdd 0 sg13g2_buf_16
-xbsae sae sae_src vdd 0 sg13g2_buf_8
+* the slice's SAE taper
+xbsae2 sae_taper sae_src vdd 0 sg13g2_buf_2
+xbsae sae sae_taper vdd 0 sg13g2_buf_16
 xwsae sae 0 cparasitic c=10f
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 xbdrive drive drive_src vdd 0 sg13g2_buf_1

@@ -2,3 +2,4 @@
 * It sits below the centre of the extracted slow margins (about 0.30 V), because a higher VREF
 * speeds the 0-read's decision at slow enough to keep access under 4 ns (note: Element table refit and VOFF).
 .param voff=0.20
+.csparam voff={voff}

@@ -15,7 +15,7 @@ set num_threads=1
 save v(sa_in) v(inn) v(sae) v(dout)
 let supply = @vdd[dc]
 let tenth = supply/10
-let reference = supply - 0.30
+let reference = supply - voff
 let failures = 0
 
 * Each trial is two reads: one that sets the amplifier's previous decision, then one at the trial

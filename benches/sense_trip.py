@@ -10,6 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 HISTORY_DECK = ROOT / "benches" / "sense_history.sp"
+BENCH_INCLUDES = ("reference.inc", "bit_path.inc")
 TRIAL = re.compile(r"^trial (\S+) input_mv (\S+) reads (\S+)\s*$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
@@ -104,8 +105,9 @@ def sample_deck(run_deck, vdd):
     for line in body:
         words = line.split()
         if words[:1] == [".include"]:
-            if words[1] == "bit_path.inc":
-                kept.append(f".include {ROOT / 'benches' / 'bit_path.inc'}")
+            # the bench's own includes beside it are kept; cells and kit files come with the header
+            if words[1] in BENCH_INCLUDES:
+                kept.append(f".include {ROOT / 'benches' / words[1]}")
             continue
         if words[:1] == [".end"]:
             continue

@@ -215,9 +215,9 @@ xcase3     128          127
 xcase4     64           0          aggressors out of the band
 xcase5     64           64         aggressors out of the band
 xcase6     64           127        aggressors out of the band
-xcase7     1            0          seven dummies on each aggressor
-xcase8     1            64         seven dummies on each aggressor
-xcase9     1            127        seven dummies on each aggressor
+xcase7     1            0          one dummy on each aggressor
+xcase8     1            64         one dummy on each aggressor
+xcase9     1            127        one dummy on each aggressor
 mismatch   1            64         same pattern as xcase8
 allzero    128          128        every word 0000
 default    LFSR                    column 8b+1 forced to ones

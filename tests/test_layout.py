@@ -49,8 +49,8 @@ def test_cells_follow_the_via_map(x7_viamap, tmp_path):
     switches = sum(columns[column][0].count("S") for column in strip)
     dummies = sum(int(columns[column][1]) for column in strip)
 
-    # X7: victim continuous, every other column segmented with seven dummies
-    assert (switches, dummies) == (16, 28)
+    # X7: victim continuous, every other column segmented with one dummy
+    assert (switches, dummies) == (16, 4)
     assert uses.count("rom_cell0") == zeros
     assert uses.count("rom_cell1") == 5 * 128 - zeros
     assert uses.count("seg_switch") == switches
@@ -66,4 +66,4 @@ def test_garbled_via_map_writes_no_cell(x7_viamap, tmp_path):
     result, cell = draw(garbled, tmp_path)
     assert not cell.exists()
     # a row missing pulls the first column line into the rows
-    assert "bad row line: 0 SSSS 7" in result.stdout + result.stderr
+    assert "bad row line: 0 SSSS 1" in result.stdout + result.stderr

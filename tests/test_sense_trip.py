@@ -79,6 +79,8 @@ def test_sample_deck_keeps_the_header_and_cuts_the_cases():
     assert "set previous_values = ( 0 )" in deck
     assert deck.rstrip().endswith(".param vdd=1.08\n.end".rstrip())
     assert "../cells/" not in deck
+    assert f".include {sense_trip.ROOT / 'benches' / 'reference.inc'}" in deck
+    assert f".include {sense_trip.ROOT / 'benches' / 'bit_path.inc'}" in deck
 
 
 def test_sample_deck_without_header_fails():
