@@ -106,8 +106,9 @@ signoff: build
 # Design review R7: 200 fixed-seed mismatch samples at slow, outside CI, recorded in doc/
 # A failing sample must not stop the record, so the run's status is left to the record script.
 LONG_SAMPLES := 200
+LONG_JOBS ?= 2
 mismatch-long: build
-	-$(SIGNOFF) sim $(CONFIG) mismatch --corner slow --samples $(LONG_SAMPLES) -j 2 --out build/signoff/mismatch_long
+	-$(SIGNOFF) sim $(CONFIG) mismatch --corner slow --samples $(LONG_SAMPLES) -j $(LONG_JOBS) --out build/signoff/mismatch_long
 	$(PYTHON) benches/mismatch_record.py build/signoff/mismatch_long/spec/mismatch --expect $(LONG_SAMPLES) --out doc/mismatch_long.csv
 
 # The crossings of the specified ranges, outside CI: the shortest bench of each block at each crossing.

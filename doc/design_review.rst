@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, with o
 specification and the plan in hand. The table keeps what that review found, what we changed,
 and which bench, test or run now covers each fault. A second reading of the plan later added
 R11 to R13. No circuit was simulated for either review, so the numbers in the failing cases are
-estimates that the first transistor cut replaced.
+estimates that the first transistor cut replaced. R14 to R18 came from a review of the first
+circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at slow.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,8 @@ estimates that the first transistor cut replaced.
      - At a 0.51 um pitch Metal3 GBLs couple about 5 fF a side, so the X8 drop is about 225 mV and
        SM1 goes negative.
      - Blocks X8
-     - 0.8 um column pitch, a grounded Metal3 track between GBLs and a VSS track between LBLs,
-       Cc/C of 0.10 a side at most.
+     - A 1.00 um column pitch (0.82 um is the rules' least), a grounded Metal3 track between GBLs
+       and a VSS track between LBLs, Cc/C of 0.10 a side at most.
      - The strip configuration's coupling row on the extracted X8 strip
    * - R4
      - Aggressors are never selected, so they lack 3 fF of mux and sense load and swing about 1.39
@@ -64,7 +65,7 @@ estimates that the first transistor cut replaced.
        exactly 0.25 fails half the time with 40 samples.
      - Puts mismatch rows at risk
      - A mismatch image of its own, 0.3 um cells, a 2 um input pair, a design target of 0.18.
-     - ``mismatch`` bench; a 200-sample run outside CI, not run yet
+     - ``mismatch`` bench; ``make mismatch-long``, 200 samples outside CI
    * - R8
      - The slice carried a fraction of the PRE_N, SAE and YSEL loads, so access read optimistic and
        START did not wait for the far precharge device.
@@ -80,9 +81,10 @@ estimates that the first transistor cut replaced.
    * - R10
      - 90 X runs, mismatch, readback and fault reruns come to about 260 CPU-minutes.
      - Costs CI time
-     - Short X and mismatch runs (three reads on a 4.5 ns cycle, only measured nodes saved),
-       stand-ins for the unread wordline drivers and the quiet amplifiers, trapezoidal integration
-       at reltol 2e-4 for the read benches, circuit faults aimed at single-run rows.
+     - Short X and mismatch runs (three reads on a 7 ns cycle cut 5 ns after the last edge, only
+       measured nodes saved), stand-ins for the unread wordline drivers and the quiet amplifiers,
+       trapezoidal integration at reltol 2e-4 for the read benches, circuit faults aimed at
+       single-run rows.
      - CI wall time printed by the CI script; ``make reference`` against the full slice
    * - R11
      - A victim segment left floating by standby leaks to 0 V. Selected 1 ns before the edge it
@@ -100,9 +102,10 @@ estimates that the first transistor cut replaced.
        on the bit path after a 0-read on the 4.5 ns cycle, run with the sample's seed. The trip
        had kept the previous decision, through a strobe too short for the output latch (R14) and
        a slow latch at slow, 1.08 V, 0 C. The latch was widened to 2 um and 1.2 um, and the four
-       trips now agree within 0.9 mV (note: Sense offset in the mismatch margin).
+       trips now agree within 1 mV (note: Sense offset in the mismatch margin). The strobe now
+       lasts until the output latch has captured (R14).
      - ``mismatch`` bench (``offset_mv``, ``margin_mv``); ``sense_history`` bench (``history_mv``);
-       the short strobe is listed as ``sense_lost_read``
+       ``make mismatch-long`` (200 samples, R7)
    * - R13
      - A NAND output latch is forced when both StrongARM outputs return high, so a 0 just read
        turns into a 1 for the whole low phase and through standby.
@@ -110,3 +113,46 @@ estimates that the first transistor cut replaced.
      - A NOR latch after the skewed inverters, cleared to 0 by RST_N. Readback checks each word just
        before the next rising edge and through one CE-low cycle.
      - ``readback`` errors
+   * - R14
+     - Slow, 1.08 V, 2.9 ns of clock high. SAE was CLKG and DONE, so it fell with CLK; DOUT crossed
+       about 50 ps before the amplifier's reset reached the output latch, while the precharge was
+       already lifting SA_IN. Near a 60 mV input, or with extracted wires, the read is lost.
+     - Blocks slow reads after extraction and the low-supply stretch
+     - The read ends by itself. A read latch holds precharge off and the input latches shut from
+       CLKG until the output latch reports TAKEN, and SAE rises with DONE and falls with TAKEN,
+       whatever CLK does (note: Read ended by the clock). The X benches moved to a 7 ns cycle.
+     - ``capture_ns`` of every X bench and of the crossings; ``xshort`` with 1.8 ns of clock high
+       (rows ``short_clock_reads`` and ``short_clock_capture``); the sequencer's agreement test
+   * - R15
+     - A cell took half a drain shared with the next row, so a via on that drain programs both
+       cells and a 1 beside a 0 reads 0 on silicon, which a schematic with a drain node a cell
+       never shows.
+     - Wrong data on silicon
+     - Rows are drawn in mirrored pairs that share sources, never drains, so every drain via is
+       one cell's (note: Drawn strip). Junction areas follow the drawn cell.
+     - LVS of all twelve drawn strips against the compiler's netlists in ``signoff/strip.toml``,
+       and its planted fault (the via map read from the wrong row of each pair)
+   * - R16
+     - The compiler's element table (0.5 ns, 3 fF selected, 9 fF of GBL) predicted swings that
+       the circuit never had, so the band and the dummies moved no figure.
+     - The technique does nothing
+     - The table was refitted once from the extracted strip and the ``element_fit`` bench, each
+       value with its run (note: Element table refit and VOFF). The model-backed compile check
+       comes with the real-number model.
+     - Compiler tests on the refitted table; the model's agreement row, not built yet
+   * - R17
+     - The shield did not fit the planned 0.8 um pitch, and the slice's wires were estimated at
+       0.1 fF/um and lacked WLP, DONE and the PCW climbs.
+     - Margin and access optimistic
+     - The strip is drawn at a 1.00 um column pitch with a grounded Metal3 shield between GBLs;
+       the extracted strip replaces its estimates; the slice's other wires take the kit's Magic
+       values at the drawn spacing (note: Wire loads of the slice). VOFF was set once from the
+       extracted slow margins and access.
+     - ``coupling`` row of ``signoff/strip.toml`` (0.004 a side); the X rows on the extracted strip
+   * - R18
+     - Standby was averaged 25 to 35 ns after CE fell, before the floating local lines settle, and
+       an image heavy in dummies was never run.
+     - Standby optimistic
+     - The column bench takes standby in the sixth microsecond after CE falls, with the current
+       settled, and a second column bench runs X7, whose 112 columns each carry a dummy.
+     - ``column`` (``standby_leakage``) and ``column_dummies`` (row ``standby_dummies``)
