@@ -42,9 +42,18 @@ buffer, and TAKEN now also acts directly on PRE_N, SAE and the input latches, wi
 only holding the end of the read. The path is still about 1.3 ns at slow (0.25 ns in the
 output latch's TAKEN gate, 0.55 ns in the completion gate, 0.5 ns in the sequencer, the PRE_N
 buffer and the line), so the read needs about 4.8 ns from the rising edge to the precharge
-release at slow and 1.08 V, and the X and mismatch benches moved to a 6 ns cycle.
+release at slow and 1.08 V, and the X and mismatch benches moved to a 6 ns cycle, and later to
+7 ns (below).
 
 On that cycle the next address reaches the segment select at about the rising edge, against
 about 0.2 ns before it on the old 4.5 ns cycle, so the victim's floating segment is joined to
-its bitline slightly later and SM1 of X6 is 22 mV lower. A shorter completion path would
-give that back.
+its bitline slightly later and SM1 of X6 was 22 mV lower.
+
+With the extracted strip the bitlines are about 45 fF, and a 0-read of X3 leaves every strip
+bitline near 0.3 V. On the 6 ns cycle read 1's precharge started only 0.5 ns before the next
+edge, the victim's bitline reached 0.83 V at the edge and 1.03 V when the precharge ended, and
+SM1 of X3 fell to 128 mV (``signoff sim signoff/arisegrom.toml xcase3 --corner slow --at
+vdd=1.08``, extracted strip, traced by hand in ngspice on its deck). The X and mismatch benches
+now read on a 7 ns cycle, which leaves the precharge about 1.2 ns, and each run stops 5 ns after
+its last rising edge, since the last read only has to be taken, so a run lasts 21 ns. SM1 of X3
+came back to 258 mV at VOFF 0.30 V.

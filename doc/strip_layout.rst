@@ -117,6 +117,11 @@ of 82.8 and 143.7 mV and SM1 near 285 mV. Two samples say little about sigma, bu
 this would miss the 0.25 bound on sigma over mean unless the mean margin rises, which a VOFF
 re-centred between SM0 and SM1 would give. The 40-sample run was not made here.
 
+These runs came before the element table's refit, the 7 ns X cycle and VOFF at 0.20 V. With
+them, the whole ``signoff run signoff/arisegrom.toml`` on the same strips at this pitch gives
+margins of 158.8 to 202.3 mV at slow and 0.069 sigma over mean for the 40 mismatch samples (note:
+Element table refit and VOFF, and the README's table).
+
 Failures met
 ------------
 

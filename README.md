@@ -11,30 +11,33 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
         | RA, SEL_EN                                                               | WLP      ^ RWL
    row_predecoder --PA/PB/PCW--> wl_driver x128 --WL--> array 128 x 128            |          |
         |          \--RPCW-----> replica wl_driver --RWL (128 gate loads)----------+----------+
-        +--SS[7:0]--> seg_switch / seg_strap --> GBL x128 --col_mux 8:1--> sense_amp x16 --> out_latch --> DOUT[15:0]
-                                                                              ^ VREF      ^ SAE = CLKG & DONE
+        +--SS[7:0]--> seg_switch / strap --> GBL x128 --col_mux 8:1--> sense_amp x16 --> out_latch --> DOUT[15:0]
+                                                                          ^ VREF    ^ SAE: DONE until TAKEN   | TAKEN
+                                                                                                     (to sequencer)
 ```
 
 ## Results
 
-The strip of five columns is now drawn in Magic and extracted (`doc/strip_layout.rst`), and every bench simulates the extracted strip inside the schematic slice. The table below predates it: its figures are from the schematic with estimated wire loads (`cparasitic`). The table comes from the whole `signoff run signoff/arisegrom.toml` that CI ran on clean clones of commits ea2a0ec and 2b8e2d4, which gave the same figures (SIGNOFF OPEN, every miss on the pending list); the X4 detail row comes from `signoff sim signoff/arisegrom.toml xcase4 --corner slow` on the same benches.
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The table comes from `signoff run signoff/arisegrom.toml -j 8` on commit 749528c (SIGNOFF OPEN: every binding transistor row met, the six rows of the model, the logic bench and the flow not built yet, each on the pending list; the planted sense fault caught).
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
 | function_typical, readback wrong reads (8 reads and a CE-low cycle at 100 MHz) | tt | 0 | 0 |
 | function_corners | tt, slow, fast, sf, fs | 0 at each | 0 |
-| access_time, clock to DOUT | slow 1.08 V | 3.595 ns | at most 4 ns |
+| access_time, clock to DOUT | slow 1.08 V | 3.939 ns | at most 4 ns |
 | x1_reads to x9_reads | all five, 1.08 and 1.32 V | 0 in each of 90 runs | 0 |
-| x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 200.7 mV (X6) to 240.3 mV (X1) | at least 60 mV |
+| x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 158.8 mV (X6) to 202.3 mV (X1) | at least 60 mV |
 | mismatch_reads | slow, 40 samples | 0 in each | 0 |
-| mismatch_spread, sigma/mean of margin_mv | slow, 40 samples | 0.0041 (without the amplifier's own offset, see below) | at most 0.25 |
-| read_power, scaled from the column bench | tt | 0.665 mW | at most 1.2 mW |
-| standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 7.96 uA | at most 12 uA |
-| access_stretch (stretch goal) | slow | 3.595 ns, missed | at most 2.5 ns |
-| x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | no strobe: the read outlasts the 2.9 ns clock high | 0 |
-| X4 detail: SM0, SM1, aggressor_mv, window_ns | slow 1.08 V | 668.5 mV, 238.9 mV, 1093.9 mV, 1.01 ns | |
+| mismatch_spread, sigma/mean of margin_mv with the amplifier's offset | slow, 40 samples | 0.069 | at most 0.25 |
+| read_power, scaled from the column bench | tt | 1.163 mW | at most 1.2 mW |
+| standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 10.46 uA | at most 12 uA |
+| standby_dummies (project row), X7 image, scaled | fast 1.32 V 105 C | 9.09 uA | at most 12 uA |
+| short_clock_reads and short_clock_capture (project rows), X6 with 1.8 ns of clock high | slow 1.08 V | 0 reads, 1.325 ns | 0, at least 0 |
+| access_stretch (stretch goal) | slow | 3.939 ns, missed | at most 2.5 ns |
+| x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | not measured: the second read is lost on the 7 ns cycle | 0 |
+| X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 287.0 mV, 202.2 mV, 696.2 mV, 0.843 ns, 1.33 ns | |
 
-At slow every 0-read discharges its bitline almost fully, so SM0 is about 590 to 760 mV and SM1, set by VOFF = 0.30 V less the coupled drop, is the smaller margin. Since the CI run in the table, each mismatch sample carries its sense amplifier's offset, measured by a trip search on the bit path with the sample's seed; three samples at slow gave margins of 206.5 to 231.5 mV and sigma/mean 0.058 (`signoff sim signoff/arisegrom.toml mismatch --corner slow --samples 3`, schematic; note in `doc/`: Sense offset in the mismatch margin). The benches start unpowered and raise the supplies over 200 ps (note in `doc/`: Operating point of the powered slice). Rows and parts not met or not built yet are listed in `signoff/pending`.
+The smaller margin at slow is SM1, because VOFF is 0.20 V, below the centre of the extracted margins, so that the 0-read decides fast enough for the access limit (note in `doc/`: Element table refit and VOFF). The read ends by itself once the output latch has taken the decision (note: Read ended by the clock), so the X benches read on a 7 ns cycle at every corner. The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all twelve strips, the coupling ratio 0.004 a side of the victim's GBL against 0.10, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, the 200-sample mismatch record (`make mismatch-long`) in `doc/mismatch_long.csv`, and bench run times against the full-slice reference in `doc/run_time.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
