@@ -77,8 +77,8 @@ REFERENCE_AT ?= --at vdd=1.08
 reference: build
 	rm -rf $(REFERENCE_DIR)
 	mkdir -p $(REFERENCE_DIR)/build
-	cp -rp benches cells signoff tests $(REFERENCE_DIR)/
-	cp -rp build/cases build/sequencer $(REFERENCE_DIR)/build/
+	cp -rp benches cells layout signoff tests $(REFERENCE_DIR)/
+	cp -rp build/cases build/sequencer build/layout $(REFERENCE_DIR)/build/
 	$(PYTHON) netlist/make_slice.py $(REFERENCE_DIR)/build/slice/rom_slice.sp --full
 	echo "* reference: the configuration's solver options alone" > $(REFERENCE_DIR)/benches/solver.inc
 	cd $(REFERENCE_DIR) && for bench in $(REFERENCE_BENCHES); do \

@@ -17,7 +17,7 @@ slow transistors when hot, fast transistors when cold or at the low supply, and 
 corners set against the transistors' own. We run the shortest bench of each block once at each of
 them, outside CI. The X6 image, whose 1-read has the smallest SM1 of the nine X images at slow,
 stands for the slice (sequencer, predecoder, wordline drivers, pulse generator, strip and bit path).
-It is read on the 6 ns cycle (``xcase6``) and again with 1.8 ns of clock high (``xshort``), where the
+It is read on the 7 ns cycle (``xcase6``) and again with 1.8 ns of clock high (``xshort``), where the
 read must end by itself. The bit path's own bench (``sense_history``) finds the sense amplifier's
 trip after a 0 and after a 1 at both cadences.
 """

@@ -91,6 +91,14 @@ An X run now takes 31 to 40 s, a mismatch sample about 38 s and readback 109 to 
 tt, sf and slow (each read correctly, ``signoff sim``, schematic), within the budgets of 50 s and
 4 minutes. The fs corner was not timed.
 
+The read that ends by itself and the extracted strip came later. The X and mismatch runs now
+read on a 7 ns cycle and stop 5 ns after the last edge, 21 ns in all against 15.5 ns, and the
+extracted strip adds its capacitors. In the whole ``signoff run signoff/arisegrom.toml -j 8``
+on commit 749528c, with eight runs at a time on 8 cores, ngspice reported 54 to 62 s of analysis
+for each X run, 54 s for each mismatch sample (and about 20 s more for its trip search), and
+168 s for each readback run. The run took 27 minutes. Eight runs at once share the memory
+bandwidth, so these are longer than the same runs alone; the table below gives single runs.
+
 The column bench checks the stand-ins' currents, since the row periphery's leakage is part of the
 standby figure. At fast, with the wire estimates of the wire loads note, the full slice gave
 9.067 uA of scaled standby and 0.8559 mW of read power, the slice with stand-ins 8.977 uA and
