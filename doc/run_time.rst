@@ -96,8 +96,29 @@ read on a 7 ns cycle and stop 5 ns after the last edge, 21 ns in all against 15.
 extracted strip adds its capacitors. In the whole ``signoff run signoff/arisegrom.toml -j 8``
 on commit 749528c, with eight runs at a time on 8 cores, ngspice reported 54 to 62 s of analysis
 for each X run, 54 s for each mismatch sample (and about 20 s more for its trip search), and
-168 s for each readback run. The run took 27 minutes. Eight runs at once share the memory
-bandwidth, so these are longer than the same runs alone; the table below gives single runs.
+168 s for each readback run. The run took 27 minutes.
+
+On that circuit ``make reference`` was run again, with single runs of the same benches beside
+it. The machine was running five to seven other simulations, so the seconds are high for both.
+
+=========  ======  =========  =======  ===========================================================
+Bench      Corner  Run        Seconds  Figures
+=========  ======  =========  =======  ===========================================================
+xcase4     slow    reference  209      SM1 202.22, SM0 293.09 mV, access 3.9245 ns, window 0.852 ns
+xcase4     slow    new        88       SM1 202.23, SM0 287.02 mV, access 3.9295 ns, window 0.843 ns
+xcase6     slow    reference  199      SM1 159.17, SM0 289.43 mV, access 3.9242 ns
+xcase6     slow    new        78       SM1 158.76, SM0 283.83 mV, access 3.9285 ns
+readback   slow    new        222      errors 0, access 3.9394 ns
+=========  ======  =========  =======  ===========================================================
+
+SM1, now the smaller margin, agrees within 0.4 mV and access within 0.13%, but SM0 is 6 mV low
+with the stand-ins, beyond the 2 mV tolerance. The full slice with the new solver (trapezoidal at
+2e-4, the reference's xcase4 deck run in ngspice with that option) gave SM0 293.71 mV and a
+0.855 ns window, so the solver is not the cause: the stand-ins end the window about 10 ps early.
+They were checked against the full slice before the wordline drivers, the predecoder and the
+pulse generator were resized for access, and which stand-in now differs has not been traced.
+The X runs also take 70 to 88 s here against the 50 s budget. Both stay on the pending list under
+R10_run_budget until the stand-ins are matched again and a run is timed on an idle machine.
 
 The column bench checks the stand-ins' currents, since the row periphery's leakage is part of the
 standby figure. At fast, with the wire estimates of the wire loads note, the full slice gave
