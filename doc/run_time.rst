@@ -108,8 +108,16 @@ xcase4     slow    reference  209      SM1 202.22, SM0 293.09 mV, access 3.9245 
 xcase4     slow    new        88       SM1 202.23, SM0 287.02 mV, access 3.9295 ns, window 0.843 ns
 xcase6     slow    reference  199      SM1 159.17, SM0 289.43 mV, access 3.9242 ns
 xcase6     slow    new        78       SM1 158.76, SM0 283.83 mV, access 3.9285 ns
+readback   slow    reference  588      errors 0, access 3.9323 ns
 readback   slow    new        222      errors 0, access 3.9394 ns
+mismatch   slow    reference  189      sample 1: margin 177.77, SM0 293.66 mV, access 3.9383 ns
+mismatch   slow    new        58       sample 1: margin 177.63, SM0 287.67 mV, access 3.9396 ns
+mismatch   slow    reference  182      sample 2: margin 172.94, SM0 257.42 mV, access 3.9221 ns
+mismatch   slow    new        58       sample 2: margin 173.00, SM0 250.91 mV, access 3.9359 ns
 =========  ======  =========  =======  ===========================================================
+
+The new mismatch samples are those of the whole sign-off run (eight runs at once), and their
+seconds are ngspice's analysis time without the trip search.
 
 SM1, now the smaller margin, agrees within 0.4 mV and access within 0.13%, but SM0 is 6 mV low
 with the stand-ins, beyond the 2 mV tolerance. The full slice with the new solver (trapezoidal at
