@@ -98,9 +98,15 @@ Seed    input margin, mV  offset, mV  margin, mV
 
 Sigma over mean of the margin is 0.058 against 0.25 for the row. A sample took about 130 s for
 the slice deck and 19 s for the trip search on one core. The 200-sample run of design review
-R7 is ``make mismatch-long``, which records each sample and the mean, sigma and worst sample in
-``doc/mismatch_long.csv``; at about 150 s a sample it takes some four hours on two cores, and
-it has not been run yet.
+R7 is ``make mismatch-long``, which records each sample in ``doc/mismatch_long.csv`` and the mean,
+sigma and worst sample in ``doc/mismatch_long.summary``.
+
+Those three samples came before the read that ends by itself, the drawn strip and VOFF at 0.20 V.
+On the final circuit ``make mismatch-long LONG_JOBS=5`` ran 200 fixed-seed samples at slow
+1.08 V (schematic slice with the extracted mismatch strip, about 50 minutes on 8 cores beside
+other runs). Every sample read correctly. The margin with the amplifier's offset has a mean of
+183.6 mV and a sigma of 10.8 mV, so sigma over mean is 0.059 and the mean lies 17 sigma above
+zero. The worst sample (seed 36) has 151.9 mV. The 40-sample row of the sign-off run gave 0.069.
 
 Note that after the latch was widened, access in xcase4 at slow rose from 3.58 to 3.66 ns
 (``signoff sim signoff/arisegrom.toml xcase4 --corner slow --at vdd=1.08``, schematic), while

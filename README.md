@@ -37,7 +37,7 @@ The five-column strip is drawn in Magic and extracted (capacitance only); every 
 | x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | not measured: the second read is lost on the 7 ns cycle | 0 |
 | X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 287.0 mV, 202.2 mV, 696.2 mV, 0.843 ns, 1.33 ns | |
 
-The smaller margin at slow is SM1, because VOFF is 0.20 V, below the centre of the extracted margins, so that the 0-read decides fast enough for the access limit (note in `doc/`: Element table refit and VOFF). The read ends by itself once the output latch has taken the decision (note: Read ended by the clock), so the X benches read on a 7 ns cycle at every corner. The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all twelve strips, the coupling ratio 0.004 a side of the victim's GBL against 0.10, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, the 200-sample mismatch record (`make mismatch-long`) in `doc/mismatch_long.csv`, and bench run times against the full-slice reference in `doc/run_time.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
+The smaller margin at slow is SM1, because VOFF is 0.20 V, below the centre of the extracted margins, so that the 0-read decides fast enough for the access limit (note in `doc/`: Element table refit and VOFF). The read ends by itself once the output latch has taken the decision (note: Read ended by the clock), so the X benches read on a 7 ns cycle at every corner. The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all twelve strips, the coupling ratio 0.004 a side of the victim's GBL against 0.10, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, the 200-sample mismatch record (`make mismatch-long`: every sample read correctly, mean margin 183.6 mV, sigma 10.8 mV, worst 151.9 mV) in `doc/mismatch_long.csv` and its summary, and bench run times against the full-slice reference in `doc/run_time.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
