@@ -11,9 +11,11 @@ all: readback
 include flow/sequencer.mk
 
 # Image compile, one folder an image
-build/cases/%/strip.sp: tests/cases/%.hex $(wildcard romc/*.py)
+# The via map is the rule's target, so a build folder that lacks it, such as a planted fault's
+# copy, compiles the image again.
+build/cases/%/viamap.txt: tests/cases/%.hex $(wildcard romc/*.py)
 	$(PYTHON) -m romc compile $< --out build/cases/$* $(if $(PLAN_$*),--plan $(PLAN_$*))
-build/cases/%/plan.inc build/cases/%/columns.csv build/cases/%/strip.inc build/cases/%/viamap.txt: build/cases/%/strip.sp
+build/cases/%/strip.sp build/cases/%/plan.inc build/cases/%/columns.csv build/cases/%/strip.inc: build/cases/%/viamap.txt
 	@test -f $@
 
 $(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))

@@ -153,3 +153,9 @@ Magic, so they named no net. The script paints a small piece of the label's laye
 55 fF GBL of the 0.82 um strip had reached only 0.78 V at slow through the macro's 0.5 um
 precharge PMOS. The lines now precharge for 4 ns, and the victim drifts about 0.03 mV while the
 coupled drops are about 4.5 mV.
+
+**Planted fault's build without the via map.** In CI the layout fault's copy of the project
+lacked ``build/cases/*/viamap.txt``, and ``make layout`` stopped at the rule that only checked
+that the via map existed, so the fault's build failed, which is no catch (``signoff run
+signoff/strip.toml`` in a clean clone's CI). The via map is now the target of the compile rule
+and the other compiler outputs follow it, so a build folder without it compiles the image again.
