@@ -18,7 +18,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The table comes from `signoff run signoff/arisegrom.toml -j 8` on commit 749528c (SIGNOFF OPEN: every binding transistor row met, the six rows of the model, the logic bench and the flow not built yet, each on the pending list; the planted sense fault caught).
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 735d47d, which gave the same figures as an earlier whole run on commit 749528c (SIGNOFF OPEN: every binding transistor row met, the six rows of the model, the logic bench and the flow not built yet, each on the pending list; the planted sense fault caught).
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
@@ -33,6 +33,7 @@ The five-column strip is drawn in Magic and extracted (capacitance only); every 
 | standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 10.46 uA | at most 12 uA |
 | standby_dummies (project row), X7 image, scaled | fast 1.32 V 105 C | 9.09 uA | at most 12 uA |
 | short_clock_reads and short_clock_capture (project rows), X6 with 1.8 ns of clock high | slow 1.08 V | 0 reads, 1.325 ns | 0, at least 0 |
+| sense_history_agreement (project row), largest trip difference after a 0 and after a 1 | tt, slow, fast | 0.352 mV at slow | at most 1 mV |
 | access_stretch (stretch goal) | slow | 3.939 ns, missed | at most 2.5 ns |
 | x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | not measured: the second read is lost on the 7 ns cycle | 0 |
 | X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 287.0 mV, 202.2 mV, 696.2 mV, 0.843 ns, 1.33 ns | |
