@@ -18,7 +18,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 735d47d, which gave the same figures as an earlier whole run on commit 749528c (SIGNOFF OPEN: every binding transistor row met, the six rows of the model, the logic bench and the flow not built yet, each on the pending list; the planted sense fault caught).
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 735d47d, which ran in 1527 s on 8 cores (`.ci/run` with an empty HOME) and gave the same figures as an earlier whole run on commit 749528c (SIGNOFF OPEN: every binding transistor row met, the six rows of the model, the logic bench and the flow not built yet, each on the pending list; the planted sense fault caught).
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
