@@ -1,0 +1,43 @@
+# Sequencer timing constraints
+
+# Read clock
+# The slice reads on a 7 ns cycle at slow 1.08 V; we time the sequencer at 100 MHz.
+set period 10.0
+create_clock -name clk -period $period [get_ports CLK]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# Derates, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# Address, enable and reset
+# The level above launches them at the rising edge. The input latches are shut then and
+# open when CLK falls, so the latest arrival only has to beat the next rising edge.
+set inputs [get_ports {A[*] CE RST_N}]
+set_input_delay -clock clk -max [expr 0.4 * $period] $inputs
+set_input_delay -clock clk -min 0.5 $inputs
+
+# Address and enables to the macro, needed before the rising edge that starts the read
+set static_outputs [get_ports {RA[*] YSEL[*] YSEL_N[*] SEL_EN}]
+set_output_delay -clock clk -max 1.0 $static_outputs
+set_output_delay -clock clk -min 0.0 $static_outputs
+
+# Gated clock, precharge and strobe to the macro
+set strobe_outputs [get_ports {CLKG PRE_N SAE}]
+set_output_delay -clock clk -max 1.0 $strobe_outputs
+set_output_delay -clock clk -min 0.0 $strobe_outputs
+
+# Returns from the array
+# DONE and TAKEN are asynchronous: they come from the pulse generator and the output latches
+# a delay after the read starts that depends on the corner and the image, not on an edge of
+# CLK. Each keeps a bound instead, from the port to the strobe, the precharge and the latches;
+# to an output port the bound takes in that port's output delay.
+# TAKEN also sets the sense latch, which is left unclocked for the same reason.
+set returns [get_ports {DONE TAKEN}]
+set_max_delay 2.0 -ignore_clock_latency -from $returns
+set_false_path -hold -from $returns
