@@ -130,3 +130,12 @@ crossings-doc:
 
 clean:
 	rm -rf build
+
+# Sequencer in Icarus: reset test and the bench around the macro model on the default image
+.PHONY: logic flow
+logic: build/cases/default/viamap.txt
+	$(PYTHON) tb/run_logic.py --image tests/cases/default.hex --report build/cases/default/columns.csv
+
+# Sequencer through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py --work build/flow
