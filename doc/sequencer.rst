@@ -131,5 +131,87 @@ while CLK is low (which must), DONE at both levels of CLKG, a decision taken whi
 is high, a read that outlasts CLK (precharge held off, inputs shut, strobe with CLK low),
 and RST_N low while CLK is low, while it is high and during a read that outlasts CLK.
 
-The slow and fast corners, the ends of the temperature range, delays, setup and hold,
-power and layout have not been run.
+The transistor netlist has not been run at the slow and fast corners or at the ends of the
+temperature range, and its power has not been measured. Setup and hold are timed on the routed
+block of the stock flow below, with the kit's Liberty, not on transistors.
+
+Reset test and logic bench
+--------------------------
+
+``make logic`` runs two Icarus simulations of the RTL through ``tb/run_logic.py``, and the
+``logic`` bench of the sign-off configuration runs the same command. The script stops with an
+error when a file is missing, a simulation fails to compile or finish, or a figure is not printed
+exactly once.
+
+The reset test (``tb/reset_test.sv``) holds sixteen sequencers, one for each combination of CLK,
+CE, DONE and TAKEN, so that both clock levels and both enables meet every state in which a read
+can leave DONE and TAKEN. Each starts with every input and latch unknown. RST_N falls while the
+inputs are still unknown, then the inputs take their case, RST_N rises, and CLK, DONE and TAKEN
+move in turn before a second reset. All 27 output bits are checked nine times a case, 144 checks
+in all, and ``unknown_outputs`` counts the bits that are X or Z.
+
+The logic bench (``tb/logic_bench.sv``) connects the sequencer to the macro's real-number model,
+which reads the image, its column report and the fitted values, and reads the default image on a
+10 ns cycle with 5 ns of CLK high. Every read is checked against the image word at RA * 8 + column,
+and the latched RA, YSEL and SEL_EN against the address. The cases are listed below.
+
+================================== ==========================================================
+Case                               Check
+================================== ==========================================================
+Reset with the clock running       PRE_N, SAE, SEL_EN and RA low; released while CLK is low
+Back-to-back reads                 44 reads, all eight columns, each address bit at both levels
+CE low                             No strobe, precharge kept on, DOUT held
+Change while CLK is high           The read returns the old word; the new address passes after
+Change while CLK is low            The read returns the new word
+Change during a read in flight     CLK high for 50 ps; the change after CLK falls does not reach
+                                   the read, and passes once TAKEN has come
+RST_N during a read                All outputs cleared; the next two reads are whole
+================================== ==========================================================
+
+Monitors run through the whole bench. SAE must be low 50 ps after TAKEN rises and whenever
+PRE_N is low, PRE_N must not fall between CLKG and TAKEN, RA, YSEL and SEL_EN must not move while
+PRE_N is high, and YSEL must be one-hot with YSEL_N its complement. Each read must give exactly one
+strobe and one decision. ``failures`` counts every check that fails.
+
+``tests/test_logic.py`` shows that the tests catch what they are for. A copy of the RTL whose
+SEL_EN is never assigned gives 144 unknown outputs, one in every check, and a copy whose input
+latches ignore the reset gives more. A copy whose input latches open while a read is in flight
+fails the bench. The planted fault ``sequencer_strobe_not_cut`` leaves SAE high after TAKEN while
+CLK is high, and must fail the logic bench.
+
+Stock flow
+----------
+
+``make flow`` runs ``flow/run_flow.py``, and the ``flow`` bench of the sign-off configuration
+runs the same command. It writes the gate netlist of ``flow/synth.tcl`` as Verilog and hands it
+to the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2, ``flow/config.mk``) in
+``build/flow``, so that the routed block holds the same cells as the transistor netlist. The flow
+repairs at the slow and fast corners together, with 50 ps of hold and setup margin. The script
+then times the routed block with the parasitics of OpenRCX in one OpenSTA session a corner, slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C), and prints the worst setup and hold slack and the
+detailed router's violation count.
+
+The constraints (``flow/sequencer.sdc``) give CLK a 10 ns period and 5% early and late derates.
+A, CE and RST_N come from the level above 0.5 to 4 ns after the rising edge, and the outputs to
+the macro carry 0 to 1 ns of output delay. DONE and TAKEN are asynchronous returns from the array,
+so they carry no clock, and each is bounded at 2 ns from its port instead, the output delay
+included. The sense latch, set by TAKEN, is left unclocked for the same reason.
+
+The platform's power grid needs a core over about 55 um wide for its TopMetal1 straps, and the
+first run stopped at the grid (PDN-0185) with a core of 50 um. The core is now set at 10%
+utilisation. The routed block holds 122 cells: those of synthesis, a buffer at each port, 18
+clock-tree buffers, and 12 hold delay cells on A, CE and RST_N, since the clock tree puts about
+0.6 ns of latency at slow in front of the input latches' gates.
+
+================================ ============ ==========================================
+Figure                           Value        Worst path
+================================ ============ ==========================================
+Setup slack, worst of both       0.323 ns     TAKEN to SAE at slow, against its bound
+Hold slack, worst of both        0.187 ns     RST_N removal at an address latch, slow
+Route violations                 0
+Wall time                        74 s         on a shared 8-core machine
+================================ ============ ==========================================
+
+These figures come from ``signoff sim signoff/arisegrom.toml flow --corner tt`` on the routed
+layout with extracted parasitics. The flow checks neither DRC nor LVS of the block, which has no
+configuration of its own.
