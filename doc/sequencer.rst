@@ -195,21 +195,24 @@ The constraints (``flow/sequencer.sdc``) give CLK a 10 ns period and 5% early an
 A, CE and RST_N come from the level above 0.5 to 4 ns after the rising edge, and the outputs to
 the macro carry 0 to 1 ns of output delay. DONE and TAKEN are asynchronous returns from the array,
 so they carry no clock, and each is bounded at 2 ns from its port instead, the output delay
-included. The sense latch, set by TAKEN, is left unclocked for the same reason.
+included. The sense latch, set by TAKEN, is left unclocked for the same reason. The gate that
+shuts the input latches drives all eleven of them, past the Liberty fanout limit of 8, and the
+clock tree builder stops at that gate. A combinational generated clock on its output gives the
+tree a root there, and the routed block then has no fanout, slew or capacitance violation at slow.
 
 The platform's power grid needs a core over about 55 um wide for its TopMetal1 straps, and the
 first run stopped at the grid (PDN-0185) with a core of 50 um. The core is now set at 10%
-utilisation. The routed block holds 122 cells: those of synthesis, a buffer at each port, 18
-clock-tree buffers, and 12 hold delay cells on A, CE and RST_N, since the clock tree puts about
+utilisation. The routed block holds 127 cells: those of synthesis, a buffer at each port, the
+clock trees, and 13 hold delay cells, mostly on A, CE and RST_N, since the clock tree puts about
 0.6 ns of latency at slow in front of the input latches' gates.
 
 ================================ ============ ==========================================
 Figure                           Value        Worst path
 ================================ ============ ==========================================
-Setup slack, worst of both       0.323 ns     TAKEN to SAE at slow, against its bound
-Hold slack, worst of both        0.187 ns     RST_N removal at an address latch, slow
+Setup slack, worst of both       0.232 ns     TAKEN to SAE at slow, against its bound
+Hold slack, worst of both        0.259 ns     SEL_EN at the clock gate of CLKG, fast
 Route violations                 0
-Wall time                        74 s         on a shared 8-core machine
+Wall time                        78 s         on a shared 8-core machine
 ================================ ============ ==========================================
 
 These figures come from ``signoff sim signoff/arisegrom.toml flow --corner tt`` on the routed

@@ -4,8 +4,15 @@
 # The slice reads on a 7 ns cycle at slow 1.08 V; we time the sequencer at 100 MHz.
 set period 10.0
 create_clock -name clk -period $period [get_ports CLK]
-set_clock_uncertainty -setup 0.2 [get_clocks clk]
-set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# Input latch gate, CLK through the gate that also shuts the latches during a read
+# The clock tree builder stops at that gate, and its output drives all eleven input latches,
+# past the Liberty fanout limit of 8. A clock on the gate's output gives the tree a root there.
+set shut_driver [get_pins -of_objects [get_nets inputs_shut] -filter "direction == output"]
+create_generated_clock -name inputs_shut -combinational -source [get_ports CLK] $shut_driver
+
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # Derates, early and late, on cells and nets
 set_timing_derate -early 0.95
