@@ -18,7 +18,7 @@ module logic_bench;
   localparam real PERIOD = 10.0;
   localparam real HIGH = 5.0;
   localparam real INPUT_DELAY = 1.0;
-  // Reads must end well inside the cycle; a read that is still open after this is a failure
+  // A read still open this long after CLK has fallen is a failure
   localparam real READ_LIMIT = 30.0;
 
   logic       clk = 1'b0;
@@ -108,14 +108,14 @@ module logic_bench;
                      word_address));
   endtask
 
-  // One cycle from a falling edge to the next: inputs set, CLK high for the given time
-  task automatic cycle(logic [9:0] word_address, bit enable, real high = HIGH);
+  // One cycle from a falling edge to the next
+  task automatic cycle(logic [9:0] word_address, bit enable);
     #(INPUT_DELAY);
     address = word_address;
     ce = enable;
     #(PERIOD - HIGH - INPUT_DELAY);
     clk = 1'b1;
-    #(high);
+    #(HIGH);
     clk = 1'b0;
   endtask
 
@@ -230,7 +230,9 @@ module logic_bench;
     #(PERIOD - HIGH - INPUT_DELAY);
     clk = 1'b1;
     wait (clkg === 1'b1);
-    #0.05 rst_n = 1'b0;
+    #0.05;
+    check(pre_n === 1'b1 && taken === 1'b0, "reset during a read: no read in flight");
+    rst_n = 1'b0;
     #0.5;
     check(pre_n === 1'b0 && sae === 1'b0 && sel_en === 1'b0 && clkg === 1'b0 && ra === '0,
            "reset during a read: sequencer outputs not cleared");
