@@ -1,7 +1,7 @@
 # Sequencer timing constraints
 
 # Read clock
-# The slice reads on a 7 ns cycle at slow 1.08 V; we time the sequencer at 100 MHz.
+# The macro reads at 100 MHz, the cycle of the readback bench.
 set period 10.0
 create_clock -name clk -period $period [get_ports CLK]
 
@@ -42,8 +42,8 @@ set_output_delay -clock clk -min 0.0 $strobe_outputs
 # Returns from the array
 # DONE and TAKEN are asynchronous: they come from the pulse generator and the output latches
 # a delay after the read starts that depends on the corner and the image, not on an edge of
-# CLK. Each keeps a bound instead, from the port to the strobe, the precharge and the latches;
-# to an output port the bound takes in that port's output delay.
+# CLK. Each keeps a bound instead, from the port to the strobe, the precharge and the latches.
+# To an output port the bound takes in that port's output delay.
 # TAKEN also sets the sense latch, which is left unclocked for the same reason.
 set returns [get_ports {DONE TAKEN}]
 set_max_delay 2.0 -ignore_clock_latency -from $returns
