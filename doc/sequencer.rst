@@ -24,7 +24,8 @@ decision about 3.7 ns after the rising edge, long after a 2.9 ns high phase has 
 the read latch is set, PRE_N stays high and the input latches stay shut, whatever CLK does,
 so a short high phase or a slow supply delays the read instead of losing it. The sense
 latch holds TAKEN after the amplifier has reset, and is cleared when DONE falls with the
-next precharge. TAKEN acts on PRE_N, SAE and the input latches at once as well as through that latch,
+next precharge, but not while TAKEN is still high (note: Sense latch clear racing its set).
+TAKEN acts on PRE_N, SAE and the input latches at once as well as through that latch,
 so the strobe, the precharge lock and the input latches add no latch delay to the cycle.
 
 The latched enable only moves while the input latches are open, so CLKG cannot glitch,
@@ -75,7 +76,7 @@ CE_L, A_L   Latches open while CLK is low and READING is low or DECIDED high, cl
             while RST_N is low
 CLKG        CLK & CE_L
 READING     Set while CLKG is high, cleared while SENSED is high or RST_N low
-SENSED      Set while TAKEN is high, cleared while DONE is low or RST_N low
+SENSED      Set while TAKEN is high, cleared while DONE and TAKEN are low or RST_N low
 DECIDED     SENSED | TAKEN
 PRE_N       CLKG | (READING & ~DECIDED)
 SEL_EN      CE_L
@@ -105,7 +106,7 @@ on an unknown cell or pin, an open pin, a constant that did not become a tie cel
 net with two drivers, and an output that is not driven by its own cell.
 
 The netlist from the typical Liberty holds eleven ``sg13g2_dllrq_1``, two
-``sg13g2_dlhrq_1``, a tie cell and 32 gates (``make -f flow/sequencer.mk``; Yosys's
+``sg13g2_dlhrq_1``, a tie cell and 33 gates (``make -f flow/sequencer.mk``; Yosys's
 ``stat`` in ``build/sequencer/yosys.log`` lists them with their area).
 
 Verification

@@ -57,9 +57,11 @@ module sequencer (
   );
 
   // Decision taken: set by TAKEN, cleared when DONE falls with the next precharge
+  // TAKEN holds off the clear. With CLK low, TAKEN itself starts the precharge, and DONE
+  // falls with it, so the clear would otherwise race the set and lose the end of the read.
   set_latch sense_latch (
     .GATE   (TAKEN),
-    .RESET_B(RST_N & DONE),
+    .RESET_B(RST_N & (DONE | TAKEN)),
     .Q      (sensed)
   );
 

@@ -69,6 +69,10 @@ module logic_bench;
   end
   always @(posedge taken or negedge rst_n) read_open = 0;
 
+  // Only the gated clock releases the precharge
+  always @(posedge pre_n)
+    check(clkg === 1'b1 || rst_n !== 1'b1, "PRE_N rose while CLKG is low");
+
   // Precharge may start again only once the decision is taken
   always @(negedge pre_n) begin
     check(!(read_open && rst_n === 1'b1), "PRE_N fell during a read, before TAKEN");

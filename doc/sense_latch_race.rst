@@ -1,0 +1,23 @@
+Sense latch clear racing its set
+================================
+
+The sense latch is set by TAKEN and was cleared while DONE was low. When a read outlasts the
+clock's high phase, TAKEN comes with CLK low, and TAKEN itself ends the read: PRE_N falls at
+once, and the precharge that follows makes DONE fall. The latch then had to set before DONE
+fell. In the slice DONE falls only after START, the far end of the PRE_N line, has passed
+through the pulse generator, and the latch wins by a few gate delays that nothing checks.
+
+The macro's model drops DONE at the same instant as PRE_N, and the logic bench found the
+race. In the case of a read in flight after a 50 ps high phase, the latch never set, so the
+read latch stayed set. Each time TAKEN fell, PRE_N rose again with CLK low, and the sequencer
+read the new address three times over before CLK rose. The bench counted three releases of PRE_N
+without CLKG and two strobes in one read (``make logic`` against the model as written on the
+main line at that time, with a fit file of made-up values, since no fit of block runs was in
+the project yet).
+
+The fix clears the latch only while DONE and TAKEN are both low, so TAKEN sets it whatever
+DONE does, and the clear comes when TAKEN falls. Yosys now maps the clear onto an
+``sg13g2_o21ai_1`` and an inverter in place of an ``sg13g2_and2_1``. Where DONE falls after
+the latch has set, as in the slice, nothing changes. The 93 vectors of
+``tests/test_sequencer.py``, which never hold TAKEN high with DONE low, give the same
+outputs on the RTL and on the new transistor netlist.
