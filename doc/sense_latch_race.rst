@@ -21,3 +21,9 @@ DONE does, and the clear comes when TAKEN falls. Yosys now maps the clear onto a
 the latch has set, as in the slice, nothing changes. The 93 vectors of
 ``tests/test_sequencer.py``, which never hold TAKEN high with DONE low, give the same
 outputs on the RTL and on the new transistor netlist.
+
+The slice was run again with the new netlist, one bench at a time with ``signoff sim`` (schematic
+slice with the extracted strip). ``xshort`` at slow and 1.08 V, whose read outlasts 1.8 ns of
+clock high, gave no wrong read, a capture 1.338 ns before the precharge release and an access of
+3.936 ns. ``readback`` at the typical corner gave no wrong read in its eight reads, with an
+access of 2.432 ns. The other benches and corners have not been run on it.
