@@ -203,19 +203,20 @@ tree a root there, and the routed block then has no fanout, slew or capacitance 
 
 The platform's power grid needs a core over about 55 um wide for its TopMetal1 straps, and the
 first run stopped at the grid (PDN-0185) with a core of 50 um. The core is now set at 10%
-utilisation. The routed block holds 127 cells: those of synthesis, a buffer at each port, the
+utilisation. The routed block holds 129 cells: those of synthesis, a buffer at each port, the
 clock trees, and 13 hold delay cells, mostly on A, CE and RST_N, since the clock tree puts about
 0.6 ns of latency at slow in front of the input latches' gates.
 
 ================================ ============ ==========================================
 Figure                           Value        Worst path
 ================================ ============ ==========================================
-Setup slack, worst of both       0.232 ns     TAKEN to SAE at slow, against its bound
-Hold slack, worst of both        0.259 ns     SEL_EN at the clock gate of CLKG, fast
+Setup slack, worst of both       0.173 ns     TAKEN to SAE at slow, against its bound
+Hold slack, worst of both        0.266 ns     SEL_EN at the clock gate of CLKG, fast
 Route violations                 0
-Wall time                        78 s         on a shared 8-core machine
+Wall time                        208 s        beside other runs on 8 shared cores
 ================================ ============ ==========================================
 
 These figures come from ``signoff sim signoff/arisegrom.toml flow --corner tt`` on the routed
-layout with extracted parasitics. The flow checks neither DRC nor LVS of the block, which has no
+layout with extracted parasitics, after the fix of the sense latch's clear. The same run took 78 s
+on a quieter machine before that fix. The flow checks neither DRC nor LVS of the block, which has no
 configuration of its own.
