@@ -132,9 +132,12 @@ clean:
 	rm -rf build
 
 # Sequencer in Icarus: reset test and the bench around the macro model on the default image
+# LOGIC_FIT names the model's fitted values at the typical corner.
 .PHONY: logic flow
+LOGIC_FIT ?=
 logic: build/cases/default/viamap.txt
-	$(PYTHON) tb/run_logic.py --image tests/cases/default.hex --report build/cases/default/columns.csv
+	$(PYTHON) tb/run_logic.py --image tests/cases/default.hex --report build/cases/default/columns.csv \
+		$(if $(LOGIC_FIT),--fit $(LOGIC_FIT))
 
 # Sequencer through the kit's stock OpenROAD flow, in build/flow
 flow:

@@ -170,7 +170,8 @@ RST_N during a read                All outputs cleared; the next two reads are w
 ================================== ==========================================================
 
 Monitors run through the whole bench. SAE must be low 50 ps after TAKEN rises and whenever
-PRE_N is low, PRE_N must not fall between CLKG and TAKEN, RA, YSEL and SEL_EN must not move while
+PRE_N is low, PRE_N must rise only with CLKG and must not fall between CLKG and TAKEN, RA, YSEL
+and SEL_EN must not move while
 PRE_N is high, and YSEL must be one-hot with YSEL_N its complement. Each read must give exactly one
 strobe and one decision. ``failures`` counts every check that fails.
 
@@ -179,6 +180,9 @@ SEL_EN is never assigned gives 144 unknown outputs, one in every check, and a co
 latches ignore the reset gives more. A copy whose input latches open while a read is in flight
 fails the bench. The planted fault ``sequencer_strobe_not_cut`` leaves SAE high after TAKEN while
 CLK is high, and must fail the logic bench.
+
+The bench has not run in the project yet, because the macro model is not in it, and the logic
+bench and the two bench tests of ``tests/test_logic.py`` fail until it is. ``make logic LOGIC_FIT=...`` hands the model a file of fitted values.
 
 Stock flow
 ----------
