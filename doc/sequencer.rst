@@ -170,10 +170,10 @@ RST_N during a read                All outputs cleared; the next two reads are w
 ================================== ==========================================================
 
 Monitors run through the whole bench. SAE must be low 50 ps after TAKEN rises and whenever
-PRE_N is low, PRE_N must rise only with CLKG and must not fall between CLKG and TAKEN, RA, YSEL
-and SEL_EN must not move while
-PRE_N is high, and YSEL must be one-hot with YSEL_N its complement. Each read must give exactly one
-strobe and one decision. ``failures`` counts every check that fails.
+PRE_N is low. PRE_N must rise only with CLKG, and must not fall between CLKG and TAKEN. RA, YSEL
+and SEL_EN must not move while PRE_N is high, and YSEL must be one-hot with YSEL_N its
+complement. Each read must give exactly one strobe and one decision. ``failures`` counts every
+check that fails.
 
 ``tests/test_logic.py`` shows that the tests catch what they are for. A copy of the RTL whose
 SEL_EN is never assigned gives 144 unknown outputs, one in every check, and a copy whose input
