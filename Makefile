@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arisegrom.toml
 XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
 
-.PHONY: all build netlists layout readback test signoff clean cases python-packages mismatch-long reference crossings crossings-doc
+.PHONY: all build netlists layout readback test signoff clean cases python-packages mismatch-long reference crossings crossings-doc element-table
 all: readback
 
 include flow/sequencer.mk
@@ -13,7 +13,7 @@ include flow/sequencer.mk
 # Image compile, one folder an image
 # The via map is the rule's target, so a build folder that lacks it, such as a planted fault's
 # copy, compiles the image again.
-build/cases/%/viamap.txt: tests/cases/%.hex $(wildcard romc/*.py)
+build/cases/%/viamap.txt: tests/cases/%.hex $(wildcard romc/*.py) romc/fitted_slow.txt
 	$(PYTHON) -m romc compile $< --out build/cases/$* $(if $(PLAN_$*),--plan $(PLAN_$*))
 build/cases/%/strip.sp build/cases/%/plan.inc build/cases/%/columns.csv build/cases/%/strip.inc: build/cases/%/viamap.txt
 	@test -f $@
@@ -46,6 +46,10 @@ PLANS := $(foreach c,$(XCASES) mismatch default,build/cases/$(c)/plan.inc) bench
 build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp $(PLANS)
 	$(PYTHON) netlist/make_slice.py $@ --plans $(PLANS)
 
+# The slice's periphery without its strip, for the model's block runs: the X6 plan's rows, a probe cell on row 40
+build/slice/rom_periphery.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp build/cases/xcase6/plan.inc
+	$(PYTHON) netlist/make_slice.py $@ --plans build/cases/xcase6/plan.inc --periphery 40
+
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
 	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
 	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc
@@ -63,7 +67,7 @@ build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildca
 
 layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
 
-netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
+netlists: build/slice/rom_slice.sp build/slice/rom_periphery.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES) layout
 
 # The built-in default image, read back at the typical corner
@@ -86,6 +90,17 @@ reference: build
 	cd $(REFERENCE_DIR) && for bench in $(REFERENCE_BENCHES); do \
 	  /usr/bin/time -f "$$bench took %e s" $(SIGNOFF) sim signoff/arisegrom.toml $$bench -j 1 \
 	    --samples $$(test $$bench = mismatch && echo 2 || echo 0) --corner $(REFERENCE_CORNER) $(REFERENCE_AT) || exit 1; done
+
+# The model's values fitted at slow, which the compiler reads for each column's predicted margin; outside
+# CI, and committed with this generator
+ELEMENT_TABLE_RUN := build/signoff/element_table
+element-table: build
+	rm -rf $(ELEMENT_TABLE_RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner slow --out $(ELEMENT_TABLE_RUN)
+	{ echo "# The model's values fitted at slow 1.08 V 0 C, written by make element-table from the model bench"; \
+	  echo "# (signoff sim $(CONFIG) model --corner slow), block runs on the schematic periphery and the"; \
+	  echo "# extracted X6 strip; do not edit"; \
+	  cat $(ELEMENT_TABLE_RUN)/spec/model/slow/fit.txt; } > romc/fitted_slow.txt
 
 # Regenerate the committed images (tests compare them)
 cases:

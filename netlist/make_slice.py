@@ -55,6 +55,11 @@ WLP_LENGTH = 100
 DONE_LENGTH = 100
 
 
+# The periphery's probe column: a line and a segment wire near the extracted strip's (fF)
+PROBE_LINE_FF = 36
+PROBE_SEGMENT_FF = 4
+
+
 class CellError(Exception):
     pass
 
@@ -153,7 +158,7 @@ def gate_load(name, node, kind, fingers, width, rail):
     return f"xg{name} {rail} {node} {rail} {rail} {device} w={fingers * width:.4g}u l=0.13u ng={fingers}"
 
 
-def row_lines(driven):
+def row_lines(driven, strip_gates=False):
     """Full drivers on the rows that a bench reads; every other row is a stand-in that holds its wordline low.
 
     A stand-in row keeps its own wordline node, wire and cell gates (the strip's cells couple to it) and the
@@ -171,13 +176,15 @@ def row_lines(driven):
                       gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
                       f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
                       wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
-                      gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - len(STRIP), CELL_WIDTH, "VSS")]
+                      gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - (0 if strip_gates else len(STRIP)),
+                                CELL_WIDTH, "VSS")]
         else:
             lines += [device_line(f"wlh{row}", f"wl{row}", "VDD_ROW", "VSS", "VSS", hold),
                       wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
                       f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
                       wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
-                      f"xgwlf{row} wlf{row} VSS cparasitic c={(COLUMNS - len(STRIP)) * IDLE_CELL_GATE_FF:.4g}f"]
+                      f"xgwlf{row} wlf{row} VSS cparasitic "
+                      f"c={(COLUMNS - (0 if strip_gates else len(STRIP))) * IDLE_CELL_GATE_FF:.4g}f"]
     if not idle:
         return lines
 
@@ -228,7 +235,7 @@ def replica_lines():
     ]
 
 
-def predecoder_lines():
+def predecoder_lines(strip_gates=False):
     outputs = " ".join([f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)] + [f"pcw{i}" for i in range(8)] + [f"ss{i}" for i in range(8)])
     lines = ["* predecoders and their lines, Metal2 up the decoder",
              f"xpre {' '.join(f'ra{i}' for i in range(7))} wlp sel_en {outputs} rpcw VDD_ROW VSS row_predecoder"]
@@ -244,7 +251,8 @@ def predecoder_lines():
         lines.append(gate_load(f"ssn{segment}", f"ss{segment}", "n", COLUMNS // 2, SWITCH_WIDTH, "VSS"))
         lines.append(f"rss{segment} ss{segment} ssf{segment} {HALF_ROW_OHMS}")
         lines.append(wire(f"ssf{segment}", f"ssf{segment}", ARRAY_WIDTH / 2, "row"))
-        lines.append(gate_load(f"ssf{segment}", f"ssf{segment}", "n", COLUMNS // 2 - len(STRIP), SWITCH_WIDTH, "VSS"))
+        lines.append(gate_load(f"ssf{segment}", f"ssf{segment}", "n", COLUMNS // 2 - (0 if strip_gates else len(STRIP)),
+                               SWITCH_WIDTH, "VSS"))
     return lines
 
 
@@ -299,6 +307,28 @@ def column_lines():
     return lines
 
 
+def periphery_column_lines(probe_row):
+    """The strip's columns as estimated lines, and a probe column on the far wordline of one row.
+
+    The probe is a 0 cell and its switch on the far end of the row's wordline and segment select, with a
+    segment of fifteen more 0 cells whose wordlines stay low, on a precharged line of an estimated load, so
+    its swing in a read follows the wordline and the segment's charge sharing as the array's do."""
+    segment = probe_row // 16
+    lines = ["* the strip's columns as estimated bitlines"]
+    for column in STRIP + QUIET:
+        supply = "VDD_STRIP" if column in STRIP else "VQUIET"
+        lines.append(f"xpc{column} gbl{column} start {supply} precharge")
+        lines.append(wire(f"q{column}", f"gbl{column}", ARRAY_HEIGHT, "bitline"))
+    lines += ["* probe column on the far wordline and segment select",
+              "xpcprobe PROBE start VDD_STRIP precharge",
+              f"xwprobe PROBE VSS cparasitic c={PROBE_LINE_FF}f",
+              f"xprobecell wlf{probe_row} probe_lbl VSS rom_cell0",
+              f"xprobeswitch PROBE probe_lbl VSS ssf{segment} VSS VSS seg_switch",
+              f"xwprobelbl probe_lbl VSS cparasitic c={PROBE_SEGMENT_FF}f"]
+    lines += [f"xprobeidle{index} VSS probe_lbl VSS rom_cell0" for index in range(15)]
+    return lines
+
+
 def bit_lines(full):
     gbl = " ".join(f"gbl{i}" for i in range(8))
     ysel = " ".join(f"ysel{i}" for i in range(8))
@@ -348,15 +378,19 @@ def merged_cells(full):
     return lines
 
 
-def slice_netlist(driven, full):
+def slice_netlist(driven, full, probe_row=None):
     address = " ".join(f"A{i}" for i in range(10))
-    body = [f".subckt rom_slice CLK CE RST_N {address} vref DOUT VDD_STRIP VDD_BIT VDD_ROW VDD_LOGIC VDD_LOAD VQUIET VSS"]
+    periphery = probe_row is not None
+    name, probe = ("rom_periphery", " PROBE") if periphery else ("rom_slice", "")
+    body = [f".subckt {name} CLK CE RST_N {address} vref DOUT VDD_STRIP VDD_BIT VDD_ROW VDD_LOGIC VDD_LOAD VQUIET{probe} VSS"]
+    columns = (lambda: periphery_column_lines(probe_row)) if periphery else column_lines
     # The rows come last, so a seeded mismatch sample draws the same values for the sequencer, predecoder,
     # strip and bit path with or without the stand-ins.
-    for part in (control_lines, predecoder_lines, replica_lines, column_lines, lambda: bit_lines(full), lambda: row_lines(driven)):
+    for part in (control_lines, lambda: predecoder_lines(periphery), replica_lines, columns, lambda: bit_lines(full),
+                 lambda: row_lines(driven, periphery)):
         body += [""] + part()
-    body.append(".ends rom_slice")
-    head = ["* rom_slice, generated by netlist/make_slice.py; do not edit"]
+    body.append(f".ends {name}")
+    head = [f"* {name}, generated by netlist/make_slice.py; do not edit"]
     return "\n".join(head + merged_cells(full) + body) + "\n"
 
 
@@ -374,10 +408,14 @@ def main(argv=None):
     parser.add_argument("--plans", nargs="*", default=[], help="read plans; each row that one reads gets its full driver")
     parser.add_argument("--full", action="store_true",
                         help="every row's driver and every amplifier as its own instance, with no stand-in")
+    parser.add_argument("--periphery", type=int, metavar="ROW",
+                        help="the slice without its strip, the strip's columns as estimated lines and a probe cell on ROW")
     args = parser.parse_args(argv)
     try:
         driven = set(range(ROWS)) if args.full else read_rows(args.plans)
-        text = slice_netlist(driven, args.full)
+        if args.periphery is not None and args.periphery not in driven:
+            raise PlanError(f"the probe row {args.periphery} is not read by any plan, so its wordline never rises")
+        text = slice_netlist(driven, args.full, args.periphery)
     except (PlanError, CellError, OSError) as error:
         print(f"make_slice: {error}", file=sys.stderr)
         return 2

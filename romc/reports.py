@@ -11,7 +11,7 @@ VIAMAP_FORMAT = "viamap 1"
 CSV_FIELDS = [
     "column", "decision", "zeros", "dummies", "c_heavy_selected_ff", "c_light_unselected_ff",
     "swing_min_mv", "swing_max_mv", "band_ratio", "in_band", "victim_load_ff", "coupled_drop_mv",
-    "refill_mv",
+    "refill_mv", "predicted_margin_mv",
 ]
 
 
@@ -36,7 +36,7 @@ def _number(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def columns_csv(array):
+def columns_csv(array, predicted):
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(CSV_FIELDS)
@@ -55,6 +55,7 @@ def columns_csv(array):
             _number(column.victim_load_ff, 3),
             _number(column.coupled_drop_mv, 1),
             _number(column.refill_mv, 1),
+            _number(predicted[column.index], 1),
         ])
     return buffer.getvalue()
 

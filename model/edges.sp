@@ -1,0 +1,26 @@
+Arisegrom model block: delays of the block runs' precharge, segment select and strobe drivers
+* Each source steps at 1 ns; the blocks place their sources these delays ahead of the periphery's times.
+.param tramp=2e-10 step_at=1n
+vrow VDD_ROW 0 pwl(0 0 {tramp} {vdd})
+vlogic VDD_LOGIC 0 pwl(0 0 {tramp} {vdd})
+vstrip VDD_STRIP 0 pwl(0 0 {tramp} {vdd})
+vprecharge start_src 0 pwl(0 0 {step_at} 0 {step_at + 50p} {vdd})
+xbstart start start_src VDD_LOGIC 0 sg13g2_buf_16
+xpc1 gbl1 start VDD_STRIP precharge
+xpc2 gbl2 start VDD_STRIP precharge
+xpc3 gbl3 start VDD_STRIP precharge
+xpc4 gbl4 start VDD_STRIP precharge
+xpc5 gbl5 start VDD_STRIP precharge
+xpc0 gbl0 start VDD_STRIP precharge
+xpc6 gbl6 start VDD_STRIP precharge
+xpc7 gbl7 start VDD_STRIP precharge
+vselect select_src 0 pwl(0 0 {step_at} 0 {step_at + 50p} {vdd})
+.include model/select.inc
+vstrobe strobe_src 0 pwl(0 0 {step_at} 0 {step_at + 50p} {vdd})
+xbstrobe sae strobe_src VDD_LOGIC 0 sg13g2_buf_4
+xsa VDD_STRIP VDD_STRIP sae outp outn VDD_STRIP VDD_STRIP 0 sense_amp
+.tran 0.01n {step_at + 2n}
+.meas tran start_delay when v(start)={vdd/2} rise=1 td={step_at}
+.meas tran select_delay when v(ss)={vdd/2} rise=1 td={step_at}
+.meas tran strobe_delay when v(sae)={0.1*vdd} rise=1 td={step_at}
+.end
