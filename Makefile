@@ -130,3 +130,44 @@ crossings-doc:
 
 clean:
 	rm -rf build
+
+# Datasheet: the figures of a whole signoff run, taken into committed CSVs, then the plots, the strip's
+# layout view, the area estimate and doc/datasheet.rst. The read waveform comes from a run of its own.
+DATASHEET := doc/datasheet
+DATASHEET_WORK := build/datasheet
+DATASHEET_PACKAGES := matplotlib
+DATASHEET_STRIP := rom_strip_xcase8
+WAVE_RUN := $(DATASHEET_WORK)/wave
+WAVE_AT := --corner slow --at vdd=1.08
+PYTHON_EXE ?= python3
+
+.PHONY: datasheet datasheet-data datasheet-packages
+datasheet-data:
+	@test -n "$(RUN)" || { echo "usage: make datasheet-data RUN=build/signoff/arisegrom"; exit 1; }
+	$(PYTHON) $(DATASHEET)/tables.py $(RUN) --config $(CONFIG) --out $(DATASHEET)
+
+datasheet-packages:
+	@for package in $(DATASHEET_PACKAGES); do \
+		$(PYTHON) -c "import $$package" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
+	done
+
+$(DATASHEET_WORK)/$(DATASHEET_STRIP).gds: build/layout/$(DATASHEET_STRIP).mag $(DATASHEET)/strip_gds.tcl
+	@mkdir -p $(DATASHEET_WORK)
+	@rm -f $@
+	STRIP_CELL=$(DATASHEET_STRIP) STRIP_GDS=$@ LAYOUT_PATH=build/layout:layout \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) $(DATASHEET)/strip_gds.tcl < /dev/null > $(DATASHEET_WORK)/strip_gds.log 2>&1 \
+		&& test -f $@ || { cat $(DATASHEET_WORK)/strip_gds.log; exit 1; }
+
+datasheet: build datasheet-packages $(DATASHEET_WORK)/$(DATASHEET_STRIP).gds
+	$(PYTHON_EXE) $(DATASHEET)/strip_image.py $(DATASHEET_WORK)/$(DATASHEET_STRIP).gds --work $(DATASHEET_WORK) \
+		--whole $(DATASHEET)/strip_whole.png --detail $(DATASHEET)/strip_detail.png --size $(DATASHEET)/strip_size.csv
+	$(PYTHON) $(DATASHEET)/area.py --strip $(DATASHEET)/strip_size.csv --slice build/slice/rom_slice.sp \
+		--sequencer build/sequencer/sequencer.sp --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell --out $(DATASHEET)/area.csv
+	$(SIGNOFF) sim $(CONFIG) xcase6 $(WAVE_AT) -j 1 --out $(WAVE_RUN)
+	$(PYTHON) $(DATASHEET)/read_wave.py $(WAVE_RUN)/spec/xcase6/slow_vdd_1.08 --startup $(WAVE_RUN)/spice \
+		--work $(DATASHEET_WORK)/wave_deck --out $(DATASHEET)/read_wave.png \
+		--caption "X6 at slow 1.08 V 0 C: signoff sim $(CONFIG) xcase6 $(WAVE_AT), rerun from a copy of its deck that saves these nodes; schematic slice, extracted strip"
+	$(PYTHON) $(DATASHEET)/plots.py --xcases $(DATASHEET)/xcase_runs.csv --margins-png $(DATASHEET)/margins.png \
+		--mismatch doc/mismatch_long.csv --histogram-png $(DATASHEET)/mismatch.png
+	$(PYTHON) $(DATASHEET)/build.py --template $(DATASHEET)/template.rst --folder $(DATASHEET) --out doc/datasheet.rst
