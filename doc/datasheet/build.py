@@ -78,8 +78,8 @@ def list_table(columns, records, widths=None):
         lines.append(f"   :widths: {' '.join(map(str, widths))}")
     lines.append("")
     for row in [[LABELS.get(column, column) for column in columns]] + [[record[column] for column in columns] for record in records]:
-        lines.append(f"   * - {cell(row[0])}")
-        lines += [f"     - {cell(value)}" for value in row[1:]]
+        lines.append(f"   * - {cell(row[0])}".rstrip())
+        lines += [f"     - {cell(value)}".rstrip() for value in row[1:]]
     return lines
 
 

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 
 NODES = {
     "CLK": "v(clk)",
@@ -177,7 +178,7 @@ def plot(wave, differences, parameters, caption, output):
                          fontsize=7, ha="center")
     axes[2].set_ylim(0.3, 1.15)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle(caption, fontsize=8)
+    figure.suptitle(textwrap.fill(caption, 120), fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 

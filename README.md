@@ -40,6 +40,8 @@ The five-column strip is drawn in Magic and extracted (capacitance only); every 
 
 The smaller margin at slow is SM1, because VOFF is 0.20 V, below the centre of the extracted margins, so that the 0-read decides fast enough for the access limit (note in `doc/`: Element table refit and VOFF). The read ends by itself once the output latch has taken the decision (note: Read ended by the clock), so the X benches read on a 7 ns cycle at every corner. The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all twelve strips, the coupling ratio 0.004 a side of the victim's GBL against 0.10, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, the 200-sample mismatch record (`make mismatch-long`: every sample read correctly, mean margin 183.6 mV, sigma 10.8 mV, worst 151.9 mV) in `doc/mismatch_long.csv` and its summary, and bench run times against the full-slice reference in `doc/run_time.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
 
+The datasheet for integrators is `doc/datasheet.rst`, written by `make datasheet` from the figures that `make datasheet-data RUN=build/signoff/arisegrom` takes from a whole signoff run.
+
 ## Set-up
 
 Two commands do all the set-up on a machine with the tools below:
