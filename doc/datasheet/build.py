@@ -26,14 +26,14 @@ LABELS = {
 
 # Pin timing figures that the datasheet gives, in its order, by their name in timing.csv
 TIMING_FIGURES = (
-    ("address_setup", "A setup to CLK rising"),
-    ("address_hold", "A hold after CLK rising"),
-    ("ce_setup", "CE setup to CLK rising"),
-    ("ce_hold", "CE hold after CLK rising"),
-    ("clock_high_min", "Minimum CLK high"),
-    ("clock_low_min", "Minimum CLK low"),
+    ("setup_a", "A setup to CLK rising, worst bit and edge"),
+    ("hold_a", "A hold after CLK rising, worst bit and edge"),
+    ("setup_ce", "CE setup to CLK rising, worst edge"),
+    ("hold_ce", "CE hold after CLK rising, worst edge"),
+    ("high_min", "Minimum CLK high"),
+    ("low_min", "Minimum CLK low"),
     ("cycle_min", "Minimum cycle"),
-    ("power_up_wait", "Power-up wait before the first read"),
+    ("powerup_wait", "Power-up wait before the first read"),
 )
 TIMING_COLUMNS = ["figure", "corner", "value", "unit", "run", "netlist"]
 
@@ -93,7 +93,8 @@ def table(path, arguments):
 
 
 def timing_table(path):
-    """The pin timing table; a figure that timing.csv lacks is said to be not yet measured."""
+    """The pin timing table; a figure that timing.csv lacks is said to be not yet measured, and the file's
+    other figures are counted below the table."""
     records = []
     if path.exists():
         _, fieldnames, records = read_generated(path)
@@ -105,8 +106,14 @@ def timing_table(path):
         if not found:
             rows.append({"figure": label, "corner": "", "value": "not yet measured", "unit": "", "run": "", "netlist": ""})
         rows += [{**record, "figure": label} for record in found]
-    rows += [record for record in records if record["figure"] not in named]
-    return list_table(TIMING_COLUMNS, rows)
+    lines = list_table(TIMING_COLUMNS, rows)
+    others = sorted({record["figure"] for record in records if record["figure"] not in named})
+    if others:
+        lines += ["", f"The file holds {len(others)} further figure{'s' if len(others) != 1 else ''}, each edge and pin apart and the benches' own "
+                  f"checks: {', '.join(others)}."]
+    elif not path.exists():
+        lines += ["", f"``{path}`` does not exist yet."]
+    return lines
 
 
 def image(path, caption, base):

@@ -9,6 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GENERATOR = "doc/datasheet/strip_image.py"
+METAL3_AND_VIA2 = {(30, 0), (29, 0), (30, 2), (30, 25)}
 
 
 def load(gds):
@@ -35,7 +36,7 @@ def rotated_copy(gds, folder):
     return path
 
 
-def render(gds, layer_properties, output, width, height, box=None):
+def render(gds, layer_properties, output, width, height, box=None, hidden=()):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -43,6 +44,13 @@ def render(gds, layer_properties, output, width, height, box=None):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layer_properties))
     view.max_hier()
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current()
+        if (properties.source_layer, properties.source_datatype) in hidden:
+            properties.visible = False
+            view.set_layer_properties(layers, properties)
+        layers.next()
     if box is None:
         view.zoom_fit()
     else:
@@ -74,9 +82,10 @@ def main():
     arguments.work.mkdir(parents=True, exist_ok=True)
     render(rotated_copy(arguments.gds, arguments.work), layer_properties, arguments.whole, 1400, 110)
 
-    # the first switch site with two row pairs either side, at the strip's full width
+    # the first switch site and the row pairs beside it, at the strip's full width, under the Metal3 of
+    # the global bitlines and their shields, which would cover the cells
     detail = db.DBox(box.left, 10.3, box.right, 17.2)
-    render(arguments.gds, layer_properties, arguments.detail, 560, 640, detail)
+    render(arguments.gds, layer_properties, arguments.detail, 560, 640, detail, hidden=METAL3_AND_VIA2)
     print(f"{top.name}: {box.width():.3f} um by {box.height():.3f} um")
 
 

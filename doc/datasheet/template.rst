@@ -165,12 +165,11 @@ Layout and area
 The array is drawn as a strip of five columns by 128 rows, with four switch sites and eight dummy sites
 a column, from hand-drawn unit cells tiled by a Magic script from the compiler's via map (Drawn strip).
 Its columns are 1.00 um apart and its rows 0.765 um. The views below are of ``rom_strip_xcase8`` as
-``make layout`` draws it, turned so that the rows run across, and a close-up of the first switch site
-with two row pairs either side.
+``make layout`` draws it, turned so that the rows run across, and a close-up of the first switch site.
 
 @image strip_whole.png rom_strip_xcase8, whole strip, rows across.@
 
-@image strip_detail.png rom_strip_xcase8, the first switch site between segments 0 and 1.@
+@image strip_detail.png rom_strip_xcase8, the first switch site between segments 0 and 1 with the row pairs beside it. Metal3 and Via2, which carry the global bitlines and their shields over the cells, are hidden.@
 
 @table strip_size.csv cell width_um height_um area_um2@
 
