@@ -322,3 +322,57 @@ def test_large_or_missing_image_fails(tmp_path):
     (tmp_path / "plot.png").write_bytes(b"0" * (build.LARGEST_IMAGE + 1))
     with pytest.raises(build.BuildError, match="bytes"):
         build.render(template, tmp_path, tmp_path)
+
+
+# pin_loads.py
+
+pin_loads = load("pin_loads")
+
+KIT_SPICE = """.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.26u l=130.00n ng=1
+.ends
+.subckt sg13g2_nand2_1 Y A B
++ VDD VSS
+XN0 Y A n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+.ends
+"""
+LIBERTY = """library (kit) {
+  capacitive_load_unit (1,pf);
+  cell (sg13g2_inv_1) {
+    pin (Y) { direction : output; max_capacitance : 0.3; }
+    pin (A) { direction : input; capacitance : 0.002; rise_capacitance : 0.0021; }
+  }
+  cell (sg13g2_nand2_1) {
+    pin (A) { capacitance : 0.003; }
+    pin (B) { capacitance : 0.001; }
+    pin (Y) { max_capacitance : 0.2; }
+  }
+}
+"""
+
+
+def test_liberty_pin_capacitance_known():
+    capacitances = pin_loads.liberty_pin_capacitances(LIBERTY)
+    assert capacitances["sg13g2_inv_1"] == {"A": 0.002}
+    assert capacitances["sg13g2_nand2_1"] == {"A": 0.003, "B": 0.001}
+    with pytest.raises(pin_loads.LoadError, match="unit"):
+        pin_loads.liberty_pin_capacitances(LIBERTY.replace("(1,pf)", "(1,ff)"))
+
+
+def test_kit_loads_by_port_name_not_position():
+    ports = pin_loads.kit_ports(KIT_SPICE)
+    capacitances = pin_loads.liberty_pin_capacitances(LIBERTY)
+    netlist = "x1 y1 CLK VDD VSS sg13g2_inv_1\nx2 y2 n CLK VDD VSS sg13g2_nand2_1\n"
+    total, loads = pin_loads.kit_loads(netlist, ports, capacitances, "CLK")
+    assert total == pytest.approx(0.003) and loads == ["sg13g2_inv_1.A", "sg13g2_nand2_1.B"]
+    with pytest.raises(pin_loads.LoadError, match="nodes"):
+        pin_loads.kit_loads("x1 y1 CLK VSS sg13g2_inv_1\n", ports, capacitances, "CLK")
+
+
+def test_custom_gate_scaled_from_the_kit_inverter():
+    ports = pin_loads.kit_ports(KIT_SPICE)
+    per_um = pin_loads.reference_capacitance_per_um(ports, pin_loads.liberty_pin_capacitances(LIBERTY), KIT_SPICE)
+    assert per_um == pytest.approx(0.002 / 2.0)
+    latch = "xn c RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u\nxp c RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u\nxo q c VSS VSS sg13_lv_nmos w=5u l=0.13u\n"
+    assert pin_loads.gate_width(latch, "RST_N") == pytest.approx(0.9)

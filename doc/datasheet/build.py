@@ -21,7 +21,7 @@ LABELS = {
     "window_ns": "Window (ns)", "note": "Note", "access_ns": "Access (ns)", "min_at": "Min at", "max_at": "Max at",
     "runs": "Runs", "part": "Part", "count": "Count", "basis": "Basis", "area_um2": "Area (um2)",
     "cell": "Cell", "width_um": "Width (um)", "height_um": "Height (um)", "value": "Value", "run": "Run",
-    "netlist": "Netlist",
+    "netlist": "Netlist", "pin": "Pin", "capacitance_ff": "Load (fF)",
 }
 
 # Pin timing figures that the datasheet gives, in its order, by their name in timing.csv

@@ -53,8 +53,19 @@ Pins
      - supply
      - 1.08 to 1.32 V.
 
+The benches split VDD into separate supply ports for the strip, the bit path, the row periphery and the
+logic, only so that power can be scaled. The macro has one VDD.
+
 All figures below were simulated with the inputs driven through 100 ohm with 50 ps edges, VREF from a
 source through 200 ohm, and DOUT loaded by a kit ``sg13g2_buf_1`` and 10 fF of wire.
+
+The logic inputs drive kit standard cells of the sequencer, and RST_N also clears the sixteen output
+latches. Their loads below are the kit's Liberty pin capacitances at 1.2 V and 25 C, with the output
+latches' clear gates scaled by gate width from the kit inverter's input. Wire is not included.
+
+@table pin_loads.csv pin capacitance_ff basis@
+
+Source: @source pin_loads.csv@.
 
 Read cycle
 ----------
