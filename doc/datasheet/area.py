@@ -141,7 +141,7 @@ def estimate(strip, leaves, kit_spice, kit_areas, standard_cells, decoupling):
     cell_width = sum(kit_width[name] * count for name, count in standard_cells.items())
     density = cell_area / cell_width
     rows.append(("kit standard cells", sum(standard_cells.values()),
-                 "the sequencer and the line buffers, Liberty area", cell_area))
+                 "the sequencer and the slice's line buffers and completion gates, Liberty area", cell_area))
 
     # custom leaves at the standard cells' density
     for name, count in LEAF_COUNTS.items():

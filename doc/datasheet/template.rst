@@ -127,7 +127,7 @@ minus the bitline on a 0-read, both at the sense inputs.
 Source: @source characteristics.csv@.
 
 The clock-to-DOUT access of the readback bench at each corner follows. It reads the default image at
-100 MHz with 5 ns of clock high, and the access is the latest of its reads.
+100 MHz with 5 ns of clock high, and the access is the longest over its reads that change DOUT.
 
 @table access_runs.csv corner vdd errors access_ns source@
 
@@ -189,8 +189,8 @@ Source: @source strip_size.csv@.
 The whole macro has not been drawn. The estimate below takes the array from the drawn pitches (128
 columns and the strip's edge, the strip's height with its switch and dummy sites, and one replica row).
 The periphery is each leaf block's device width times the number of its instances in the macro, at the
-area per micron of device width of the kit's standard cells that the sequencer and the line buffers
-use. To that we add the Liberty area of those standard cells, the MIM capacitors (counted beside the
+area per micron of device width of the kit's standard cells that the sequencer, the line buffers and
+the completion gates use. To that we add the Liberty area of those standard cells, the MIM capacitors (counted beside the
 blocks, although they lie above Metal5 and could sit over them) and 25% of the periphery for the space
 between blocks. The estimate has no floorplan behind it, and the drawn macro will differ.
 
