@@ -84,11 +84,23 @@ def list_table(columns, records, widths=None):
 
 
 def table(path, arguments):
+    """A table of some columns of a CSV, or all of them, and after a '|' only the records whose columns
+    hold the given values (corner=slow vdd=1.08)."""
     _, fieldnames, records = read_generated(path)
-    columns = arguments.split() if arguments else fieldnames
-    unknown = [column for column in columns if column not in fieldnames]
+    chosen, _, condition = arguments.partition("|")
+    columns = chosen.split() or fieldnames
+    wanted = {}
+    for term in condition.split():
+        name, equals, value = term.partition("=")
+        if not equals:
+            raise BuildError(f"{path}: unreadable condition {term!r}")
+        wanted[name] = value
+    unknown = [column for column in columns + list(wanted) if column not in fieldnames]
     if unknown:
         raise BuildError(f"{path}: no column {', '.join(unknown)}")
+    records = [record for record in records if all(record[name] == value for name, value in wanted.items())]
+    if not records:
+        raise BuildError(f"{path}: no record with {condition.strip()}")
     return list_table(columns, records)
 
 

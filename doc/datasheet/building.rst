@@ -2,7 +2,8 @@ Building the datasheet
 ======================
 
 ``doc/datasheet.rst`` is written by ``doc/datasheet/build.py`` from ``template.rst`` in this folder. A line
-``@table FILE COLUMNS@`` in the template becomes a table of that CSV, ``@source FILE@`` the run that its
+``@table FILE COLUMNS@`` in the template becomes a table of those columns of a CSV (after a ``|``, such
+as ``| corner=slow vdd=1.08``, only of the records that match), ``@source FILE@`` the run that its
 first line names, ``@image FILE CAPTION@`` a figure, and ``@timing timing.csv@`` the pin timing table. The
 build stops when a CSV, a column or an image is missing, when an image is over 150 kB, and on a line
 that starts with ``@`` but is no placeholder. Edit the template, never the rst.

@@ -157,7 +157,15 @@ Sensing margin
 
 @image margins.png min(SM0, SM1) of the nine crosstalk cases at every corner and at 1.08 and 1.32 V. The specification's 60 mV applies at slow, 1.08 V, 0 C. Schematic slice with the extracted strip.@
 
-The figures of the plot are in ``doc/datasheet/xcase_runs.csv``, one line a run. At 0.96 V the read and
+At slow, 1.08 V and 0 C, where the specification sets the margin, the nine cases give the figures
+below. The aggressor swing is that of the lighter aggressor during the victim's 1-read, and the window
+is the time the far wordline was on before SAE.
+
+@table xcase_runs.csv case errors sm0_mv sm1_mv margin_mv aggressor_mv window_ns | corner=slow vdd=1.08@
+
+Source: @source xcase_runs.csv@.
+
+The figures of the plot at every corner are in ``doc/datasheet/xcase_runs.csv``, one line a run. At 0.96 V the read and
 the precharge after it outlast the 7 ns cycle of the X benches, so the second read is lost and those runs
 give no margin. The datasheet gives no figure below 1.08 V.
 
