@@ -137,6 +137,8 @@ def test_run_matched_to_its_commits(tmp_path):
     assert count == 1 and len(matching) == 2
     matching, _ = tables.identify_run({"bench.sp": hashlib.sha256(b"third\n").hexdigest()}, str(tmp_path))
     assert matching == []
+    matching, _ = tables.identify_run({"bench.sp": digest}, str(tmp_path), before=0)
+    assert matching == []
 
 
 def test_unreadable_report_fails(tmp_path):

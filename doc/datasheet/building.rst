@@ -26,7 +26,8 @@ Two make targets feed it.
 ``tables.py`` takes each row's verdict from the run's ``report.json`` and its figures from
 ``values.csv`` and from the ``run.log`` of each bench run. A run with any failed measure gives no figures,
 since others may rest on it. The run's commit is told by matching the hashes that ``report.json`` keeps
-of its committed inputs against the branch's history. ``timing.csv`` comes from the pin timing benches
+of its committed inputs against the commits of the branch made before ``report.json`` was written, so a
+copied run folder whose file times were lost can match nothing, and the CSVs then say so. ``timing.csv`` comes from the pin timing benches
 (``make characterise``), not from these scripts.
 
 Failures met

@@ -6,6 +6,7 @@ import math
 import pathlib
 import statistics
 import sys
+import textwrap
 
 SPEC_MARGIN_MV = 60.0
 
@@ -88,7 +89,7 @@ def plot_margins(measured, unmeasured, caption, output):
     if unmeasured:
         supplies = sorted({f"{corner} {vdd} V" for _, corner, vdd in unmeasured})
         caption += f"\nnot measured: {', '.join(supplies)} ({len(unmeasured)} runs)"
-    axis.set_title(caption, fontsize=7)
+    axis.set_title("\n".join(textwrap.fill(line, 110) for line in caption.splitlines()), fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 

@@ -169,15 +169,17 @@ def source_text(netlist, extracted):
 
 # Which commit the run was made from
 
-def identify_run(inputs, repository):
-    """Commits whose committed files match every hash that the run recorded of them."""
+def identify_run(inputs, repository, before=None):
+    """Commits made before a time whose committed files match every hash that the run recorded of them."""
     try:
         tracked = set(subprocess.run(["git", "-C", repository, "ls-files"], check=True, capture_output=True,
                                      text=True).stdout.split())
-        commits = subprocess.run(["git", "-C", repository, "rev-list", "--first-parent", "HEAD"], check=True,
-                                 capture_output=True, text=True).stdout.split()
+        history = subprocess.run(["git", "-C", repository, "log", "--first-parent", "--format=%H %ct", "HEAD"],
+                                 check=True, capture_output=True, text=True).stdout.split("\n")
     except (OSError, subprocess.CalledProcessError):
         return [], 0
+    commits = [commit for commit, time in (line.split() for line in history if line.strip())
+               if before is None or int(time) <= before]
     files = {path: digest for path, digest in inputs.items() if path in tracked}
     if not files:
         return [], 0
@@ -194,17 +196,19 @@ def file_digest(repository, commit, path):
 
 
 def run_description(run, report, repository):
-    matching, count = identify_run(report["inputs"], repository)
+    """The run, and the commits it can have been made from: those with its inputs, made before its report."""
+    written = int((run / "report.json").stat().st_mtime)
+    matching, count = identify_run(report["inputs"], repository, before=written)
     if not count:
-        origin = "its inputs name no committed file, so its commit can't be told"
+        origin = "whose inputs name no committed file, so its commit can't be told"
     elif not matching:
-        origin = f"its {count} committed inputs match no commit on this branch, so its commit can't be told"
+        origin = f"whose {count} committed inputs match no commit made before its report, so its commit can't be told"
     elif len(matching) == 1:
-        origin = f"its {count} committed inputs match commit {matching[0][:7]}"
+        origin = f"whose {count} committed inputs match commit {matching[0][:7]}, alone of the commits made before its report"
     else:
-        origin = (f"its {count} committed inputs match each of the {len(matching)} commits "
-                  f"{matching[-1][:7]} to {matching[0][:7]}")
-    return f"signoff run signoff/arisegrom.toml in {run} (SIGNOFF {report['verdict']}); {origin}"
+        origin = (f"whose {count} committed inputs match each of the {len(matching)} commits "
+                  f"{matching[-1][:7]} to {matching[0][:7]} made before its report")
+    return f"signoff run signoff/arisegrom.toml in {run} (SIGNOFF {report['verdict']}), {origin}"
 
 
 # Tables
