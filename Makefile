@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/arisegrom.toml
 XCASES := $(foreach n,1 2 3 4 5 6 7 8 9,xcase$(n))
 
-.PHONY: all build netlists layout readback test signoff clean cases python-packages mismatch-long reference crossings crossings-doc
+.PHONY: all build netlists layout readback test signoff clean cases python-packages mismatch-long reference crossings crossings-doc element-table
 all: readback
 
 include flow/sequencer.mk
@@ -13,7 +13,7 @@ include flow/sequencer.mk
 # Image compile, one folder an image
 # The via map is the rule's target, so a build folder that lacks it, such as a planted fault's
 # copy, compiles the image again.
-build/cases/%/viamap.txt: tests/cases/%.hex $(wildcard romc/*.py)
+build/cases/%/viamap.txt: tests/cases/%.hex $(wildcard romc/*.py) romc/fitted_slow.txt
 	$(PYTHON) -m romc compile $< --out build/cases/$* $(if $(PLAN_$*),--plan $(PLAN_$*))
 build/cases/%/strip.sp build/cases/%/plan.inc build/cases/%/columns.csv build/cases/%/strip.inc: build/cases/%/viamap.txt
 	@test -f $@
@@ -46,6 +46,10 @@ PLANS := $(foreach c,$(XCASES) mismatch default,build/cases/$(c)/plan.inc) bench
 build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp $(PLANS)
 	$(PYTHON) netlist/make_slice.py $@ --plans $(PLANS)
 
+# The slice's periphery without its strip, for the model's block runs: the X6 plan's rows, a probe cell on row 40
+build/slice/rom_periphery.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp build/cases/xcase6/plan.inc
+	$(PYTHON) netlist/make_slice.py $@ --plans build/cases/xcase6/plan.inc --periphery 40
+
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
 	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
 	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc
@@ -63,7 +67,7 @@ build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildca
 
 layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
 
-netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
+netlists: build/slice/rom_slice.sp build/slice/rom_periphery.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES) layout
 
 # The built-in default image, read back at the typical corner
@@ -86,6 +90,17 @@ reference: build
 	cd $(REFERENCE_DIR) && for bench in $(REFERENCE_BENCHES); do \
 	  /usr/bin/time -f "$$bench took %e s" $(SIGNOFF) sim signoff/arisegrom.toml $$bench -j 1 \
 	    --samples $$(test $$bench = mismatch && echo 2 || echo 0) --corner $(REFERENCE_CORNER) $(REFERENCE_AT) || exit 1; done
+
+# The model's values fitted at slow, which the compiler reads for each column's predicted margin; outside
+# CI, and committed with this generator
+ELEMENT_TABLE_RUN := build/signoff/element_table
+element-table: build
+	rm -rf $(ELEMENT_TABLE_RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner slow --out $(ELEMENT_TABLE_RUN)
+	{ echo "# The model's values fitted at slow 1.08 V 0 C, written by make element-table from the model bench"; \
+	  echo "# (signoff sim $(CONFIG) model --corner slow), block runs on the schematic periphery and the"; \
+	  echo "# extracted X6 strip; do not edit"; \
+	  cat $(ELEMENT_TABLE_RUN)/spec/model/slow/fit.txt; } > romc/fitted_slow.txt
 
 # Regenerate the committed images (tests compare them)
 cases:
@@ -130,6 +145,49 @@ crossings-doc:
 
 clean:
 	rm -rf build
+
+# Datasheet: the figures of a whole signoff run, taken into committed CSVs, then the plots, the strip's
+# layout view, the area estimate and doc/datasheet.rst. The read waveform comes from a run of its own.
+DATASHEET := doc/datasheet
+DATASHEET_WORK := build/datasheet
+DATASHEET_PACKAGES := matplotlib
+DATASHEET_STRIP := rom_strip_xcase8
+WAVE_RUN := $(DATASHEET_WORK)/wave
+WAVE_AT := --corner slow --at vdd=1.08
+PYTHON_EXE ?= python3
+
+.PHONY: datasheet datasheet-data datasheet-packages
+datasheet-data:
+	@test -n "$(RUN)" || { echo "usage: make datasheet-data RUN=build/signoff/arisegrom"; exit 1; }
+	$(PYTHON) $(DATASHEET)/tables.py $(RUN) --config $(CONFIG) --out $(DATASHEET)
+
+datasheet-packages:
+	@for package in $(DATASHEET_PACKAGES); do \
+		$(PYTHON) -c "import $$package" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; \
+	done
+
+$(DATASHEET_WORK)/$(DATASHEET_STRIP).gds: build/layout/$(DATASHEET_STRIP).mag $(DATASHEET)/strip_gds.tcl
+	@mkdir -p $(DATASHEET_WORK)
+	@rm -f $@
+	STRIP_CELL=$(DATASHEET_STRIP) STRIP_GDS=$@ LAYOUT_PATH=build/layout:layout \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) $(DATASHEET)/strip_gds.tcl < /dev/null > $(DATASHEET_WORK)/strip_gds.log 2>&1 \
+		&& test -f $@ || { cat $(DATASHEET_WORK)/strip_gds.log; exit 1; }
+
+datasheet: build datasheet-packages $(DATASHEET_WORK)/$(DATASHEET_STRIP).gds
+	$(PYTHON_EXE) $(DATASHEET)/strip_image.py $(DATASHEET_WORK)/$(DATASHEET_STRIP).gds --work $(DATASHEET_WORK) \
+		--whole $(DATASHEET)/strip_whole.png --detail $(DATASHEET)/strip_detail.png --size $(DATASHEET)/strip_size.csv
+	$(PYTHON) $(DATASHEET)/area.py --strip $(DATASHEET)/strip_size.csv --slice build/slice/rom_slice.sp \
+		--sequencer build/sequencer/sequencer.sp --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell --out $(DATASHEET)/area.csv
+	$(PYTHON) $(DATASHEET)/pin_loads.py --sequencer build/sequencer/sequencer.sp --out-latch cells/out_latch.sp \
+		--kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell --out $(DATASHEET)/pin_loads.csv
+	$(SIGNOFF) sim $(CONFIG) xcase6 $(WAVE_AT) -j 1 --out $(WAVE_RUN)
+	$(PYTHON) $(DATASHEET)/read_wave.py $(WAVE_RUN)/spec/xcase6/slow_vdd_1.08 --startup $(WAVE_RUN)/spice \
+		--work $(DATASHEET_WORK)/wave_deck --out $(DATASHEET)/read_wave.png \
+		--caption "X6 at slow 1.08 V 0 C: signoff sim $(CONFIG) xcase6 $(WAVE_AT), rerun from a copy of its deck that saves these nodes; schematic slice, extracted strip"
+	$(PYTHON) $(DATASHEET)/plots.py --xcases $(DATASHEET)/xcase_runs.csv --margins-png $(DATASHEET)/margins.png \
+		--mismatch doc/mismatch_long.csv --histogram-png $(DATASHEET)/mismatch.png
+	$(PYTHON) $(DATASHEET)/build.py --template $(DATASHEET)/template.rst --folder $(DATASHEET) --out doc/datasheet.rst
 
 # Sequencer in Icarus: reset test and the bench around the macro model on the default image
 # LOGIC_FIT names the model's fitted values at the typical corner.
