@@ -190,12 +190,17 @@ datasheet: build datasheet-packages $(DATASHEET_WORK)/$(DATASHEET_STRIP).gds
 	$(PYTHON) $(DATASHEET)/build.py --template $(DATASHEET)/template.rst --folder $(DATASHEET) --out doc/datasheet.rst
 
 # Sequencer in Icarus: reset test and the bench around the macro model on the default image
-# LOGIC_FIT names the model's fitted values at the typical corner.
-.PHONY: logic flow
-LOGIC_FIT ?=
+# The model's fitted values at the typical corner are committed, so that the logic bench needs no
+# block runs; logic-fit writes them again from the model bench.
+.PHONY: logic logic-fit flow
+LOGIC_FIT ?= tests/cases/model_fit_tt.txt
 logic: build/cases/default/viamap.txt
 	$(PYTHON) tb/run_logic.py --image tests/cases/default.hex --report build/cases/default/columns.csv \
-		$(if $(LOGIC_FIT),--fit $(LOGIC_FIT))
+		--fit $(LOGIC_FIT)
+
+logic-fit: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/logic_fit
+	cp build/signoff/logic_fit/spec/model/tt/fit.txt tests/cases/model_fit_tt.txt
 
 # Sequencer through the kit's stock OpenROAD flow, in build/flow
 flow:

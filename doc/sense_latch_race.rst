@@ -10,10 +10,10 @@ through the pulse generator, and the latch wins by a few gate delays that nothin
 The macro's model drops DONE at the same instant as PRE_N, and the logic bench found the
 race. In the case of a read in flight after a 50 ps high phase, the latch never set, so the
 read latch stayed set. Each time TAKEN fell, PRE_N rose again with CLK low, and the sequencer
-read the new address three times over before CLK rose. The bench counted three releases of PRE_N
-without CLKG and two strobes in one read (``make logic`` against the model as written on the
-main line at that time, with a fit file of made-up values, since no fit of block runs was in
-the project yet).
+read the new address over again until CLK rose. With the model's fit at the typical corner the
+bench counts six failures on the old clear, among them releases of PRE_N without CLKG and three
+strobes in one read (``tb/run_logic.py`` on a copy of the RTL with the old clear, which
+``tests/test_logic.py`` keeps as a test).
 
 The fix clears the latch only while DONE and TAKEN are both low, so TAKEN sets it whatever
 DONE does, and the clear comes when TAKEN falls. Yosys now maps the clear onto an

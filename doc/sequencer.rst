@@ -181,8 +181,12 @@ latches ignore the reset gives more. A copy whose input latches open while a rea
 fails the bench. The planted fault ``sequencer_strobe_not_cut`` leaves SAE high after TAKEN while
 CLK is high, and must fail the logic bench.
 
-The bench has not run in the project yet, because the macro model is not in it, and the logic
-bench and the two bench tests of ``tests/test_logic.py`` fail until it is. ``make logic LOGIC_FIT=...`` hands the model a file of fitted values.
+The model reads its fitted values at the typical corner from ``tests/cases/model_fit_tt.txt``,
+which ``make logic-fit`` writes again from the model bench's block runs, so the logic bench needs
+no transistor run of its own. ``signoff sim signoff/arisegrom.toml logic --corner tt`` gave
+``unknown_outputs`` 0 in 144 checks and ``failures`` 0 in 544 checks, in about a second. With the
+fault's patch applied to a copy of the RTL, the same bench run by hand gave 50 failures, and with
+the sense latch's old clear (note: Sense latch clear racing its set) it gave 6.
 
 Stock flow
 ----------

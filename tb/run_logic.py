@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+MODEL = ["fit_values", "bitline", "coupling", "sense", "array", "arisegrom_model"]
 
 
 def fail(message):
@@ -43,7 +44,8 @@ def simulate(name, sources, work, defines=()):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default="rtl/sequencer.sv")
-    parser.add_argument("--model", default="model/arisegrom_model.sv")
+    parser.add_argument("--model", nargs="+", default=[f"model/{name}.sv" for name in MODEL],
+                        help="the model's packages in order, then the model")
     parser.add_argument("--image", default="tests/cases/default.hex")
     parser.add_argument("--report", default="build/cases/default/columns.csv")
     parser.add_argument("--fit", default="")
@@ -51,10 +53,14 @@ def main():
     arguments = parser.parse_args()
 
     paths = {key: (ROOT / getattr(arguments, key)).resolve()
-             for key in ("rtl", "model", "image", "report", "work")}
-    for key in ("rtl", "model", "image", "report"):
+             for key in ("rtl", "image", "report", "work")}
+    for key in ("rtl", "image", "report"):
         if not paths[key].is_file():
             fail(f"{key} file {paths[key]} is missing")
+    model = [(ROOT / name).resolve() for name in arguments.model]
+    for source in model:
+        if not source.is_file():
+            fail(f"model file {source} is missing")
     fit = (ROOT / arguments.fit).resolve() if arguments.fit else None
     if fit is not None and not fit.is_file():
         fail(f"fit file {fit} is missing")
@@ -67,8 +73,7 @@ def main():
 
     defines = [f'IMAGE="{paths["image"]}"', f'REPORT="{paths["report"]}"',
                f'FIT="{fit if fit else ""}"']
-    bench = simulate("logic_bench", [ROOT / "tb/logic_bench.sv", paths["rtl"], paths["model"]],
-                     work, defines)
+    bench = simulate("logic_bench", [ROOT / "tb/logic_bench.sv", paths["rtl"], *model], work, defines)
     failures = figure(bench, "failures", "logic_bench")
     bench_checks = figure(bench, "checks", "logic_bench")
     if reset_checks == 0 or bench_checks == 0:

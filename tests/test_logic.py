@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
+FIT = ROOT / "tests" / "cases" / "model_fit_tt.txt"
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "flow"))
 
@@ -30,7 +31,7 @@ def reset_test(rtl, work):
 
 def run_bench(rtl, work):
     result = subprocess.run([sys.executable, str(ROOT / "tb/run_logic.py"), "--rtl", str(rtl),
-                             "--work", str(work)], cwd=ROOT, capture_output=True, text=True)
+                             "--fit", str(FIT), "--work", str(work)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return run_logic.figure(result.stdout, "failures", "run_logic")
 
@@ -62,6 +63,11 @@ def test_bench_passes_the_rtl(tmp_path):
 def test_bench_catches_input_latches_open_during_a_read(tmp_path):
     copy = rtl_copy(tmp_path, "assign inputs_shut = CLK | (reading & ~decided);",
                     "assign inputs_shut = CLK;")
+    assert run_bench(copy, tmp_path) > 0
+
+
+def test_bench_catches_the_sense_latch_clear_racing_its_set(tmp_path):
+    copy = rtl_copy(tmp_path, ".RESET_B(RST_N & (DONE | TAKEN)),", ".RESET_B(RST_N & DONE),")
     assert run_bench(copy, tmp_path) > 0
 
 
