@@ -184,7 +184,7 @@ CLK is high, and must fail the logic bench.
 The model reads its fitted values at the typical corner from ``tests/cases/model_fit_tt.txt``,
 which ``make logic-fit`` writes again from the model bench's block runs, so the logic bench needs
 no transistor run of its own. ``signoff sim signoff/arisegrom.toml logic --corner tt`` gave
-``unknown_outputs`` 0 in 144 checks and ``failures`` 0 in 544 checks, in about a second. With the
+``unknown_outputs`` 0 in 144 checks and ``failures`` 0 in 544 checks, in about 8 s. With the
 fault's patch applied to a copy of the RTL, the same bench run by hand gave 50 failures, and with
 the sense latch's old clear (note: Sense latch clear racing its set) it gave 6.
 
