@@ -128,5 +128,23 @@ crossings: build
 crossings-doc:
 	$(PYTHON) crossings/table.py $(CROSSINGS_DIR) --config $(CROSSINGS_CONFIG) --findings crossings/findings.rst --out doc/crossings.rst
 
+# Pin timing for the datasheet, outside CI: setup and hold on the sequencer with the lines it drives,
+# the shortest clock phases and the power-up wait on the slice, tabulated in doc/datasheet/timing.csv
+CHARACTERISE_CONFIG := timing/characterise.toml
+CHARACTERISE_DIR ?= build/signoff/characterise
+CHARACTERISE_CORNERS ?= slow fast tt
+CHARACTERISE_JOBS ?= 2
+comma := ,
+empty :=
+space := $(empty) $(empty)
+.PHONY: characterise
+build/timing/sequencer_loaded.sp: timing/sequencer_loads.py netlist/make_slice.py
+	$(PYTHON) timing/sequencer_loads.py $@
+
+characterise: build build/timing/sequencer_loaded.sp
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) timing_setup timing_cycle powerup --corner $(subst $(space),$(comma),$(CHARACTERISE_CORNERS)) \
+		-j $(CHARACTERISE_JOBS) --out $(CHARACTERISE_DIR)
+	$(PYTHON) timing/table.py $(CHARACTERISE_DIR) --corners $(CHARACTERISE_CORNERS) --csv doc/datasheet/timing.csv
+
 clean:
 	rm -rf build
