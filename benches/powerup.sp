@@ -50,6 +50,7 @@ ra9_src a9_src A9 100
 * margin are what show it. For each kind of first read the wait is bisected from 0 to 3.2 ns in
 * five steps (0.1 ns), after a first run at 3.2 ns, the pass end, as a case with a known answer.
 * The steps during the ramp may be up to 1 ns long, because nothing switches there.
+* A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.
 set bracket_errors = 0
 foreach kind 1 0
   alterparam row40 = $kind

@@ -55,6 +55,7 @@ ra9_src a9_src A9 100
 * (0.1 ns). Search 2 bisects the low phase after a 6 ns high phase, which the read ends inside
 * of at slow, from 0.2 to 3.4 ns in five steps (0.1 ns). The pass end of each search runs first,
 * as a case with a known answer. A last run checks the cycle that the two figures imply.
+* A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.
 set bracket_errors = 0
 set release_passed = 0
 set fall_passed = 0
