@@ -25,11 +25,11 @@ vce ce_src 0 pwl(0 0 {tramp} {vdd*old_ce} {edge + offset} {vdd*old_ce} {edge + o
 rclk clk_src CLK 100
 rrst rst_src RST_N 100
 ra0 a0_src A0 100
-ra3 A3 0 100
 ra9 a9_src A9 100
 rce ce_src CE 100
 ra1 A1 0 100
 ra2 A2 0 100
+ra3 A3 0 100
 ra4 A4 0 100
 ra5 A5 0 100
 ra6 A6 0 100
@@ -48,18 +48,18 @@ xdut CLK CE RST_N A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 done taken wlp VDD 0 sequencer_l
 .control
 * A run takes the change when the output is at its new level (within 10% of the rail) from 1.5 ns
 * after CLK to the end of the run, and ignores it when the output stays at its old level from CLK
-* to the end. Where CLKG must stay low, its window starts at CLK, so a runt pulse counts as taken.
+* to the end. Where CLKG must stay low, its window starts at CLK, so a runt pulse is neither.
 * Setup is the latest change that is taken, hold the earliest that is ignored, each against CLK at
 * the pins' 50% crossings. Each is bisected in seven steps over 1.28 ns (10 ps) after two runs
 * with a known answer: a change 0.64 ns ahead of CLK must be taken and one 0.64 ns after it must
 * be ignored. An end that answers wrongly counts in bracket_errors and voids the case's figures.
-* Every run narrows both intervals, so the hold search stops early where no change is both
-* taken and ignored.
+* Every run narrows whichever interval it falls in, so where each change is either taken or
+* ignored the setup runs already fix the hold and its search stops.
 set settle = 1.5e-9
 set bracket_errors = 0
 
-* inputs 0 to 2 are A0, A9 and CE, seen at YSEL1, RA6 and CLKG; A0 decodes the column and
-* A9 drives the heaviest predecoder input
+* inputs 0 to 2 are A0, A9 and CE, seen at YSEL1, RA6 and CLKG; A0 feeds the column decode and
+* A9 an input of the 3:8 predecoder, the most heavily loaded kind
 foreach signal 0 1 2
   foreach rising 1 0
     let m0 = $signal eq 0

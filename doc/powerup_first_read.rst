@@ -23,7 +23,8 @@ bitline. An edge soon after the release starts the read while the segment is sti
 the segment takes charge from the bitline during the read. The X benches start the same segment
 at 0 V, but their address arrives 1 ns before the edge, which gives it that time to charge. At
 slow the same first read kept 98.3 mV with a 0.2 ns wait and passed at 0.1 ns, the shortest wait
-tried.
+tried. At tt the first 1-read needed 0.4 ns as well, with SM1 50.8 mV at 0.3 ns and 18.7 mV at
+0.2 ns (``signoff sim timing/characterise.toml powerup --corner tt``).
 
 Fix: none in the circuit. The datasheet gives the wait from the supplies being up, with RST_N
 released, to the first rising edge at each corner (Pin timing, Results).

@@ -122,6 +122,7 @@ def main(argv=None):
     parser.add_argument("out", type=pathlib.Path, help="the output folder of signoff sim")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--csv", type=pathlib.Path, required=True)
+    parser.add_argument("--source", default="make characterise", help="how the runs were made, for the first line")
     args = parser.parse_args(argv)
     rows, problems = table(args.out, args.corners)
     for problem in problems:
@@ -129,7 +130,7 @@ def main(argv=None):
     if problems:
         return 1
     args.csv.parent.mkdir(parents=True, exist_ok=True)
-    args.csv.write_text(write(rows, "make characterise"))
+    args.csv.write_text(write(rows, args.source))
     return 0
 
 

@@ -1,5 +1,8 @@
-Read lost to a short clock low phase
-====================================
+Reads lost to short clock phases
+================================
+
+Clock low
+---------
 
 In the clock low search of ``timing_cycle`` at slow, 1.08 V and 0 C, the victim's 1-read of the
 X6 image came out 0 with 0.6 ns of clock low after a 6 ns high phase. SM1 was -38.7 mV, against
@@ -14,3 +17,16 @@ leaves the victim's bitline below its level at the next rising edge.
 
 Fix: none in the circuit. The minimum clock low phase in the datasheet is the shortest one at which
 every read keeps 60 mV of margin (Pin timing, Results), and the minimum cycle follows from it.
+
+Clock high
+----------
+
+The clock high search of ``timing_cycle`` read every word down to 0.2 ns, its shortest step, at
+every corner. One run of the same deck at slow with 0.1 ns of high and a 7 ns cycle, made by hand
+outside the search, lost all three reads: SAE never rose after any of the edges.
+
+Cause: not traced. A CLKG pulse that short may end before the read latch has been set, so no read
+is held in flight.
+
+Fix: none in the circuit. The datasheet gives 0.2 ns, the shortest high phase that was shown to
+read, as the minimum.
