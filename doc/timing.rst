@@ -58,6 +58,10 @@ A ``timing_cycle`` or ``powerup`` run passes when every read is right at the nex
 the end of the run for the last), each read strobes SAE before the next edge, and the read's
 margin is at least 60 mV. The margins are taken as in the X benches, where SAE crosses 10% of VDD.
 A first 0-read after power-up leaves DOUT at its reset level, so its strobe and its SM0 show it.
+The decks find crossings and levels with ngspice's vector functions, interpolating between the
+two samples around each strobe. In its 1.7 ns run at slow, ``timing_cycle`` gave SM1 158.7 mV
+for the X6 victim, against 158.8 mV from ``xcase6`` with 2.9 ns of high in the whole sign-off run
+of commit 735d47d.
 
 Every search first runs its pass end (and ``timing_setup`` also its fail end) as a case with a
 known answer. An end that answers wrongly is counted in ``bracket_errors`` and the table script
