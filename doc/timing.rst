@@ -8,7 +8,8 @@ outside ``signoff/`` so that CI never runs it, and ``timing/table.py`` writes th
 ``doc/datasheet/timing.csv``. Every source drives its pin through 100 ohm with 50 ps edges, as in
 the slice benches, and every time is taken at 50% of VDD. The committed CSV comes from one
 ``signoff sim timing/characterise.toml BENCH --corner CORNER`` run of each bench at each corner,
-as its run column says, tabulated by the same script.
+as its run column says, tabulated by the same script. ``make characterise
+CHARACTERISE_CORNERS=fast`` gave the same fast rows in 1544 s with two jobs.
 
 ======== ============================= ========
 Corner   Process, supply, temperature  Passives
