@@ -6,7 +6,8 @@ specification and the plan in hand. The table keeps what that review found, what
 and which bench, test or run now covers each fault. A second reading of the plan later added
 R11 to R13. No circuit was simulated for either review, so the numbers in the failing cases are
 estimates that the first transistor cut replaced. R14 to R18 came from a review of the first
-circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at slow.
+circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at slow. R19 came from
+the logic bench around the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +52,10 @@ circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at
        bare GBL. Aggressor local lines pulling the victim's segment are refilled from its GBL.
      - Costs margin
      - Continuous columns are strapped to the GBL with no switch. The compiler carries a segmented
-       victim as its GBL plus the refill term.
-     - Compiler report (``victim_load_ff``, ``refill_mv``) and its tests
+       victim as its GBL plus the refill term. The model takes the refill from a block run of the
+       extracted strip, and it turned out to be the largest drop of a 1-read, since a segment
+       selected from 0 V is still charging from its GBL at the strobe (note: Real-number model).
+     - Compiler report (``victim_load_ff``, ``refill_mv``) and its tests; ``model_agreement``
    * - R6
      - With a NAND output latch both StrongARM outputs near the NAND threshold glitch DOUT, and an X
        case that reads only 1s passes with a dead sense path.
@@ -137,9 +140,12 @@ circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at
        the circuit never had, so the band and the dummies moved no figure.
      - The technique does nothing
      - The table was refitted once from the extracted strip and the ``element_fit`` bench, each
-       value with its run (note: Element table refit and VOFF). The model-backed compile check
-       comes with the real-number model.
-     - Compiler tests on the refitted table; the model's agreement row, not built yet
+       value with its run (note: Element table refit and VOFF). The compiler now also reads the
+       model's values fitted at slow (``make element-table``), reports each column's predicted
+       worst margin, and fails an image with a column under 75 mV. Its segmentation and dummies
+       still follow the refitted table.
+     - ``model_agreement`` at every corner; ``tests/test_model.py`` (the compile check, Python
+       against SystemVerilog)
    * - R17
      - The shield did not fit the planned 0.8 um pitch, and the slice's wires were estimated at
        0.1 fF/um and lacked WLP, DONE and the PCW climbs.
@@ -156,3 +162,11 @@ circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at
      - The column bench takes standby in the sixth microsecond after CE falls, with the current
        settled, and a second column bench runs X7, whose 112 columns each carry a dummy.
      - ``column`` (``standby_leakage``) and ``column_dummies`` (row ``standby_dummies``)
+   * - R19
+     - The sense latch was cleared while DONE was low. A read that outlasts the clock's high phase
+       ends with TAKEN, which drops PRE_N and then DONE, so the clear raced the set; the slice
+       won by a few gate delays that nothing checked.
+     - A read repeated or lost
+     - The latch is cleared only while DONE and TAKEN are both low (note: Sense latch clear
+       racing its set). Found by the logic bench around the model, where DONE falls with PRE_N.
+     - ``logic_bench``; ``tests/test_logic.py`` keeps the old clear as a case that must fail

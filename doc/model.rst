@@ -127,3 +127,39 @@ wrong.
    delivers relatively more charge than the unselected, fresh aggressor that fixed the window.
 4. The window from a selected 0-read of a held segment, and INN referenced to the undisturbed input,
    which the precharge leaves 5 to 8 mV above VDD: the results above.
+
+Planted fault
+-------------
+
+The circuit fault ``pulse_timing_cap_large`` draws the pulse generator's timing capacitor at 2.28 um
+square instead of 1.14 um. On a copy of commit 2146305 with the patch, one bench at a time with
+``signoff sim`` (schematic slice with the extracted strip):
+
+=======================================  ==============  ==============
+Figure                                   Design          With the fault
+=======================================  ==============  ==============
+readback access, slow                    3.939 ns        4.081 ns
+read power, tt (the fault's row)         1.163 mW        1.235 mW
+X6 SM0 and SM1, slow, transistors        283.8, 158.8    445.7, 157.8
+model window, slow                       0.594 ns        0.706 ns
+model SM0 and SM1, slow                  286.4, 161.2    430.3, 159.9
+=======================================  ==============  ==============
+
+The model's window and its SM0 follow the transistors', and its worst margin, SM1, moves by 1.3 mV
+where the transistors' moves by 1.0 mV. Its agreement with the faulted slice is 15.4 mV, just over
+the bound, on a window 19% longer than the design's.
+
+Five other slips were tried first, each on the same copy, and rejected because no row catches
+them. The model followed each one that it could read:
+
+=============================================  ================================================
+Slip                                           Result at slow
+=============================================  ================================================
+timing node's always-on device 3 um, not 0.3   window 0.46 ns, SM0 247.7 (model 248.5) mV
+the same device 0.15 um                        access 3.981 ns, read power 1.188 mW at tt
+segment select's output PMOS 0.6 um, not 6     SM1 103.1 (model 102.5) mV
+timing device's gate on START's buffer         SM0 192.6 mV
+wordline driver's pull-up 0.4 um, not 4        one wrong read in X6, access 4.90 ns; the
+                                               model's worst image moved to X7, which the
+                                               bench cannot compare
+=============================================  ================================================
