@@ -51,7 +51,7 @@ Two commands do all the set-up on a machine with the tools below:
 | `make` | compiles the built-in default image (`tests/cases/default.hex`) and the test images, draws their strips in Magic, builds the slice and sequencer netlists, and reads the default image back at the typical corner |
 | `make test` | builds the same, installs the Python packages that the tests import when they are missing, and runs the tests (compiler, stimulus, slice generator, layout script, measurements, sequencer against its transistor netlist) |
 
-The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. `make crossings`, outside CI, runs the shortest bench of each block at the crossings of the specified ranges (`crossings/crossings.toml`) and writes their figures into `doc/crossings.rst`. `make reference`, outside CI, runs xcase4, xcase6, mismatch and readback at slow on the full slice with gear integration, the reference for the slice's stand-ins and the read benches' solver. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
+The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. `make crossings`, outside CI, runs the shortest bench of each block at the crossings of the specified ranges (`crossings/crossings.toml`) and writes their figures into `doc/crossings.rst`. `make reference`, outside CI, runs xcase4, xcase6, mismatch and readback at slow on the full slice with gear integration, the reference for the slice's stand-ins and the read benches' solver. `make element-table`, outside CI, runs the model bench at slow and writes the fitted values that the compiler reads (`romc/fitted_slow.txt`); `make logic-fit` does the same at the typical corner for the logic bench (`tests/cases/model_fit_tt.txt`). `make characterise`, outside CI, runs the pin timing searches and writes `doc/datasheet/timing.csv`. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow, which signoff runs as the benches `logic` and `flow`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -60,10 +60,13 @@ The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Ic
 | `layout/` | the hand-drawn unit cells of the strip and the Magic script that tiles them from the via map |
 | `cells/` | leaf blocks, one SPICE subcircuit a file, with the reason for each size beside the device |
 | `romc/` | the ROM compiler (image check, segmentation, dummies, via map, column report, strip netlist, read plans) |
-| `rtl/`, `flow/` | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
+| `rtl/`, `flow/` | the sequencer in SystemVerilog, its Yosys script, the gate-to-SPICE converter, and the script, configuration and constraints of the kit's stock OpenROAD flow |
+| `model/` | the real-number SystemVerilog model (swing, coupled drop, sense decision, the macro as the sequencer sees it) and the model bench's block decks and fit |
+| `tb/` | the sequencer's Icarus reset test and its self-checking bench around the model |
+| `timing/` | the pin timing searches' configuration, outside CI, and the script that tabulates them |
 | `netlist/` | the generator of `rom_slice`, the critical-column netlist, and the Magic script behind its wire estimates |
 | `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `xshort`, `mismatch`, `column`, `column_dummies`, `coupling`, `sense_offset`, `sense_history`, `idle_gate`), their shared includes, the stimulus generator and the measurement scripts |
 | `signoff/` | the configuration, the cells and solver options it shares with the crossings (`signoff/include/cells.toml`), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, outside CI, and the script that tabulates its run |
-| `tests/` | pytest tests, generated images in `tests/cases/`, the planted fault in `tests/faults/` |
-| `doc/` | design notes and the design review table |
+| `tests/` | pytest tests, generated images and the model's typical fit in `tests/cases/`, the planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table and the datasheet with its scripts and plots (`doc/datasheet/`) |
