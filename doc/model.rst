@@ -87,19 +87,22 @@ every corner (note: Bit path), and its kick is in the base.
 Results
 -------
 
-From ``signoff sim signoff/arisegrom.toml model --corner C`` at each corner, the transistors being the
-schematic slice with the extracted X6 strip, the model fitted to block runs of the schematic periphery
-and the extracted strip:
+From the bench ``model`` in CI's whole ``signoff run signoff/arisegrom.toml`` on a clean clone of commit
+7214e7d, the transistors being the schematic slice with the extracted X6 strip, the model fitted to block
+runs of the schematic periphery and the extracted strip:
 
 ======  ==========  ==========  ==========  ==========  ========  =========  =========
 Corner  SM0 model   SM0 slice   SM1 model   SM1 slice   error     window     base
 ======  ==========  ==========  ==========  ==========  ========  =========  =========
-slow    286.4 mV    283.8 mV    161.2 mV    158.8 mV    2.6 mV    0.594 ns   204.8 mV
-tt      440.4 mV    444.7 mV    179.2 mV    180.6 mV    4.3 mV    0.368 ns   206.4 mV
-fast    468.9 mV    474.5 mV    186.0 mV    187.9 mV    5.7 mV    0.276 ns   208.1 mV
-sf      311.4 mV    312.2 mV    178.5 mV    179.0 mV    0.8 mV    0.461 ns   205.9 mV
-fs      526.1 mV    533.3 mV    176.1 mV    177.7 mV    7.2 mV    0.327 ns   206.9 mV
+slow    286.6 mV    284.7 mV    160.9 mV    158.8 mV    2.1 mV    0.593 ns   204.8 mV
+tt      440.4 mV    444.8 mV    179.2 mV    180.5 mV    4.4 mV    0.368 ns   206.4 mV
+fast    468.9 mV    474.6 mV    186.0 mV    187.9 mV    5.7 mV    0.276 ns   208.1 mV
+sf      311.6 mV    312.8 mV    178.5 mV    178.9 mV    1.1 mV    0.461 ns   205.9 mV
+fs      526.0 mV    533.4 mV    176.1 mV    177.7 mV    7.4 mV    0.327 ns   206.9 mV
 ======  ==========  ==========  ==========  ==========  ========  =========  =========
+
+The fourth fit below gave figures within 1 mV of these in ``signoff sim`` runs of each corner before
+the sequencer's sense latch changed (note: Sense latch clear racing its set).
 
 A run takes about 2.5 minutes on one thread at slow, most of it the transistor slice and the periphery.
 

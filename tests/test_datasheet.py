@@ -392,3 +392,10 @@ def test_custom_gate_scaled_from_the_kit_inverter():
     assert per_um == pytest.approx(0.002 / 2.0)
     latch = "xn c RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u\nxp c RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u\nxo q c VSS VSS sg13_lv_nmos w=5u l=0.13u\n"
     assert pin_loads.gate_width(latch, "RST_N") == pytest.approx(0.9)
+
+
+def test_command_benches_say_what_they_are():
+    assert tables.source_text("configured", [], "model").startswith("model against")
+    assert tables.source_text("configured", [], "flow") == "routed layout of the stock flow"
+    assert tables.source_text("configured", [], "other") == "configured"
+    assert tables.source_text("schematic", ["rom_strip_xcase6"], "xcase6") == "schematic, extracted strip"

@@ -161,7 +161,17 @@ def extracted_cells(run):
     return sorted(path.stem for path in (run / "netlists").glob("*.spice") if ".schematic" not in path.name)
 
 
-def source_text(netlist, extracted):
+# signoff marks a command bench's figures "configured"; these say what each of the project's commands is
+COMMAND_SOURCES = {
+    "model": "model against the schematic slice with the extracted strip",
+    "logic": "RTL in Icarus around the model",
+    "flow": "routed layout of the stock flow",
+}
+
+
+def source_text(netlist, extracted, bench=None):
+    if netlist == "configured" and bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     if netlist == "schematic" and any(name.startswith("rom_strip") for name in extracted):
         return "schematic, extracted strip"
     return netlist
@@ -243,7 +253,7 @@ def spec_table(rows, corners, values, report, extracted):
             "typical": typical if typical or not numbers else "not run at tt",
             "max": number(max(numbers)) if numbers else "",
             "status": row_status(name, report, row.get("stretch", False)),
-            "source": source_text(found[0][4], extracted) if found else "",
+            "source": source_text(found[0][4], extracted, row["figure"].split(".")[0]) if found else "",
         })
     return table
 

@@ -94,8 +94,9 @@ Pin timing
 ----------
 
 The setup and hold of A and CE, the shortest clock phases and the power-up wait are measured on
-transistors by their own benches into ``doc/datasheet/timing.csv``. Where that file lacks a figure, the
-table says so. Until they are measured, only the benches' own timing has been tested. The address and
+transistors by their own benches into ``doc/datasheet/timing.csv`` (Pin timing), on the sequencer before
+its sense latch's clear took TAKEN (Sense latch clear racing its set), a change that leaves its input
+latches as they were. Where that file lacks a figure, the table says so. The address and
 CE change 1 ns before the rising edge, the clock is high for 2.9 ns and low for 4.1 ns in the X benches
 and 5 ns each at 100 MHz in readback (1.8 ns high in the short-clock bench at slow), and the first edge
 comes 1.35 ns after RST_N rises and 1.8 ns after the supplies, which rise in 200 ps.
@@ -148,9 +149,11 @@ where the row does not run. "met" and "missed" are the run's own verdicts. Stret
 @table spec_rows.csv figure limit unit tt slow fast sf fs min typical max status source@
 
 Source: @source spec_rows.csv@. Only the strip is extracted in these runs, so signoff marks the rows
-"met on the schematic", and the netlist column says "schematic, extracted strip". The rows of the
-real-number model (``model_agreement``) and of the sequencer's bench and flow are not built yet, so no
-figure of the model appears in this datasheet.
+"met on the schematic", and the netlist column says "schematic, extracted strip". ``model_agreement`` is
+the real-number model's worst margin against the transistor slice at the model's worst image, at each
+corner, the model fitted to block runs of the schematic periphery and the extracted strip (Real-number
+model). The logic rows come from the sequencer's RTL in Icarus around the model, and the flow rows from
+its routed layout (Read sequencer).
 
 Sensing margin
 --------------
@@ -211,5 +214,5 @@ Not yet characterised
 
 The wordlines of the drawn cells run on poly with no metal strap, while the slice models each
 wordline as Metal1. The macro needs a Metal4 strap tapped into the poly every few columns, which is not
-drawn yet. The pin timing above, the slow and fast corners of the sequencer alone, reads below 1.08 V,
-and the real-number model are not characterised yet.
+drawn yet. Reads below 1.08 V, the pin timing at the sf and fs corners and under mismatch, and the
+address bits A1 to A8 are not characterised yet.
