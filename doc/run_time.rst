@@ -41,6 +41,12 @@ truncation), not from Newton's tolerance. Gear at 3e-4 (60 s) and gear at 1e-3 w
 (65 s) were still slower than trapezoidal integration. Trapezoidal at 1e-4 took 57 s and at 3e-4
 41 s, but 3e-4 left SM0 of xcase6 2.4 mV off, so 2e-4 is used.
 
+On the final circuit, the model bench's copy of xcase6 at slow (extracted strip) was run twice
+with ngspice on an idle machine, once with its default sparse solver and once with
+``.options klu``. Both gave SM0 284.664 mV, SM1 158.795 mV and access 3.9351 ns, in 60.7 and
+61.5 s of analysis, so the linear solve is not what takes the time; the kit's device models are
+evaluated at every step for every transistor, and the extracted strip alone has 680 of them.
+
 Comparison
 ----------
 
