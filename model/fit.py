@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from blocks import ROOT, BlockError, environment, run  # noqa: E402
