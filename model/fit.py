@@ -9,10 +9,12 @@ import sys
 
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from blocks import ROOT, BlockError, environment, run  # noqa: E402
+from blocks import ROOT, BlockError, environment, parse_measures, run  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "netlist"))
+from make_slice import PROBE_IDLE_CELLS, PROBE_LINE_FF, PROBE_SEGMENT_FF  # noqa: E402
 from romc import model as equations  # noqa: E402
 
 IMAGES = [f"xcase{number}" for number in range(1, 10)]
@@ -24,9 +26,9 @@ TIE_MV = 1.0
 POINTS = 21
 # GBL levels of the multiplexer block, as fractions of VDD
 MUX_LEVELS = [step / (POINTS - 1) for step in range(POINTS)]
-# The periphery's probe column (netlist/make_slice.py): line and segment wires, the precharge drain and
-# switch junctions on the line, and sixteen 0 cells on the segment
-PROBE_LINE_FF, PROBE_SEGMENT_FF, PROBE_JUNCTIONS_FF, PROBE_CELLS = 36.0, 4.0, 0.6, 16
+# The periphery's probe column: the precharge drain and switch junctions on its line (fF), and its 0 cells
+PROBE_JUNCTIONS_FF = 0.6
+PROBE_CELLS = PROBE_IDLE_CELLS + 1
 # Dummy riser and vias, extracted from rom_strip_xcase8 (the X6 strip has no dummy)
 DUMMY_WIRE_FF = 0.46
 # Segments selected by the column block: GBL2's holds one 0 cell, GBL3's fifteen
@@ -103,7 +105,7 @@ def fit(env):
                  ["light_segment_release", "light_segment_strobe", "heavy_segment_release", "heavy_segment_strobe",
                   "heavy_gbl_release", "heavy_gbl_strobe", "light_gbl_strobe", "heavy_inp", "light_segment_held",
                   "heavy_segment_held"],
-                 {"select_lead": lead * 1e-9, "read_time": read * 1e-9, "period": (edge2 - edge1), **delays})
+                 {"select_lead": lead * 1e-9, "read_time": read * 1e-9, "period": period * 1e-9, **delays})
     fresh = deficit_line(vdd, loads["light_segment_ff"], column["light_segment_release"],
                          loads["heavy_segment_ff"], column["heavy_segment_release"])
     held = deficit_line(vdd, loads["light_segment_ff"], column["light_segment_held"],
@@ -194,10 +196,9 @@ def model_margins(fit_path, image, work):
     case = ROOT / "build/cases" / image
     result = subprocess.run(["vvp", "-n", str(binary), f"+fit={fit_path}", f"+image={ROOT}/tests/cases/{image}.hex",
                              f"+report={case}/columns.csv", f"+plan={case}/plan.inc"], capture_output=True, text=True)
-    figures = dict(re.findall(r"^(sm0_mv|sm1_mv|margin_mv) = ([-0-9.]+)$", result.stdout, re.MULTILINE))
-    if result.returncode != 0 or len(figures) != 3 or "FATAL" in result.stdout:
+    if result.returncode != 0 or "FATAL" in result.stdout:
         raise BlockError(f"model run of {image} failed: {result.stdout.strip()} {result.stderr.strip()}")
-    return {name: float(value) for name, value in figures.items()}
+    return parse_measures(result.stdout, ["sm0_mv", "sm1_mv", "margin_mv"])
 
 
 def python_margins(fit_path, image):

@@ -2,6 +2,8 @@
 
 import math
 
+from .array import segment_zeros
+
 POINTS = 21
 # A floor for the current, where the table reaches 0 A at 0 V
 MIN_CURRENT_UA = 1e-3
@@ -124,6 +126,9 @@ class ArrayModel:
     def __init__(self, fit, cells, continuous, dummies):
         self.fit, self.cells, self.continuous, self.dummies = fit, cells, continuous, dummies
         self.columns = len(continuous)
+        self.zeros = [segment_zeros(cells, column) for column in range(self.columns)]
+        # Columns of one image share few loads, so each swing is worked out once
+        self.swings = {}
 
     def gbl_ff(self, column, selected):
         load = (self.fit.selected_ff if selected else self.fit.unselected_ff) + self.dummies[column] * self.fit.dummy_ff
@@ -134,14 +139,15 @@ class ArrayModel:
     def segment_ff(self, column, segment):
         if self.continuous[column]:
             return 0.0
-        rows = self.cells[segment * ROWS_PER_SEGMENT:(segment + 1) * ROWS_PER_SEGMENT, column]
-        return self.fit.segment_wire_ff + int((rows == 0).sum()) * self.fit.zero_cell_ff
+        return self.fit.segment_wire_ff + self.zeros[column][segment] * self.fit.zero_cell_ff
 
     def column_swing_mv(self, row, column, selected, charged_ns):
         if column < 0 or column >= self.columns or self.cells[row, column]:
             return 0.0
-        return swing_mv(self.fit, self.gbl_ff(column, selected), self.segment_ff(column, row // ROWS_PER_SEGMENT),
-                        charged_ns)
+        key = (self.gbl_ff(column, selected), self.segment_ff(column, row // ROWS_PER_SEGMENT), charged_ns)
+        if key not in self.swings:
+            self.swings[key] = swing_mv(self.fit, *key)
+        return self.swings[key]
 
     def read_margin_mv(self, row, column, charged_ns):
         """SM0 of a 0 cell or SM1 of a 1 cell, read from the selected column at this row."""
@@ -183,19 +189,6 @@ def column_worst_margins(fit, cells, continuous, dummies):
     """Each column's worst predicted margin over its rows: a 1 with its segment just selected from 0 V and its
     neighbours' 0 cells on the same row, and a 0 whose segment has long been selected."""
     model = ArrayModel(fit, cells, continuous, dummies)
-    swings = {}
-
-    def cached_swing(row, column, selected, charged):
-        key = (column >= 0 and column < model.columns and not cells[row, column] and
-               (round(model.gbl_ff(column, selected), 6), round(model.segment_ff(column, row // ROWS_PER_SEGMENT), 6)),
-               charged)
-        if not key[0]:
-            return 0.0
-        if key not in swings:
-            swings[key] = swing_mv(fit, *key[0], charged)
-        return swings[key]
-
-    model.column_swing_mv = cached_swing
     worst = []
     for column in range(model.columns):
         margins = [model.read_margin_mv(row, column, fit.select_lead_ns if cells[row, column] else SETTLED_NS)
