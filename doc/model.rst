@@ -87,8 +87,8 @@ every corner (note: Bit path), and its kick is in the base.
 Results
 -------
 
-From the bench ``model`` in CI's whole ``signoff run signoff/arisegrom.toml`` on a clean clone of commit
-7214e7d, the transistors being the schematic slice with the extracted X6 strip, the model fitted to block
+From the bench ``model`` in CI's whole ``signoff run signoff/arisegrom.toml`` on clean clones of commits
+7214e7d and c73e5bd (the same figures), the transistors being the schematic slice with the extracted X6 strip, the model fitted to block
 runs of the schematic periphery and the extracted strip:
 
 ======  ==========  ==========  ==========  ==========  ========  =========  =========

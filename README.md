@@ -18,7 +18,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 7214e7d (`.ci/run` with an empty HOME, 263 tests passed), which ended SIGNOFF PASS with every row met and all three of its planted faults caught, in a CI wall time of 2282 s on 8 cores, over the 30-minute aim (`signoff/pending`, R10_run_budget).
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit c73e5bd (`.ci/run` with an empty HOME, 264 tests passed), which ended SIGNOFF PASS with every row met and all three of its planted faults caught, in a CI wall time of 2239 s on 8 cores (an earlier run on 7214e7d took 2282 s and gave the same figures), over the 30-minute aim (`signoff/pending`, R10_run_budget).
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
