@@ -86,8 +86,9 @@ the logic bench around the real-number model.
      - Costs CI time
      - Short X and mismatch runs (three reads on a 7 ns cycle cut 5 ns after the last edge, only
        measured nodes saved), stand-ins for the unread wordline drivers and the quiet amplifiers,
-       trapezoidal integration at reltol 2e-4 for the read benches, circuit faults aimed at
-       single-run rows.
+       trapezoidal integration at reltol 2e-4 and a truncation factor of 10 for the read benches,
+       circuit faults aimed at single-run rows, and the tests and the strip's sign-off run beside
+       the macro's.
      - CI wall time printed by the CI script; ``make reference`` against the full slice
    * - R11
      - A victim segment left floating by standby leaks to 0 V. Selected 1 ns before the edge it

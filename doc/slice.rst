@@ -16,10 +16,10 @@ the strip and bit path are one kit device with a finger a gate, split at the mid
 with the wire estimate and a Metal1 resistance. The wire estimates and their sources are in the
 wire loads note (Wire loads of the slice). START is the far end of PRE_N.
 
-Only the rows that a bench's read plan reads keep their wordline drivers. The other rows are
-stand-ins that hold their wordlines at 0 V with the driver's own pull-down and load PA, PB and PCW
-with the drivers' input gates, and the fifteen quiet sense amplifiers on SAE and VREF are one
-merged copy. Both are described, with the runs that check them, in the run time note (Bench run
+Only the rows that a bench's read plan reads keep their own wordline drivers. The other rows of
+each PCW group are one merged copy of the driver on that group's PCW line, with PA and PB at VSS,
+driving one line that carries all of their wires and gates, and their PA and PB input gates are
+merged onto those lines. The fifteen quiet sense amplifiers on SAE and VREF are one merged copy. Both are described, with the runs that check them, in the run time note (Bench run
 time). ``make_slice.py --full`` writes the slice with every driver and amplifier as its own
 instance.
 
@@ -33,5 +33,5 @@ leakage to the macro (row periphery and logic as simulated, 16 bit paths, 128 st
 Run time
 --------
 
-An X run takes about 40 s on one core at slow and readback about two minutes, after the stand-ins
-and the read benches' solver (Bench run time).
+An X run takes about 100 s on one core at slow on this machine, with other runs beside it, and
+readback about five minutes (Bench run time).

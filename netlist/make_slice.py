@@ -159,45 +159,64 @@ def gate_load(name, node, kind, fingers, width, rail):
     return f"xg{name} {rail} {node} {rail} {rail} {device} w={fingers * width:.4g}u l=0.13u ng={fingers}"
 
 
-def row_lines(driven, strip=len(STRIP)):
-    """Full drivers on the rows that a bench reads; every other row is a stand-in that holds its wordline low.
-
-    A stand-in row keeps its own wordline node, wire and cell gates (the strip's cells couple to it) and the
-    driver's pull-down. Its line never leaves 0 V, so the other columns' cell gates are their capacitance there. The driver's input gates are merged onto PA, PB and PCW, and its off pull-ups into
-    one device for their leakage."""
-    lines = ["* wordline drivers and lines"]
-    inputs, hold, leak = driver_stand_in(CELLS / "wl_driver.sp")
-    idle = [row for row in range(ROWS) if row not in driven]
+def idle_groups(driven):
+    """{segment: rows} of the rows that no read plan reads, by the PCW line that their drivers share."""
+    groups = {}
     for row in range(ROWS):
+        if row not in driven:
+            groups.setdefault(row // 16, []).append(row)
+    return groups
+
+
+def far_wordline(row, driven):
+    """The node that a row's far-end cells sit on: its own line, or its group's merged idle line."""
+    return f"wlf{row}" if row in driven else f"wlfi{row // 16}"
+
+
+def row_lines(driven, strip=len(STRIP)):
+    """Full drivers on the rows that a bench reads; the other rows of each PCW group are one merged driver.
+
+    A row that no plan reads never leaves 0 V, and every such row of a group sees the same inputs: its
+    PCW line, and PA and PB, which only move between reads. So they become one copy of the wordline driver
+    with every MOS at m equal to their count, on the group's PCW line as the real drivers are, with PA and
+    PB at their idle level (VSS), driving one line that carries all of their wires and gates (the strip's
+    cells of those rows sit on it). Their PA and PB input gates are merged onto those lines."""
+    lines = ["* wordline drivers and lines"]
+    inputs, _, _ = driver_stand_in(CELLS / "wl_driver.sp")
+    for row in sorted(driven):
         segment, within = divmod(row, 16)
         pa, pb = within % 4, within // 4
-        if row in driven:
-            lines += [f"xwld{row} pa{pa} pb{pb} pcw{segment} wl{row} VDD_ROW VSS wl_driver",
-                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
-                      gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
-                      f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
-                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
-                      gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - strip, CELL_WIDTH, "VSS")]
-        else:
-            lines += [device_line(f"wlh{row}", f"wl{row}", "VDD_ROW", "VSS", "VSS", hold),
-                      wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
-                      f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
-                      wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
-                      f"xgwlf{row} wlf{row} VSS cparasitic c={(COLUMNS - strip) * IDLE_CELL_GATE_FF:.4g}f"]
-    if not idle:
+        lines += [f"xwld{row} pa{pa} pb{pb} pcw{segment} wl{row} VDD_ROW VSS wl_driver",
+                  wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
+                  gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
+                  f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
+                  wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
+                  gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - strip, CELL_WIDTH, "VSS")]
+    groups = idle_groups(driven)
+    if not groups:
         return lines
 
-    lines.append("* stand-in rows: driver input gates on the predecoded lines, and the off pull-ups' leakage")
-    for port, devices in inputs.items():
-        for line in range({"PA": 4, "PB": 4, "PCW": 8}[port]):
-            rows = [row for row in idle if line == {"PA": row % 4, "PB": row % 16 // 4, "PCW": row // 16}[port]]
-            for index, device in enumerate(devices):
+    lines.append("* idle rows, one merged driver and line a PCW group; each line's wire, resistance and gates")
+    lines.append("* are those of its rows in parallel, its gates at 0 V (the other columns' cell gates)")
+    for segment, rows in groups.items():
+        count = len(rows)
+        wire_ff = ARRAY_WIDTH / 2 * WIRE_FF_PER_UM["row"]
+        lines += [f"xwli{segment} VSS VSS pcw{segment} wli{segment} VDD_ROW VSS wl_driver_x{count}",
+                  f"xwwlni{segment} wli{segment} VSS cparasitic c={count * wire_ff:.4g}f",
+                  f"rwli{segment} wli{segment} wlfi{segment} {HALF_ROW_OHMS / count:.4g}",
+                  f"xwwlfi{segment} wlfi{segment} VSS cparasitic "
+                  f"c={count * (wire_ff + (COLUMNS - strip) * IDLE_CELL_GATE_FF):.4g}f"]
+
+    lines.append("* idle rows: their PA and PB input gates on the predecoded lines")
+    idle = [row for rows in groups.values() for row in rows]
+    for port in ("PA", "PB"):
+        for line in range(4):
+            rows = [row for row in idle if line == {"PA": row % 4, "PB": row % 16 // 4}[port]]
+            for index, device in enumerate(inputs[port]):
                 rail = "VSS" if device[0] == "sg13_lv_nmos" else "VDD_ROW"
                 if rows:
                     lines.append(device_line(f"gi{port.lower()}{line}_{index}", rail, f"{port.lower()}{line}", rail, rail,
                                              device, copies=len(rows)))
-    # The wordlines of the stand-in rows sit at VSS, so each off pull-up sees the full supply across it.
-    lines.append(device_line("wlleak", "VSS", "VDD_ROW", "VDD_ROW", "VDD_ROW", leak, copies=len(idle)))
     return lines
 
 
@@ -289,9 +308,9 @@ def control_lines():
     return lines
 
 
-def column_lines():
+def column_lines(driven):
     lines = ["* the strip, at the far end of the wordlines",
-             f"xstrip {' '.join(f'wlf{row}' for row in range(ROWS))} {' '.join(f'ssf{segment}' for segment in range(8))} "
+             f"xstrip {' '.join(far_wordline(row, driven) for row in range(ROWS))} {' '.join(f'ssf{segment}' for segment in range(8))} "
              f"{' '.join(f'gbl{column}' for column in STRIP)} VSS rom_strip"]
     for column in STRIP:
         lines.append(f"xpc{column} gbl{column} start VDD_STRIP precharge")
@@ -367,13 +386,14 @@ def bit_lines(full):
     return lines
 
 
-def merged_cells(full):
-    if full:
-        return []
+def merged_cells(full, driven):
     lines = ["* merged stand-ins, written from the cells"]
-    for cell in ("precharge", "sense_amp"):
-        lines += merged_cell(CELLS / f"{cell}.sp", cell, BITS - 1)[1] + [""]
-    return lines
+    if not full:
+        for cell in ("precharge", "sense_amp"):
+            lines += merged_cell(CELLS / f"{cell}.sp", cell, BITS - 1)[1] + [""]
+    for count in sorted({len(rows) for rows in idle_groups(driven).values()}):
+        lines += merged_cell(CELLS / "wl_driver.sp", "wl_driver", count)[1] + [""]
+    return lines if len(lines) > 1 else []
 
 
 def slice_netlist(driven, full, probe_row=None):
@@ -381,7 +401,7 @@ def slice_netlist(driven, full, probe_row=None):
     periphery = probe_row is not None
     name, probe = ("rom_periphery", " PROBE") if periphery else ("rom_slice", "")
     body = [f".subckt {name} CLK CE RST_N {address} vref DOUT VDD_STRIP VDD_BIT VDD_ROW VDD_LOGIC VDD_LOAD VQUIET{probe} VSS"]
-    columns = (lambda: periphery_column_lines(probe_row)) if periphery else column_lines
+    columns = (lambda: periphery_column_lines(probe_row)) if periphery else (lambda: column_lines(driven))
     strip = 0 if periphery else len(STRIP)
     # The rows come last, so a seeded mismatch sample draws the same values for the sequencer, predecoder,
     # strip and bit path with or without the stand-ins.
@@ -390,7 +410,7 @@ def slice_netlist(driven, full, probe_row=None):
         body += [""] + part()
     body.append(f".ends {name}")
     head = [f"* {name}, generated by netlist/make_slice.py; do not edit"]
-    return "\n".join(head + merged_cells(full) + body) + "\n"
+    return "\n".join(head + merged_cells(full, driven) + body) + "\n"
 
 
 def read_rows(plans):

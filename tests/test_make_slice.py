@@ -81,15 +81,36 @@ def test_rows_come_from_every_plan(tmp_path):
 def test_slice_keeps_drivers_only_on_read_rows():
     text = make_slice.slice_netlist({8, 40}, full=False)
     assert "xwld8 " in text and "xwld40 " in text and "xwld9 " not in text
-    assert "xwlh9 wl9 VDD_ROW VSS VSS sg13_lv_nmos" in text
-    assert "m=126" in next(line for line in text.splitlines() if line.startswith("xwlleak "))
     assert "sense_amp_x15" in text
+
+
+def test_idle_rows_are_one_merged_driver_a_group():
+    text = make_slice.slice_netlist({8, 40}, full=False)
+    lines = text.splitlines()
+    # rows 8 and 40 are read, so groups 0 and 2 keep fifteen idle rows and the others sixteen
+    assert "xwli0 VSS VSS pcw0 wli0 VDD_ROW VSS wl_driver_x15" in lines
+    assert "xwli1 VSS VSS pcw1 wli1 VDD_ROW VSS wl_driver_x16" in lines
+    assert ".subckt wl_driver_x15 PA PB PCW WL VDD VSS" in lines
+    merged = lines[lines.index(".subckt wl_driver_x16 PA PB PCW WL VDD VSS"):lines.index(".ends wl_driver_x16")]
+    assert len([line for line in merged if " sg13_lv_" in line]) == 8
+    assert all("m=16" in line for line in merged[1:] if " sg13_lv_" in line)
+    # the strip's cells of an idle row sit on their group's line, those of a read row on its own
+    strip = next(line for line in lines if line.startswith("xstrip ")).split()
+    assert strip[1 + 8] == "wlf8" and strip[1 + 9] == "wlfi0" and strip[1 + 127] == "wlfi7"
+    # the group's line is its rows in parallel: a sixteenth of one row's resistance
+    assert f"rwli1 wli1 wlfi1 {make_slice.HALF_ROW_OHMS / 16:.4g}" in lines
+
+
+def test_idle_rows_of_a_group_with_no_read_still_load_pa_and_pb():
+    text = make_slice.slice_netlist({8}, full=False)
+    assert any(line.startswith("xgipa0_0 VSS pa0 VSS VSS sg13_lv_nmos") for line in text.splitlines())
+    assert "xgipcw" not in text
 
 
 def test_full_slice_has_no_stand_in():
     text = make_slice.slice_netlist(set(range(128)), full=True)
     assert text.count(" wl_driver\n") == 129
-    assert "xwlh" not in text and "xwlleak" not in text and "_x15" not in text
+    assert "xwli" not in text and "wl_driver_x" not in text and "_x15" not in text
 
 
 def test_no_plan_rows_fails(tmp_path, capsys):
