@@ -4,12 +4,14 @@ Drawn strip
 The strip that the slice simulates (columns 121 to 125 of bit 15, 128 rows, four switch sites,
 eight dummy sites) is drawn in Magic on the kit's own technology file. Hand-drawn unit cells in
 ``layout/`` are tiled by one short script, ``layout/strip.tcl``, which reads the compiler's via map
-and paints the long tracks in the top cell. ``make layout`` (part of ``make build``) writes one leaf
-cell for each programmed image into ``build/layout/``, named ``rom_strip_xcase1`` to
-``rom_strip_xcase9``, ``rom_strip_mismatch``, ``rom_strip_default`` and ``rom_strip_allzero``.
-The compiler writes the matching leaf netlist (``strip.sp``, with no estimated wire) and a wrapper
-``strip.inc`` that defines the generic ``rom_strip`` around it, so the slice and the benches stay the
-same for every image and signoff supplies the extracted leaf.
+and paints the long tracks in the top cell. Each wordline and segment select runs on poly through
+the cells and carries a Metal4 strap above it, tapped into the poly at the left edge.
+``make layout`` (part of ``make build``) writes one leaf cell for each programmed image into
+``build/layout/``, named ``rom_strip_xcase1`` to ``rom_strip_xcase9``, ``rom_strip_mismatch``,
+``rom_strip_default`` and ``rom_strip_allzero``. The compiler writes the matching leaf netlist
+(``strip.sp``, with no estimated wire) and a wrapper ``strip.inc`` that defines the generic
+``rom_strip`` around it, so the slice and the benches stay the same for every image and signoff
+supplies the extracted leaf.
 
 Unit cells
 ----------
@@ -29,10 +31,11 @@ Cell               Content
                    drain on a short Metal2 riser with stacked vias to the GBL
 ``dummy_slot``     An empty dummy site: the tied gate line and the source rail only
 ``tap_top``        The substrate tie strip above the dummy sites
-``edge_row``,      Left edge of a row pair, a switch site, a dummy site and the top tie: the poly
-``edge_site``,     lines end in a poly contact and a Metal1 strap that carries the port label,
-``edge_dummy``,    the dummy gate lines are tied to VSS, and the leftmost VSS track gets its vias
-``edge_tap``
+``edge_row``,      Strap column of a row pair and of a switch site: each poly line ends in a poly
+``edge_site``      contact and a Metal1 pad that carries the port label, with a stacked Via1,
+                   Via2 and Via3 through Metal2 and Metal3 pads up to the Metal4 strap
+``edge_dummy``,    Left edge of a dummy site and the top tie: the dummy gate lines are tied to
+``edge_tap``       VSS, and the leftmost VSS track gets its vias
 =================  ===========================================================================
 
 Rows are drawn in mirrored pairs. The odd row is the even row's cell flipped about the shared
@@ -61,14 +64,26 @@ switch site, where they join the shields through Via2 so the GBL pad can be 0.5 
 Substrate ties sit in every switch site and above the dummy sites, so no NMOS is more than about
 12 um from a tie (LU.b allows 20 um).
 
+The Metal4 straps are 0.20 um wide and centred on the poly, so the two straps of a row pair are
+0.31 um apart and the pairs 0.82 um (M4.b needs 0.21 um). Each runs from its tap to the right edge
+of the last column, where the poly ends. The tap fits in the edge column that was already there,
+so the strip keeps its size. The vias are stacked on one 0.19 um cut, centred 0.26 um left of the
+poly contact. The Metal1 pad grows to 0.22 um high so that Via1 has its 0.01 um enclosure on every
+side (V1.c), and the Metal2 and Metal3 pads are 0.55 um by 0.28 um (0.154 um\ :sup:`2`, M2.d and
+M3.d need 0.144 um\ :sup:`2`), with 0.23 um to the pad of the other row and 0.275 um to the VSS
+track and shield at the column edge. The endcap enclosures (V1.c1, V2.c1, V3.c1, M2.c1 to M4.c1)
+are met along the row, where every pad and the strap's own end reach at least 0.05 um past the
+cut. Metal4 is used for nothing else in the strip.
+
 Results
 -------
 
-``signoff run signoff/strip.toml -j 1`` ends SIGNOFF PASS in 76 s on this machine: KLayout DRC
-clean and LVS matched on all twelve strips, the planted fault caught by LVS, and the coupling row
-met. The planted fault (``tests/faults/strip_rows_swapped_in_pair.patch``) makes the script take
-each mirrored cell's bit from the other row of its pair, and LVS finds the local bitlines of
-``rom_strip_default`` wired differently from its netlist.
+``signoff run signoff/strip.toml -j 2`` ends SIGNOFF PASS in about 140 s on this machine, with the
+straps drawn: KLayout DRC clean and LVS matched on all twelve strips, the planted fault caught by
+LVS, and the coupling row met. The strips measure 708.25 um\ :sup:`2` as before. The planted fault
+(``tests/faults/strip_rows_swapped_in_pair.patch``) makes the script take each mirrored cell's bit
+from the other row of its pair, and LVS finds the local bitlines of ``rom_strip_default`` wired
+differently from its netlist.
 
 The coupling bench (``benches/coupling.sp``) uses the X8 strip. Its victim is segmented and has no
 dummy, so its selected load is the bare GBL, which is the lightest victim of any image and gives
@@ -78,14 +93,15 @@ GBL in turn is pulled down by a kit NMOS, and the ratio is the victim's drop ove
 ===========  ==============  ===============  =============
 Corner       Left (GBL2)     Right (GBL4)     Limit
 ===========  ==============  ===============  =============
-tt           0.0042          0.0042           0.10 a side
-slow         0.0042          0.0042           0.10 a side
-fast         0.0043          0.0043           0.10 a side
+tt           0.0039          0.0039           0.10 a side
+slow         0.0039          0.0039           0.10 a side
+fast         0.0041          0.0041           0.10 a side
 ===========  ==============  ===============  =============
 
 These come from the coupling bench of that run, extracted. The shields leave about 0.17 fF
 between neighbouring GBLs, and each GBL has 34 to 38 fF to VSS, nearly all of it Metal3 sidewall
-to its two shields.
+to its two shields. Before the straps the ratios were 0.0042 to 0.0043, and they fall a little
+because the straps add load to the victim.
 
 Every bench of the slice now simulates the extracted strip. The X benches at slow 1.08 V give the
 figures below (``signoff sim signoff/arisegrom.toml BENCH --corner slow --at vdd=1.08 -j 1``,
@@ -118,9 +134,49 @@ this would miss the 0.25 bound on sigma over mean unless the mean margin rises, 
 re-centred between SM0 and SM1 would give. The 40-sample run was not made here.
 
 These runs came before the element table's refit, the 7 ns X cycle and VOFF at 0.20 V. With
-them, the whole ``signoff run signoff/arisegrom.toml`` on the same strips at this pitch gives
-margins of 158.8 to 202.3 mV at slow and 0.069 sigma over mean for the 40 mismatch samples (note:
-Element table refit and VOFF, and the README's table).
+them, the whole ``signoff run signoff/arisegrom.toml`` on the same strips at this pitch, before the
+straps, gives margins of 158.8 to 202.3 mV at slow and 0.069 sigma over mean for the 40 mismatch
+samples (note: Element table refit and VOFF, and the README's table).
+
+Wordline straps
+---------------
+
+The extracted ``rom_strip_xcase6`` (``signoff extract signoff/strip.toml rom_strip_xcase6``) gives
+the strap's cost for the macro's estimate of the other columns. To separate the array from the
+tap, we also extracted a copy of the strip whose straps stop at the edge column and took the
+difference over the five columns (5.00 um).
+
+==========================================  =============  =============
+Figure                                      Inner row      Edge of strip
+==========================================  =============  =============
+Metal4 strap over the array, fF per um      0.254          0.217 (WL0)
+of which to the other row of the pair       0.160          0.160
+of which to the next pair's row             0.060          none
+Tap and its 0.9 um of strap, fF a row       0.64           0.58
+Wordline wiring in the strip, no strap, fF  0.67           0.67
+Wordline wiring in the strip, strap, fF     2.58           2.33
+==========================================  =============  =============
+
+Most of the load is sidewall to the neighbouring straps, which stay low while a row is read.
+Across the 128 columns of the macro an inner wordline's strap is about 32.5 fF, against 0.130 fF/um
+for the Metal1 row that the slice assumes (note: Wire loads of the slice).
+The kit's Magic rules alone (three parallel 100 um Metal4 lines at the same spaces, as in
+``netlist/wire_rules.tcl``) give 0.226 fF/um, and the extracted strip adds about 0.03 fF/um to
+the bitlines and shields below. Metal4 has 0.088 ohm a square in the kit's typical extraction rules
+(73 and 103 milliohm a square in its low and high variants), so half of a 128 um row at 0.20 um is
+320 squares, 28.2 ohm. Via1, Via2 and Via3 add 9 ohm each and the poly contact 15 ohm at every tap.
+
+Each strap crosses every GBL, at 0.015 fF a crossing. GBL3 of X6 has 39.27 fF of wiring with the
+straps against 37.21 fF without, the 2.06 fF being its couplings to the 136 straps. Its 34.39 fF
+to VSS is unchanged.
+
+The heavier GBL lowers the 0-read swing a little. The X6 bench on the strapped strip at slow
+1.08 V (``signoff sim signoff/arisegrom.toml xcase6 --corner slow --at vdd=1.08 -j 1``, schematic
+slice with the extracted strip) reads correctly with SM0 of 271.8 mV, SM1 of 159.3 mV and an
+aggressor swing of 664.2 mV, against 284.7, 158.8 and 694.1 mV in CI's whole run of c73e5bd
+before the straps. The other benches were not run again on the strapped strips. The slice still
+models each row as Metal1 (note: Wire loads of the slice), so these runs carry the strap's load
+over the five drawn columns only.
 
 Failures met
 ------------

@@ -175,7 +175,23 @@ for {set boundary 0} {$boundary <= [llength $strip_columns]} {incr boundary} {
 }
 port_label VSS metal3 [expr {-$pitch / 2}] [expr {$height - 40}]
 
-# Wordline and segment select ports on the Metal1 straps at the left edge
+# Metal4 straps over the wordlines and segment selects, from the tap to the end of the poly
+proc strap {y} {
+    rect metal4 -280 [expr {$y - 20}] $::right [expr {$y + 20}]
+}
+foreach base $segment_base {
+    for {set pair 0} {$pair < $rows_per_segment / 2} {incr pair} {
+        set y [expr {$base + $pair * $pair_height}]
+        strap [expr {$y + 102}]
+        strap [expr {$y + 204}]
+    }
+}
+foreach base $site_base {
+    strap [expr {$base + 277}]
+    strap [expr {$base + 379}]
+}
+
+# Wordline and segment select ports on the Metal1 pads at the left edge
 for {set segment 0} {$segment < $segments} {incr segment} {
     set base [lindex $segment_base $segment]
     for {set pair 0} {$pair < $rows_per_segment / 2} {incr pair} {
