@@ -85,7 +85,7 @@ reference: build
 	mkdir -p $(REFERENCE_DIR)/build
 	cp -rp benches cells layout signoff tests $(REFERENCE_DIR)/
 	cp -rp build/cases build/sequencer build/layout $(REFERENCE_DIR)/build/
-	$(PYTHON) netlist/make_slice.py $(REFERENCE_DIR)/build/slice/rom_slice.sp --full
+	$(PYTHON) netlist/make_slice.py $(REFERENCE_DIR)/build/slice/rom_slice.sp --full --plans $(PLANS)
 	echo "* reference: the configuration's solver options alone" > $(REFERENCE_DIR)/benches/solver.inc
 	cd $(REFERENCE_DIR) && for bench in $(REFERENCE_BENCHES); do \
 	  /usr/bin/time -f "$$bench took %e s" $(SIGNOFF) sim signoff/arisegrom.toml $$bench -j 1 \

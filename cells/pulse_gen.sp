@@ -36,12 +36,12 @@ xmp13 WLP wlp_b VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.
 xmn13 WLP wlp_b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the falling edge ends the window, so as strong as the pull-up
 
 * DONE once the replica far end has fallen after the timeout
-xmp14 done_p held VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ NOR2 series pull-up
-xmp15 done_b RWL done_p VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ NOR2 series pull-up, RWL nearest the output
-xmn14 done_b held VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ clears DONE with the latch
-xmn15 done_b RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ holds DONE low while the replica is high
-xmp16 done_c done_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ buffer
-xmn16 done_c done_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ buffer
-xmp17 DONE done_c VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.408p ps=3.08u $ drives the sequencer's SAE gate and wire
-xmn17 DONE done_c VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ half the pull-up
+xmp14 done_p held VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ NOR2 series pull-up, wide because the rise of DONE is on the access path
+xmp15 done_b RWL done_p VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ NOR2 series pull-up, RWL nearest the output
+xmn14 done_b held VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ clears DONE with the latch
+xmn15 done_b RWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ holds DONE low while the replica is high
+xmp16 done_c done_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ buffer
+xmn16 done_c done_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ buffer
+xmp17 DONE done_c VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p pd=5.48u as=0.816p ps=5.48u $ drives the sequencer's SAE gate and 100 um of wire, a sharp edge for that gate
+xmn17 DONE done_c VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.408p ps=3.08u $ half the pull-up
 .ends pulse_gen

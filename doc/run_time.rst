@@ -11,20 +11,24 @@ first clock edge holds fewer than ten of the 1000 accepted time points. The benc
 only the nodes that their measures read, so neither a shorter stimulus nor fewer saved nodes was
 worth a change.
 
-Two changes bring the X and mismatch runs under 50 s and readback under 4 minutes.
+Two changes, stand-ins for parts that only load a line and the solver, cut an X run to about a
+third of the full slice's time.
 
 Stand-ins
 ---------
 
 Only the rows that some read plan reads keep their wordline drivers (13 rows and the replica).
-Every other row keeps its wordline node, wire and the driver's pull-down, which holds the line at
-0 V as the driver would. Its cell gates are a ``cparasitic`` of their capacitance at 0 V (0.285 fF
-a gate from an AC run of the kit model in ``benches/idle_gate.sp``). The stand-in rows' NAND3
-inputs are merged kit devices on PA, PB and PCW, and their off pull-ups are one merged PMOS with
-the full supply across it, for their leakage. The fifteen quiet sense amplifiers see identical
-inputs, so they become one copy of the amplifier with every MOS at ``m=15``, every wire fifteen
-times larger and fifteen MIM capacitors. The generator writes this copy from the amplifier's own
-file, so it follows the cell. The slice goes from 3298 MOS devices to 1856.
+The other rows of each PCW group never leave 0 V and see the same inputs, so they are one copy of
+the wordline driver with every MOS at ``m`` equal to their count, on the group's PCW line as the
+real drivers are, with PA and PB at VSS. It drives one line that carries the wire, resistance and
+gates of all of its rows, and the strip's cells of those rows sit on that line. The other columns'
+cell gates are a ``cparasitic`` of their capacitance at 0 V (0.285 fF a gate from an AC run of the
+kit model in ``benches/idle_gate.sp``). The idle rows' PA and PB input gates are merged kit devices
+on those lines. The fifteen quiet sense amplifiers see identical inputs, so they become one copy
+of the amplifier with every MOS at ``m=15``, every wire fifteen times larger and fifteen MIM
+capacitors. The generator writes both copies from the cells' own files, so they follow the cells.
+With the extracted strip (676 MOS) and the output buffer, the X6 deck holds 3423 MOS devices with
+no stand-in and 1879 with them.
 
 Solver
 ------

@@ -4,8 +4,8 @@ Wire loads of the slice
 Until the macro is drawn, every line of ``rom_slice`` carries an estimated wire capacitance as a
 kit ``cparasitic``. The estimate is the line's length times a capacitance per micron for its kind
 of wire, and the lengths follow the drawn pitches of the strip, which ``netlist/make_slice.py``
-holds as constants (row pitch 0.765 um, column pitch 0.82 um, switch site 2.45 um, dummy site
-1.02 um, tap row 0.8 um). The array is then 105.0 um wide, the decoder 107.7 um high from row 0
+holds as constants (row pitch 0.765 um, column pitch 1.00 um, switch site 2.45 um, dummy site
+1.02 um, tap row 0.8 um). The array is then 128 um wide, the decoder 107.7 um high from row 0
 to the top of segment 7, and a bitline 116.7 um long.
 
 Capacitance per micron
@@ -18,7 +18,7 @@ kind of wire, and Magic extracts the middle one against its grounded neighbours.
 ============  ======================================================  ==========
 Kind          Geometry                                                fF per um
 ============  ======================================================  ==========
-row           Metal1, 0.16 um wide, neighbours at the row pitch       0.130
+row           Metal4 strap, 0.20 um wide, over the drawn array        0.254
 bitline       Metal3, 0.20 um wide, grounded shields 0.21 um away     0.448
 route         Metal2, 0.20 um wide, neighbours at twice min. pitch    0.153
 ============  ======================================================  ==========
@@ -31,30 +31,32 @@ and 0.45 fF/um in all, more than twice the 0.2 fF/um of the first estimate. For 
 kit's OpenROAD layer values, fitted on routed designs, are 0.169 fF/um for Metal2 and 0.183 fF/um
 for Metal3, close to the route kind above.
 
-Routes in the periphery are not drawn yet, so we assume a minimum-width Metal2 line with a free
+The row value is the drawn strap's, from the extracted strip (Drawn strip, Wordline straps). The
+kit's rules alone give 0.226 fF/um for three parallel Metal4 lines at the strap's spaces, and the
+bitlines and shields below add the rest. Routes in the periphery are not drawn yet, so we assume a minimum-width Metal2 line with a free
 track on each side. Lines that cross above or below are left out.
 
 Each line
 ---------
 
-Metal1 resistance is 0.110 ohm a square in the same rules, so half a row (52.5 um at 0.16 um) is
-36 ohm, placed between the near and far halves of each wordline and segment select.
+Metal4 resistance is 0.088 ohm a square in the same rules, so half a row (64 um of the 0.20 um
+strap) is 28 ohm, placed between the near and far halves of each wordline and segment select.
 
 ========================  =======  =============  ============  ===========
 Line                      Kind     Length (um)    Wire (fF)     Before (fF)
 ========================  =======  =============  ============  ===========
-Wordline, each half       row      52.5           6.82          5.12
+Wordline, each half       row      64             16.3          5.12
 PA0 to PA3, PB0 to PB3    route    107.7          16.5          9.2
 PCW0 to PCW7              route    12.2 to 107.7  1.87 to 16.5  1.15
 Replica PCW               route    107.7          16.5          1.15
 SS feeder up the decoder  route    12.2 to 93.0   1.87 to 14.2  none
-SS across, each half      row      52.5           6.82          5.12
+SS across, each half      row      64             16.3          5.12
 WLP                       route    100            15.3          none
 DONE                      route    100            15.3          none
-PRE_N, each quarter       route    26.2           4.01          2.56
-SAE                       route    105.0          16.1          10.2
-YSEL and YSEL_N, each     route    105.0          16.1          10.2
-VREF                      route    105.0          16.1          10.2
+PRE_N, each quarter       route    32             4.90          2.56
+SAE                       route    128            19.6          10.2
+YSEL and YSEL_N, each     route    128            19.6          10.2
+VREF                      route    128            19.6          10.2
 Quiet bitlines (3)        bitline  116.7          52.3          12
 ========================  =======  =============  ============  ===========
 
@@ -71,9 +73,10 @@ The strip's own bitline wire comes from the compiler's element table (9 fF a col
 slice. At the drawn pitch with its shields the rules above give 52 fF, so the extracted strip will
 load each bitline far more than the schematic does, and the swing and SM0 at slow will fall.
 
-The drawn cells carry each wordline on GatPoly across the array with no Metal1 strap, while the
-slice still assumes a Metal1 strap of 36 ohm a half row. A poly wordline has several kilohms end
-to end and would delay the far end of the row well beyond the replica's present timing.
+Each wordline and segment select is strapped on Metal4 and tapped into its poly in a strap column
+every 16 columns (the strip's edge column is one). The poly between two taps, at most 8 um of
+0.13 um GatPoly at 7 ohm a square with eight cell gates, adds about 1 ps at the far cell, which the
+slice leaves out.
 
 Effect on the benches
 ---------------------

@@ -44,12 +44,12 @@ ARRAY_HEIGHT = DECODER_HEIGHT + DUMMY_SITES * DUMMY_SITE_HEIGHT + TAP_HEIGHT
 # sidewall numerator per um: Metal1 35.0, 39.6, 28.7; Metal2 18.2, 34.8, 41.0; Metal3 12.0, 31.4, 37.7.
 # The kit's OpenROAD layer values for routed designs are 0.169 (Metal2) and 0.183 (Metal3) fF per um.
 WIRE_FF_PER_UM = {
-    "row": 0.130,      # Metal1 0.16 um strap along a row, neighbours at the row pitch
+    "row": 0.254,      # Metal4 0.20 um strap along a row, from the extracted strip (Drawn strip, Wordline straps)
     "bitline": 0.448,  # Metal3 0.20 um bitline between grounded Metal3 shields 0.21 um away
     "route": 0.153,    # Metal2 0.20 um periphery route at twice the minimum pitch
 }
-# Metal1 at 0.110 ohm a square over half a row, 0.16 um wide; the kit has no metal resistor model
-HALF_ROW_OHMS = round(ARRAY_WIDTH / 2 / 0.16 * 0.110)
+# Metal4 strap at 0.088 ohm a square over half a row, 0.20 um wide; the kit has no metal resistor model
+HALF_ROW_OHMS = round(ARRAY_WIDTH / 2 / 0.20 * 0.088)
 # Pulse generator to the predecoder's WLP inputs, and DONE back to the sequencer, beside the decoder
 WLP_LENGTH = 100
 DONE_LENGTH = 100
@@ -173,7 +173,7 @@ def far_wordline(row, driven):
     return f"wlf{row}" if row in driven else f"wlfi{row // 16}"
 
 
-def row_lines(driven, strip=len(STRIP)):
+def row_lines(driven, strip=len(STRIP), first=()):
     """Full drivers on the rows that a bench reads; the other rows of each PCW group are one merged driver.
 
     A row that no plan reads never leaves 0 V, and every such row of a group sees the same inputs: its
@@ -183,14 +183,16 @@ def row_lines(driven, strip=len(STRIP)):
     cells of those rows sit on it). Their PA and PB input gates are merged onto those lines."""
     lines = ["* wordline drivers and lines"]
     inputs, _, _ = driver_stand_in(CELLS / "wl_driver.sp")
-    for row in sorted(driven):
+    # Rows that the plans read come first, so a seeded mismatch sample gives their drivers the same
+    # values in the full slice as with the stand-ins.
+    for row in sorted(driven, key=lambda row: (row not in first, row)):
         segment, within = divmod(row, 16)
         pa, pb = within % 4, within // 4
         lines += [f"xwld{row} pa{pa} pb{pb} pcw{segment} wl{row} VDD_ROW VSS wl_driver",
                   wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
                   gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
                   f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
-                  wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2, "row"),
+                  wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2 - strip * COLUMN_PITCH, "row"),
                   gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - strip, CELL_WIDTH, "VSS")]
     groups = idle_groups(driven)
     if not groups:
@@ -200,12 +202,12 @@ def row_lines(driven, strip=len(STRIP)):
     lines.append("* are those of its rows in parallel, its gates at 0 V (the other columns' cell gates)")
     for segment, rows in groups.items():
         count = len(rows)
-        wire_ff = ARRAY_WIDTH / 2 * WIRE_FF_PER_UM["row"]
+        near_ff = ARRAY_WIDTH / 2 * WIRE_FF_PER_UM["row"]
+        far_ff = (ARRAY_WIDTH / 2 - strip * COLUMN_PITCH) * WIRE_FF_PER_UM["row"] + (COLUMNS - strip) * IDLE_CELL_GATE_FF
         lines += [f"xwli{segment} VSS VSS pcw{segment} wli{segment} VDD_ROW VSS wl_driver_x{count}",
-                  f"xwwlni{segment} wli{segment} VSS cparasitic c={count * wire_ff:.4g}f",
+                  f"xwwlni{segment} wli{segment} VSS cparasitic c={count * near_ff:.4g}f",
                   f"rwli{segment} wli{segment} wlfi{segment} {HALF_ROW_OHMS / count:.4g}",
-                  f"xwwlfi{segment} wlfi{segment} VSS cparasitic "
-                  f"c={count * (wire_ff + (COLUMNS - strip) * IDLE_CELL_GATE_FF):.4g}f"]
+                  f"xwwlfi{segment} wlfi{segment} VSS cparasitic c={count * far_ff:.4g}f"]
 
     lines.append("* idle rows: their PA and PB input gates on the predecoded lines")
     idle = [row for rows in groups.values() for row in rows]
@@ -268,7 +270,7 @@ def predecoder_lines(strip=len(STRIP)):
         lines.append(wire(f"ssn{segment}", f"ss{segment}", ARRAY_WIDTH / 2, "row"))
         lines.append(gate_load(f"ssn{segment}", f"ss{segment}", "n", COLUMNS // 2, SWITCH_WIDTH, "VSS"))
         lines.append(f"rss{segment} ss{segment} ssf{segment} {HALF_ROW_OHMS}")
-        lines.append(wire(f"ssf{segment}", f"ssf{segment}", ARRAY_WIDTH / 2, "row"))
+        lines.append(wire(f"ssf{segment}", f"ssf{segment}", ARRAY_WIDTH / 2 - strip * COLUMN_PITCH, "row"))
         lines.append(gate_load(f"ssf{segment}", f"ssf{segment}", "n", COLUMNS // 2 - strip, SWITCH_WIDTH, "VSS"))
     return lines
 
@@ -396,7 +398,7 @@ def merged_cells(full, driven):
     return lines if len(lines) > 1 else []
 
 
-def slice_netlist(driven, full, probe_row=None):
+def slice_netlist(driven, full, probe_row=None, first=()):
     address = " ".join(f"A{i}" for i in range(10))
     periphery = probe_row is not None
     name, probe = ("rom_periphery", " PROBE") if periphery else ("rom_slice", "")
@@ -406,7 +408,7 @@ def slice_netlist(driven, full, probe_row=None):
     # The rows come last, so a seeded mismatch sample draws the same values for the sequencer, predecoder,
     # strip and bit path with or without the stand-ins.
     for part in (control_lines, lambda: predecoder_lines(strip), replica_lines, columns, lambda: bit_lines(full),
-                 lambda: row_lines(driven, strip)):
+                 lambda: row_lines(driven, strip, first)):
         body += [""] + part()
     body.append(f".ends {name}")
     head = [f"* {name}, generated by netlist/make_slice.py; do not edit"]
@@ -424,17 +426,18 @@ def read_rows(plans):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=pathlib.Path)
-    parser.add_argument("--plans", nargs="*", default=[], help="read plans; each row that one reads gets its full driver")
+    parser.add_argument("--plans", nargs="*", default=[], help="read plans; each row that one reads gets its full driver, and comes first")
     parser.add_argument("--full", action="store_true",
                         help="every row's driver and every amplifier as its own instance, with no stand-in")
     parser.add_argument("--periphery", type=int, metavar="ROW",
                         help="the slice without its strip, the strip's columns as estimated lines and a probe cell on ROW")
     args = parser.parse_args(argv)
     try:
-        driven = set(range(ROWS)) if args.full else read_rows(args.plans)
+        planned = read_rows(args.plans)
+        driven = set(range(ROWS)) if args.full else planned
         if args.periphery is not None and args.periphery not in driven:
             raise PlanError(f"the probe row {args.periphery} is not read by any plan, so its wordline never rises")
-        text = slice_netlist(driven, args.full, args.periphery)
+        text = slice_netlist(driven, args.full, args.periphery, planned)
     except (PlanError, CellError, OSError) as error:
         print(f"make_slice: {error}", file=sys.stderr)
         return 2

@@ -15,6 +15,8 @@ STRIP_COLUMNS = 5
 ROWS = 128
 COLUMNS = 128
 WORD_BITS = 16
+# The wordline straps are tapped into the poly in a column like the strip's edge every 16 columns
+STRAP_EVERY = 16
 
 # Leaf blocks of the macro and how many of each it holds; the replica row's driver is the 129th
 LEAF_COUNTS = {
@@ -124,12 +126,13 @@ def estimate(strip, leaves, kit_spice, kit_areas, standard_cells, decoupling):
     """Rows of (part, count, basis, area_um2) and the total."""
     rows = []
 
-    # array from the drawn pitches; the measured strip gives the height and the left edge
+    # array from the drawn pitches; the measured strip gives the height and the edge, which is a strap column
     edge_um = strip["width_um"] - STRIP_COLUMNS * COLUMN_PITCH_UM
-    array_width = COLUMNS * COLUMN_PITCH_UM + edge_um
+    strap_columns = COLUMNS // STRAP_EVERY
+    array_width = COLUMNS * COLUMN_PITCH_UM + strap_columns * edge_um
     array_height = strip["height_um"] + ROW_PITCH_UM
-    rows.append(("array", 1, f"{COLUMNS} columns at {COLUMN_PITCH_UM:.2f} um and the strip's {edge_um:.2f} um edge, "
-                 f"by the strip's {strip['height_um']:.2f} um and one replica row at {ROW_PITCH_UM} um",
+    rows.append(("array", 1, f"{COLUMNS} columns at {COLUMN_PITCH_UM:.2f} um and {strap_columns} strap columns like the strip's "
+                 f"{edge_um:.2f} um edge, by the strip's {strip['height_um']:.2f} um and one replica row at {ROW_PITCH_UM} um",
                  array_width * array_height))
 
     # density of the kit's standard cells, area over device width

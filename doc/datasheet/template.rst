@@ -197,8 +197,12 @@ Its columns are 1.00 um apart and its rows 0.765 um. The views below are of ``ro
 
 Source: @source strip_size.csv@.
 
+Every wordline and segment select runs on a Metal4 strap over its poly, tapped into the poly through
+stacked vias in a strap column. The strip's left edge is one, and the macro places one every 16 columns.
+
 The whole macro has not been drawn. The estimate below takes the array from the drawn pitches (128
-columns and the strip's edge, the strip's height with its switch and dummy sites, and one replica row).
+columns and eight strap columns like the strip's edge, the strip's height with its switch and dummy
+sites, and one replica row).
 The periphery is each leaf block's device width times the number of its instances in the macro, at the
 area per micron of device width of the kit's standard cells that the sequencer, the line buffers and
 the completion gates use. To that we add the Liberty area of those standard cells, the MIM capacitors (counted beside the
@@ -212,7 +216,5 @@ Source: @source area.csv@.
 Not yet characterised
 ---------------------
 
-The wordlines of the drawn cells run on poly with no metal strap, while the slice models each
-wordline as Metal1. The macro needs a Metal4 strap tapped into the poly every few columns, which is not
-drawn yet. Reads below 1.08 V, the pin timing at the sf and fs corners and under mismatch, and the
+Reads below 1.08 V, the pin timing at the sf and fs corners and under mismatch, and the
 address bits A1 to A8 are not characterised yet.
