@@ -75,7 +75,8 @@ readback: build
 	$(SIGNOFF) sim $(CONFIG) readback --corner tt
 
 # Reference figures, outside CI: the benches as they ran before the stand-ins and the read benches' solver,
-# in a copy under build/reference with every wordline driver and amplifier as its own instance
+# in a copy under build/reference with every wordline driver and amplifier as its own instance; the full
+# slice with gear takes readback past the bench's 15 minutes on a busy machine, so the copy allows an hour
 REFERENCE_DIR ?= build/reference
 REFERENCE_BENCHES ?= xcase4 xcase6 mismatch readback
 REFERENCE_CORNER ?= slow
@@ -87,6 +88,7 @@ reference: build
 	cp -rp build/cases build/sequencer build/layout $(REFERENCE_DIR)/build/
 	$(PYTHON) netlist/make_slice.py $(REFERENCE_DIR)/build/slice/rom_slice.sp --full --plans $(PLANS)
 	echo "* reference: the configuration's solver options alone" > $(REFERENCE_DIR)/benches/solver.inc
+	sed -i 's/^minutes = 15$$/minutes = 60/' $(REFERENCE_DIR)/signoff/arisegrom.toml
 	cd $(REFERENCE_DIR) && for bench in $(REFERENCE_BENCHES); do \
 	  /usr/bin/time -f "$$bench took %e s" $(SIGNOFF) sim signoff/arisegrom.toml $$bench -j 1 \
 	    --samples $$(test $$bench = mismatch && echo 2 || echo 0) --corner $(REFERENCE_CORNER) $(REFERENCE_AT) || exit 1; done

@@ -154,7 +154,9 @@ the logic bench around the real-number model.
      - The strip is drawn at a 1.00 um column pitch with a grounded Metal3 shield between GBLs;
        the extracted strip replaces its estimates; the slice's other wires take the kit's Magic
        values at the drawn spacing (note: Wire loads of the slice). VOFF was set once from the
-       extracted slow margins and access.
+       extracted slow margins and access. Each wordline and segment select is strapped on Metal4,
+       and the slice's rows take the strap's extracted 0.254 fF/um; DONE's driver was widened to
+       win back the access that the strap cost (note: Access after the wordline strap).
      - ``coupling`` row of ``signoff/strip.toml`` (0.004 a side); the X rows on the extracted strip
    * - R18
      - Standby was averaged 25 to 35 ns after CE fell, before the floating local lines settle, and

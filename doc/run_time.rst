@@ -138,6 +138,95 @@ pulse generator were resized for access, and which stand-in now differs has not 
 The X runs also take 70 to 88 s here against the 50 s budget. Both stay on the pending list under
 R10_run_budget until the stand-ins are matched again and a run is timed on an idle machine.
 
+Idle rows on their PCW line
+---------------------------
+
+To find the stand-in that ended the window early, xcase6 at slow 1.08 V (extracted strip, before
+the wordline strap) was run in ngspice on the deck that ``signoff sim`` wrote, with the slice
+swapped and trapezoidal integration at reltol 2e-4 in every run. Only the rows' stand-ins moved
+the figures.
+
+=======================================  ==========  ==========  ==========  ==========
+Slice                                    SM0 (mV)    SM1 (mV)    Window      Access
+=======================================  ==========  ==========  ==========  ==========
+full, no stand-in                        289.18      158.74      0.852 ns    3.9285 ns
+stand-in rows, every amplifier           284.57      159.00      0.843 ns    3.9358 ns
+every row, merged amplifiers             289.74      158.70      0.854 ns    3.9336 ns
+old stand-ins                            284.66      158.80      0.842 ns    3.9351 ns
+stand-in PCW gates as a merged NAND3     289.23      158.82      0.849 ns    3.9376 ns
+=======================================  ==========  ==========  ==========  ==========
+
+The old stand-in put each idle row's PCW input NMOS on PCW with its drain and source at VSS, so its
+channel formed as soon as PCW passed the threshold. In a real idle row that NMOS sits on top of an
+open stack, with its drain at the NAND3's high output, and its channel hardly forms, so the
+stand-in loaded PCW too heavily on the rising edge and the read row's wordline rose about 10 ps
+late. A merged NAND3 with PA and PB at VSS put SM0 back. The slice now makes each PCW group's idle
+rows one copy of the whole driver, as described above, which also merges their 115 pull-downs,
+wires and resistors into eight. The deck went from 1946 MOS devices to 1879 and from 172 resistors
+to 66.
+
+More solver settings were tried on the same deck. The counts are from ngspice's accounting, which
+does not depend on the machine's load. The first two lines are the new stand-ins. The others were
+run on the old stand-ins, whose baseline was 4651 iterations and 1125 time points, and their
+figures are changes from that baseline.
+
+==================================================  ==========  ===========  ===================
+Options                                             Iterations  Time points  Figures
+==================================================  ==========  ===========  ===================
+trap, reltol 2e-4 (as before)                       4666        1128         as listed above
+trap, reltol 2e-4, trtol 10                         4082        937          SM1 -0.3, SM0 +0.7 mV, access +0.4%
+trap, reltol 2e-4, trtol 10 (old stand-ins)         4043        940          SM1 -0.5, SM0 -0.3 mV, access +0.05%
+trap, reltol 2e-4, trtol 14                         3609        809          SM1 -1.3 mV, access +0.4%
+trap, reltol 1e-3, trtol 1.4                        4416        1114         SM1 +0.2 mV
+trap, reltol 2e-4, vntol 1e-5, abstol 1e-11         4503        1116         SM1 +0.2 mV
+trap, reltol 2e-4, xmu 0.3                          4808        1129         access -77 ps
+gear, maxord 2, reltol 2e-4                         6505        1668         slower
+trap, reltol 2e-4, bypass 1                         4651        1125         no change
+==================================================  ==========  ===========  ===================
+
+Newton's own tolerances barely change the work,
+since the circuit needs about four iterations a time point whatever they are, and device bypass
+does nothing for the kit's OSDI models. A truncation factor of 10 takes 13% fewer iterations and
+keeps the figures within the tolerance, so the read benches use it. The damping factor xmu moved
+access by 77 ps and is not used.
+
+With the new stand-ins and trtol 10 side by side with the old slice and solver on the same loaded
+machine, xcase6 took 112 s against 132 s of analysis (15% less). ``make reference`` was run again
+on that circuit, with the runs of the new slice beside it, each bench alone on one core
+(``signoff sim ... -j 1 --corner slow --at vdd=1.08``) while three to six other runs shared the
+machine. The mismatch reference was repeated after the full slice was changed to put the read rows'
+drivers first: with the rows in row order, a seeded sample drew other values for those drivers than
+the slice with stand-ins, which moved SM0 by 5 to 7 mV and SM1 by 0.2 mV.
+
+=========  =========  =======  ===========================================================
+Bench      Run        Seconds  Figures
+=========  =========  =======  ===========================================================
+xcase4     reference  382      SM1 202.22, SM0 293.25 mV, access 3.9277 ns, window 0.852 ns
+xcase4     new        115      SM1 202.18, SM0 294.27 mV, access 3.9475 ns, window 0.850 ns
+xcase6     reference  451      SM1 159.24, SM0 289.75 mV, access 3.9280 ns
+xcase6     new        102      SM1 158.59, SM0 289.95 mV, access 3.9520 ns
+mismatch   reference  370      sample 1: margin 177.74, SM1 183.60, SM0 287.31 mV, access 3.9701 ns
+mismatch   new        111      sample 1: margin 177.63, SM1 183.49, SM0 285.09 mV, access 3.9897 ns
+mismatch   reference  370      sample 2: margin 172.12, SM1 183.39, SM0 375.97 mV, access 3.9409 ns
+mismatch   new        110      sample 2: margin 172.15, SM1 183.42, SM0 373.56 mV, access 3.9714 ns
+readback   reference  1186     errors 0, access 3.9373 ns
+readback   new        382      errors 0, access 3.9576 ns
+=========  =========  =======  ===========================================================
+
+The seconds are ngspice's analysis time; for mismatch, the trip search adds about 20 s a sample.
+Access agrees within 0.8%, SM1 and the mismatch margin within 0.7 mV and SM0 of the X benches
+within 1.1 mV, inside the tolerance of 2 mV and 2%. SM0 of the two mismatch samples is 2.2 and
+2.4 mV low, just outside it. On
+this machine, with other runs beside it, an X run still takes about 100 s and readback about six
+minutes, twice the budget of 50 s and four minutes, so R10_run_budget stays on the pending list
+with these figures. The circuit's 1879 transistors, 676 of them in the extracted strip, are
+evaluated at every iteration, and no further stand-in is left that does not touch a transistor
+that a read switches.
+
+CI runs the tests (one core, about three minutes) and the strip's sign-off (about a minute and a
+half) beside the macro's sign-off, which keeps all eight cores busy for most of its run, so their
+wall time no longer adds to CI's.
+
 The column bench checks the stand-ins' currents, since the row periphery's leakage is part of the
 standby figure. At fast, with the wire estimates of the wire loads note, the full slice gave
 9.067 uA of scaled standby and 0.8559 mW of read power, the slice with stand-ins 8.977 uA and

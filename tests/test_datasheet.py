@@ -267,7 +267,8 @@ def test_array_from_pitches():
     kit = area.subcircuits(".subckt sg13g2_inv_1 Y A VDD VSS\nxn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     rows, total, density = area.estimate({"width_um": 6.07, "height_um": 116.68}, leaves, kit, {"sg13g2_inv_1": 5.0},
                                          {"sg13g2_inv_1": 2}, 0.0)
-    assert rows[0][3] == pytest.approx(129.07 * (116.68 + 0.765))
+    # 128 columns and eight strap columns of the strip's 1.07 um edge
+    assert rows[0][3] == pytest.approx((128 + 8 * 1.07) * (116.68 + 0.765))
     assert density == pytest.approx(5.0)
     periphery = 10.0 + sum(count * 10.0 * 5.0 for count in area.LEAF_COUNTS.values())
     assert total == pytest.approx(rows[0][3] + 1.25 * periphery)

@@ -336,9 +336,10 @@ def simulate_netlist(vectors, netlist, folder):
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     write_deck(vectors, netlist, folder)
 
+    # The time-out only stops a hung run; CI runs the tests beside the sign-off, which takes every core
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "sequencer_bench.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True, timeout=900)
     log = result.stdout[-3000:] + result.stderr[-3000:]
     assert result.returncode == 0, f"ngspice failed\n{log}"
     assert (folder / "outputs.txt").is_file(), f"ngspice wrote no waveforms\n{log}"
