@@ -9,10 +9,10 @@ outside ``signoff/`` so that CI never runs it, and ``timing/table.py`` writes th
 the slice benches, and every time is taken at 50% of VDD. The committed CSV comes from one
 ``signoff sim timing/characterise.toml BENCH --corner CORNER`` run of each bench at each corner,
 as its run column says, tabulated by the same script. ``make characterise
-CHARACTERISE_CORNERS=fast`` gave the same fast rows in 1544 s with two jobs. These runs used the
-sequencer before its sense latch's clear took TAKEN (note: Sense latch clear racing its set); the input
-latches, which set the setup and hold, did not change, and the clock phase and power-up searches have
-not been run again on the new netlist.
+CHARACTERISE_CORNERS=fast`` gave the same fast rows in 1544 s with two jobs. A whole ``make
+characterise CHARACTERISE_JOBS=4`` at slow, fast and tt on the strapped strip, with the sense latch
+clear that takes TAKEN (note: Sense latch clear racing its set) and the wider DONE driver (note:
+Access after the wordline strap), wrote the same CSV again, figure for figure.
 
 ======== ============================= ========
 Corner   Process, supply, temperature  Passives

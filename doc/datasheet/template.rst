@@ -94,9 +94,8 @@ Pin timing
 ----------
 
 The setup and hold of A and CE, the shortest clock phases and the power-up wait are measured on
-transistors by their own benches into ``doc/datasheet/timing.csv`` (Pin timing), on the sequencer before
-its sense latch's clear took TAKEN (Sense latch clear racing its set), a change that leaves its input
-latches as they were. Where that file lacks a figure, the table says so. The address and
+transistors by their own benches into ``doc/datasheet/timing.csv`` (Pin timing), on the circuit of this
+datasheet. Where that file lacks a figure, the table says so. The address and
 CE change 1 ns before the rising edge, the clock is high for 2.9 ns and low for 4.1 ns in the X benches
 and 5 ns each at 100 MHz in readback (1.8 ns high in the short-clock bench at slow), and the first edge
 comes 1.35 ns after RST_N rises and 1.8 ns after the supplies, which rise in 200 ps.
