@@ -9,10 +9,12 @@ outside ``signoff/`` so that CI never runs it, and ``timing/table.py`` writes th
 the slice benches, and every time is taken at 50% of VDD. The committed CSV comes from one
 ``signoff sim timing/characterise.toml BENCH --corner CORNER`` run of each bench at each corner,
 as its run column says, tabulated by the same script. ``make characterise
-CHARACTERISE_CORNERS=fast`` gave the same fast rows in 1544 s with two jobs. A whole ``make
-characterise CHARACTERISE_JOBS=4`` at slow, fast and tt on the strapped strip, with the sense latch
-clear that takes TAKEN (note: Sense latch clear racing its set) and the wider DONE driver (note:
-Access after the wordline strap), wrote the same CSV again, figure for figure.
+CHARACTERISE_CORNERS=fast`` gave the same fast rows in 1544 s with two jobs. The committed CSV
+is from a whole ``make characterise CHARACTERISE_JOBS=4`` at slow, fast and tt on the strapped strip,
+with the sense latch clear that takes TAKEN (note: Sense latch clear racing its set) and the wider
+DONE driver (note: Access after the wordline strap). Setup and hold came out as before. The clock
+phase, cycle and power-up figures moved, and the cycle check at slow failed (Shortest cycle at slow,
+below).
 
 ======== ============================= ========
 Corner   Process, supply, temperature  Passives
@@ -87,10 +89,10 @@ A setup (``setup_a``)                       ps     -100    -50     -70
 A hold (``hold_a``)                         ps     230     110     150
 CE setup (``setup_ce``)                     ps     190     90      120
 CE hold (``hold_ce``)                       ps     230     110     150
-Clock high, shortest passed (``high_min``)  ns     0.2     0.2     0.2
+Clock high, shortest passed (``high_min``)  ns     0.3     0.2     0.2
 Clock low, shortest (``low_min``)           ns     1.0     0.6     0.7
-Cycle, shortest (``cycle_min``)             ns     6.8     3.0     4.0
-Power-up wait (``powerup_wait``)            ns     0.1     0.4     0.4
+Cycle, shortest (``cycle_min``)             ns     6.3     3.0     4.0
+Power-up wait (``powerup_wait``)            ns     0.1     0.4     0.3
 =========================================== ====== ======= ======= =======
 
 The input latches close when their gate signal rises, and that gate is one ``o21ai_1`` driving
@@ -106,7 +108,8 @@ CE falling is the exception. CLKG is CLK gated by the latched enable, so CE must
 before CLK at slow for CLKG to stay low, and must stay high 110 ps after CLK for a clean read.
 Between the two, CLKG pulses or rises late.
 
-No clock high search failed. The read latch holds a read that a short CLKG pulse has started, so
+On the earlier circuit, the paragraphs below, no clock high search failed. On the present one the
+search at slow lost a read at 0.2 ns and passed 0.3 ns. The read latch holds a read that a short CLKG pulse has started, so
 0.2 ns, the shortest high phase that the search tried, reads every word at every corner. A run
 of the same deck by hand at slow with 0.1 ns of high lost all three reads (note: Reads lost to
 short clock phases), so at slow the limit lies between the two. With 0.2 ns at slow the read
@@ -119,6 +122,20 @@ shortest cycle is set by the read itself, from the rising edge to the precharge 
 at slow with the 0.2 ns high phase, 5.55 ns with longer ones, 2.51 ns at fast and 3.46 ns at tt),
 plus that low phase. The check run at that cycle read all three words at every corner, with
 at least 174 mV of margin.
+
+Shortest cycle at slow
+----------------------
+
+On the present circuit the check run at slow failed. With 0.3 ns of high and 6.0 ns of low (the
+6.3 ns cycle that the rule gives from the 5.58 ns release and the 1.0 ns low phase), it lost one
+of the three reads, while the other two kept 154.7 mV (``make characterise``, slice with the
+extracted strip). The checks at fast (3.0 ns) and tt (4.0 ns) passed with 174.8 and 170.7 mV. The
+cause is in the rule rather than the circuit. The 1.0 ns low phase is the shortest that still
+reads, with SM1 at only 70 mV, so the precharge that the rule leaves after the release has almost
+no slack, and a read that ends slightly differently loses the next one. The 6.3 ns figure at slow
+is therefore not a valid minimum cycle. The rule needs a low phase with full margin (SM1 is back
+to 155 mV at 1.8 ns), which would give about 7.1 ns. That change and its check have not been run,
+so the item stays open in the pending list.
 
 After power-up the victim's local segment has to charge before its first read, which sets the wait
 at fast and tt (note: First read after power-up). At slow no search run failed, down to 0.1 ns.
