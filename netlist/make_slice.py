@@ -173,6 +173,11 @@ def far_wordline(row, driven):
     return f"wlf{row}" if row in driven else f"wlfi{row // 16}"
 
 
+def far_half_um(strip):
+    """Wire of a row's far half outside the strip, whose own strap is drawn and extracted."""
+    return ARRAY_WIDTH / 2 - strip * COLUMN_PITCH
+
+
 def row_lines(driven, strip=len(STRIP), first=()):
     """Full drivers on the rows that a bench reads; the other rows of each PCW group are one merged driver.
 
@@ -192,7 +197,7 @@ def row_lines(driven, strip=len(STRIP), first=()):
                   wire(f"wln{row}", f"wl{row}", ARRAY_WIDTH / 2, "row"),
                   gate_load(f"wln{row}", f"wl{row}", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
                   f"rwl{row} wl{row} wlf{row} {HALF_ROW_OHMS}",
-                  wire(f"wlf{row}", f"wlf{row}", ARRAY_WIDTH / 2 - strip * COLUMN_PITCH, "row"),
+                  wire(f"wlf{row}", f"wlf{row}", far_half_um(strip), "row"),
                   gate_load(f"wlf{row}", f"wlf{row}", "n", COLUMNS // 2 - strip, CELL_WIDTH, "VSS")]
     groups = idle_groups(driven)
     if not groups:
@@ -203,7 +208,7 @@ def row_lines(driven, strip=len(STRIP), first=()):
     for segment, rows in groups.items():
         count = len(rows)
         near_ff = ARRAY_WIDTH / 2 * WIRE_FF_PER_UM["row"]
-        far_ff = (ARRAY_WIDTH / 2 - strip * COLUMN_PITCH) * WIRE_FF_PER_UM["row"] + (COLUMNS - strip) * IDLE_CELL_GATE_FF
+        far_ff = (far_half_um(strip)) * WIRE_FF_PER_UM["row"] + (COLUMNS - strip) * IDLE_CELL_GATE_FF
         lines += [f"xwli{segment} VSS VSS pcw{segment} wli{segment} VDD_ROW VSS wl_driver_x{count}",
                   f"xwwlni{segment} wli{segment} VSS cparasitic c={count * near_ff:.4g}f",
                   f"rwli{segment} wli{segment} wlfi{segment} {HALF_ROW_OHMS / count:.4g}",
@@ -270,7 +275,7 @@ def predecoder_lines(strip=len(STRIP)):
         lines.append(wire(f"ssn{segment}", f"ss{segment}", ARRAY_WIDTH / 2, "row"))
         lines.append(gate_load(f"ssn{segment}", f"ss{segment}", "n", COLUMNS // 2, SWITCH_WIDTH, "VSS"))
         lines.append(f"rss{segment} ss{segment} ssf{segment} {HALF_ROW_OHMS}")
-        lines.append(wire(f"ssf{segment}", f"ssf{segment}", ARRAY_WIDTH / 2 - strip * COLUMN_PITCH, "row"))
+        lines.append(wire(f"ssf{segment}", f"ssf{segment}", far_half_um(strip), "row"))
         lines.append(gate_load(f"ssf{segment}", f"ssf{segment}", "n", COLUMNS // 2 - strip, SWITCH_WIDTH, "VSS"))
     return lines
 
