@@ -18,32 +18,32 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit c73e5bd (`.ci/run` with an empty HOME, 264 tests passed), which ended SIGNOFF PASS with every row met and all three of its planted faults caught, in a CI wall time of 2239 s on 8 cores (an earlier run on 7214e7d took 2282 s and gave the same figures), over the 30-minute aim (`signoff/pending`, R10_run_budget).
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. Every wordline and segment select runs on a drawn Metal4 strap, tapped into its poly in the strip's edge column (note: Drawn strip). The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 4ecb74c (`.ci/run` with an empty HOME, 266 tests passed), which ended SIGNOFF PASS with every row met and all three of its planted faults caught, in a CI wall time of 3713 s on 8 cores, twice the 30-minute aim (`signoff/pending`, R10_run_budget).
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
 | function_typical, readback wrong reads (8 reads and a CE-low cycle at 100 MHz) | tt | 0 | 0 |
 | function_corners | tt, slow, fast, sf, fs | 0 at each | 0 |
-| access_time, clock to DOUT | slow 1.08 V | 3.947 ns | at most 4 ns |
+| access_time, clock to DOUT | slow 1.08 V | 3.936 ns | at most 4 ns |
 | x1_reads to x9_reads | all five, 1.08 and 1.32 V | 0 in each of 90 runs | 0 |
-| x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 158.8 mV (X6) to 202.3 mV (X1) | at least 60 mV |
+| x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 156.2 mV (X6) to 202.2 mV (X1) | at least 60 mV |
 | mismatch_reads | slow, 40 samples | 0 in each | 0 |
-| mismatch_spread, sigma/mean of margin_mv with the amplifier's offset | slow, 40 samples | 0.070 | at most 0.25 |
-| read_power, scaled from the column bench | tt | 1.171 mW | at most 1.2 mW |
-| standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 10.47 uA | at most 12 uA |
-| model_agreement, model minus slice at the model's worst image (model) | tt, slow, fast, sf, fs | 4.4, 2.1, 5.7, 1.1, 7.4 mV | at most 15 mV |
+| mismatch_spread, sigma/mean of margin_mv with the amplifier's offset | slow, 40 samples | 0.071 | at most 0.25 |
+| read_power, scaled from the column bench | tt | 1.186 mW | at most 1.2 mW |
+| standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 10.56 uA | at most 12 uA |
+| model_agreement, model minus slice at the model's worst image (model) | tt, slow, fast, sf, fs | 3.1, 5.3, 6.1, 2.5, 6.6 mV | at most 15 mV |
 | logic_bench and logic_reset, failed checks and unknown outputs (RTL in Icarus) | no corner | 0 and 0 | 0 |
 | flow_setup_slack, flow_hold_slack, flow_violations (routed sequencer) | slow and fast, 5% derate | 0.173 ns, 0.266 ns, 0 | at least 0, at least 0, 0 |
-| standby_dummies (project row), X7 image, scaled | fast 1.32 V 105 C | 9.10 uA | at most 12 uA |
+| standby_dummies (project row), X7 image, scaled | fast 1.32 V 105 C | 9.19 uA | at most 12 uA |
 | short_clock_reads and short_clock_capture (project rows), X6 with 1.8 ns of clock high | slow 1.08 V | 0 reads, 1.338 ns | 0, at least 0 |
 | sense_history_agreement (project row), largest trip difference after a 0 and after a 1 | tt, slow, fast | 0.352 mV at slow | at most 1 mV |
-| access_stretch (stretch goal) | slow | 3.947 ns, missed | at most 2.5 ns |
+| access_stretch (stretch goal) | slow | 3.936 ns, missed | at most 2.5 ns |
 | x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | not measured: the second read is lost on the 7 ns cycle | 0 |
-| X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 288.5 mV, 202.2 mV, 696.3 mV, 0.843 ns, 1.33 ns | |
+| X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 275.9 mV, 202.1 mV, 678.6 mV, 0.879 ns, 1.35 ns | |
 
 The smaller margin at slow is SM1, because VOFF is 0.20 V, below the centre of the extracted margins, so that the 0-read decides fast enough for the access limit (note in `doc/`: Element table refit and VOFF). The read ends by itself once the output latch has taken the decision (note: Read ended by the clock), so the X benches read on a 7 ns cycle at every corner. The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all twelve strips, the coupling ratio 0.004 a side of the victim's GBL against 0.10, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, the 200-sample mismatch record (`make mismatch-long`: every sample read correctly, mean margin 183.6 mV, sigma 10.8 mV, worst 151.9 mV) in `doc/mismatch_long.csv` and its summary, and bench run times against the full-slice reference in `doc/run_time.rst`. The model, its fit and its four attempts are in `doc/model.rst`, the sequencer's bench, reset test and flow in `doc/sequencer.rst`, and the pin timing (`make characterise`) in `doc/timing.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
 
-The datasheet for integrators is `doc/datasheet.rst`, written by `make datasheet` from the figures that `make datasheet-data RUN=build/signoff/arisegrom` takes from a whole signoff run; the committed one is from the CI run above.
+The datasheet for integrators is `doc/datasheet.rst`, written by `make datasheet` from the figures that `make datasheet-data RUN=build/signoff/arisegrom` takes from a whole signoff run; the committed one is still from the CI run of c73e5bd, before the strap, and has not been rebuilt from the run above.
 
 ## Set-up
 
