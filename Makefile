@@ -27,7 +27,7 @@ PLAN_default := readback
 # clock edge at slow 1.08 V; the release of the precharge follows 1.35 ns later, and the extracted
 # bitlines, left near 0.3 V by a 0-read, need about 1.2 ns to precharge. The clock high phase stays
 # at 2.9 ns, which the read outlasts at slow, and each run stops 5 ns after its last edge.
-MARGIN_TIMING := --period 7e-9 --high 2.9e-9 --tail 5e-9
+MARGIN_TIMING := --period 7e-9 --high 2.9e-9 --tail 5e-9 --first-edge 5e-9
 build/cases/%/stimulus.inc: build/cases/%/plan.inc benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $< --out $@ $(MARGIN_TIMING) --columns build/cases/$*/columns.csv
 # The short-high X bench: the read outlasts the clock's high phase at slow

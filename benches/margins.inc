@@ -32,6 +32,12 @@
 .meas tran sae2 when v(xslice.sae)={0.1*vdd} rise=1 td={edge2}
 .meas tran window_ns param='1e9*(min(wl_off, sae2) - wl_on)'
 
+* overlap of the precharge release and the 1-read's far wordline: the far precharge PMOS conducts until
+* START is within about 0.3 VDD of VDD, and a cell from about 0.3 VDD on its gate; negative is clear time
+.meas tran precharge_off when v(xslice.start)={0.7*vdd} rise=1 td={edge2}
+.meas tran cell_on when v(xslice.wlf40)={0.3*vdd} rise=1 td={edge2}
+.meas tran overlap_ps param='1e12*(precharge_off - cell_on)'
+
 * capture slack: the output latch's set or reset pulse against the precharge release at the
 * far column (START falling); read 1 is a 0-read and read 2 the 1-read, and the run ends before
 * read 3's release

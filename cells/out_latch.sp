@@ -39,7 +39,16 @@ xtake_p4 taken_b qb take_p VDD sg13_lv_pmos w=0.6u l=0.13u as=0.12p ad=0.204p ps
 xtake_out_p TAKEN taken_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the completion gate and about 100 um of wire
 xtake_out_n TAKEN taken_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the pull-up
 
-* output driver
-xdrive_n DOUT qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a kit buf_1 and 10 fF in about 0.1 ns at ss 0 C
-xdrive_p DOUT qb VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 2:1 for equal edges
+* output driver: the set and reset pulses drive DOUT, and the latch keeps it between reads
+* The pulses skip the NOR latch, two gate delays on the 0-read. The keeper fights the pulse
+* driver for one gate delay, until qb has followed the pulse.
+* set_b = nand(set, RST_N): a read in flight can't pull DOUT up while RST_N clears it
+xset_b_n set_b set set_b_n VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.24p ps=3.08u pd=2.8u $ two in series for the pull-up's gate
+xset_b_nr set_b_n RST_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.24p ad=0.408p ps=2.8u pd=3.08u $ same
+xset_b_p set_b set VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ set_b rises between reads, not timed
+xset_b_pr set_b RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same
+xdrive_n DOUT reset VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ a kit buf_1 and 10 fF in about 0.1 ns at ss 0 C, against the keeper
+xdrive_p DOUT set_b VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 2:1 for equal edges
+xkeep_n DOUT qb VSS VSS sg13_lv_nmos w=0.2u l=0.25u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak and long, holds DOUT at 0 between reads
+xkeep_p DOUT qb VDD VDD sg13_lv_pmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak and long, holds DOUT at 1 between reads
 .ends out_latch

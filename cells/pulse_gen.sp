@@ -1,47 +1,61 @@
-* Wordline pulse generator, timed from the replica wordline
-.subckt pulse_gen START RWL WLP DONE VDD VSS
+* Timing block: clock gate, precharge release, wordline pulse and sense enable from the replica bitline
+.subckt pulse_gen CLK SEL_EN HOLD RSEG RBL PRE_N PCH WLP SAE VDD VSS
 
-* replica discharge: a switch and a cell in series on a MIM node, like a 0-read
-xmp1 tick RWL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ recharges the timing node while RWL is low
-xmn1 tick RWL n1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.12p ps=1.6u $ switch-sized, gate on the replica far end
-xmn2 n1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.12p pd=1.6u as=0.102p ps=1.28u $ cell-sized and always on, so the delay follows the cell current over corners
-xcap tick VSS cap_cmim w=1.14u l=1.14u $ the kit's smallest, about 2 fF beside the gates' 5 fF; the gate chain after it sets most of the window
+* replica segment: discharged while the enable is low, so after standby it stands for a segment that
+* has leaked to 0 V; READY once it has charged through its switch
+xmp15 sel_en_b SEL_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ not timed
+xmn15 sel_en_b SEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
+xmn16 RSEG sel_en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ empties the replica segment in standby
+xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ weak and long, so the trip sits near 0.4 V, below where any segment tops out
+xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
+xmp18 ready ready_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ high through every read while the enable stays high
+xmn18 ready ready_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
 
-* start, buffered
-xmp3 rel START VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ START is the far end of PRE_N, a slow edge
-xmn3 rel START VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ half the pull-up
-xmp4 go rel VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ sharpens START for the NAND below
-xmn4 go rel VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ half the pull-up
+* gated clock, low while CLK, the latched enable and READY are high
+xmp1 clkg_b CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND3 pull-up
+xmp2 clkg_b SEL_EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
+xmp19 clkg_b ready VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
+xmn1 clkg_b CLK n1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ CLK on top, its edge starts the read
+xmn2 n1 SEL_EN n2 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.4p ps=4.4u $ static during the high phase
+xmn19 n2 ready VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ static except after standby
 
-* timeout latch: set when tick falls, cleared while START is low
-xmp5 expired tick VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ trips near VDD/2, as a 0-read would be sensed
-xmn5 expired tick VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
-xmp6 timeout_p rel VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ NOR2 series pull-up
-xmp7 timeout held timeout_p VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ NOR2 series pull-up
-xmn6 timeout rel VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ clears the latch
-xmn7 timeout held VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ latch feedback
-xmp8 held_p expired VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ NOR2 series pull-up
-xmp9 held timeout held_p VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ NOR2 series pull-up
-xmn8 held expired VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p pd=1.48u as=0.136p ps=1.48u $ sets the latch
-xmn9 held timeout VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ latch feedback
+* release = gated clock or the sequencer's HOLD, which keeps the read open until the decision is taken
+xmp3 hold_b HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ HOLD moves well inside the high phase, not timed
+xmn3 hold_b HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
+xmp4 release clkg_b VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ rising release is on the access path twice, to PRE_N and to WLP
+xmp5 release hold_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ HOLD keeps it high after CLK falls
+xmn4 release clkg_b n4 VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ the precharge start is not on the access path
+xmn5 n4 hold_b VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ same
 
-* WLP = go and tick high and held high; tick ends the pulse directly, the latch keeps it ended
-xmn10 wlp_b tick n10 VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.24p ps=2.8u $ three in series
-xmn11 n10 held n11 VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.24p pd=2.8u as=0.24p ps=2.8u $ stack
-xmn12 n11 go VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.24p pd=2.8u as=0.408p ps=3.08u $ stack bottom
-xmp10 wlp_b tick VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ fast end of the pulse
-xmp11 wlp_b held VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ holds the end
-xmp12 wlp_b go VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ clears with START
-xmp13 WLP wlp_b VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ nine NAND4 inputs and the wire, about 35 fF
-xmn13 WLP wlp_b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the falling edge ends the window, so as strong as the pull-up
+* precharge release: 128 precharge gates, the replica's and 128 um of Metal2, about 120 fF
+xmp6 pre_b release VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ taper stage
+xmn6 pre_b release VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ its fall releases the precharge, so as wide as the PMOS
+xmp7 PRE_N pre_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p pd=16.08u as=2.72p ps=21.36u $ the release edge, about 60 ps into the line at slow
+xmn7 PRE_N pre_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the precharge start is not timed
 
-* DONE once the replica far end has fallen after the timeout
-xmp14 done_p held VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ NOR2 series pull-up, wide because the rise of DONE is on the access path
-xmp15 done_b RWL done_p VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ NOR2 series pull-up, RWL nearest the output
-xmn14 done_b held VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ clears DONE with the latch
-xmn15 done_b RWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ holds DONE low while the replica is high
-xmp16 done_c done_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ buffer
-xmn16 done_c done_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ buffer
-xmp17 DONE done_c VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p pd=5.48u as=0.816p ps=5.48u $ drives the sequencer's SAE gate and 100 um of wire, a sharp edge for that gate
-xmn17 DONE done_c VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.408p ps=3.08u $ half the pull-up
+* precharge phase for the segment selects: every segment is charged through its switch while the
+* columns precharge, and all but the addressed one are cut off at the release
+xmp20 PCH release VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ eight select gates and 100 um of wire, not on the access path
+xmn20 PCH release VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ its fall cuts the unaddressed segments before the wordline rises
+
+* replica bitline: precharged with the columns, discharged by replica cells on the replica wordline
+xmp8 RBL PRE_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ twice a column's precharge for the replica's heavier line
+xmp9 trip RBL VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ trip near VDD/2, where the replica has swung as far as the cells need
+xmn9 trip RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ same
+
+* sense enable, local driver to the sixteen amplifiers and 128 um of Metal2, about 70 fF
+xmp10 sae_b trip VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p pd=3.88u as=0.544p ps=3.88u $ taper stage
+xmn10 sae_b trip VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p pd=5.48u as=0.816p ps=5.48u $ its fall fires SAE, so wide
+xmp11 SAE sae_b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.7p pd=13.4u as=2.38p ps=17.84u $ the strobe edge
+xmn11 SAE sae_b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p pd=3.76u as=1.02p ps=6.68u $ SAE falls with the precharge, not timed
+
+* wordline pulse: from the release until the replica bitline falls through the NAND's trip
+* RBL drives the NAND itself, one gate ahead of SAE, so the far wordline falls about when SAE rises
+* and the bitlines stop swinging once the amplifiers have their inputs.
+xmp12 wlp_b release VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND2 pull-up
+xmp13 wlp_b RBL VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ the pulse end, as strong as the stack
+xmn12 wlp_b release n12 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ release on top, its edge launches the pulse
+xmn13 n12 RBL VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ on until the replica has swung
+xmp14 WLP wlp_b VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=4 ad=1.36p pd=10.72u as=1.7p ps=13.4u $ nine NAND2 inputs and the wire, about 45 fF
+xmn14 WLP wlp_b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ ends the window
 .ends pulse_gen

@@ -28,22 +28,22 @@ xreset_dn drain_n strobe VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p
 * reference side, a replica of the mux on a MIM capacitor
 * The kick is shared by the local node before the pass gate conducts, so INN carries a wire load equal to the SA_IN route. Each 0.1 fF of difference moves the offset by about 1.5 mV.
 xinn_wire INN VSS cparasitic c=1f
-xrep_p INN VSS ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ replica of the selected mux PMOS, always on
-xrep_n INN VDD ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ replica of the selected mux NMOS, always on
-xoff1_p INN VDD ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ off replica of an unselected mux PMOS, matches SA_IN junction load
-xoff1_n INN VSS ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ off replica of an unselected mux NMOS
-xoff2_p INN VDD ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xoff1_p
-xoff2_n INN VSS ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xoff1_n
-xoff3_p INN VDD ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xoff1_p
-xoff3_n INN VSS ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xoff1_n
-xoff4_p INN VDD ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xoff1_p
-xoff4_n INN VSS ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xoff1_n
-xoff5_p INN VDD ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xoff1_p
-xoff5_n INN VSS ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xoff1_n
-xoff6_p INN VDD ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xoff1_p
-xoff6_n INN VSS ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xoff1_n
-xoff7_p INN VDD ref VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xoff1_p
-xoff7_n INN VSS ref VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xoff1_n
+xrep_p INN VSS ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ replica of the selected mux PMOS, always on
+xrep_n INN VDD ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ replica of the selected mux NMOS, always on
+xoff1_p INN VDD ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ off replica of an unselected mux PMOS, matches SA_IN junction load
+xoff1_n INN VSS ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ off replica of an unselected mux NMOS
+xoff2_p INN VDD ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_p
+xoff2_n INN VSS ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_n
+xoff3_p INN VDD ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_p
+xoff3_n INN VSS ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_n
+xoff4_p INN VDD ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_p
+xoff4_n INN VSS ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_n
+xoff5_p INN VDD ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_p
+xoff5_n INN VSS ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_n
+xoff6_p INN VDD ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_p
+xoff6_n INN VSS ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_n
+xoff7_p INN VDD ref VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_p
+xoff7_n INN VSS ref VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xoff1_n
 xhold ref VSS cap_cmim w=3.2u l=3.2u $ about 16 fF, the selected bitline with its precharge and mux junctions
 xsample ref SAE VREF VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ samples VREF while SAE is low and opens before the tail turns on
 xdummy ref sae_n ref VDD sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ takes back the charge xsample releases, 0.2 um leaves 1 mV of offset at ss, tt, ff and sf

@@ -1,8 +1,8 @@
 # Sequencer gate netlist as kit standard cells
 
 SEQUENCER_DIR ?= build/sequencer
-SEQUENCER_PORTS := CLK CE RST_N $(addprefix A,0 1 2 3 4 5 6 7 8 9) DONE TAKEN \
-	CLKG PRE_N SEL_EN SAE $(addprefix YSEL,0 1 2 3 4 5 6 7) \
+SEQUENCER_PORTS := CLK CE RST_N $(addprefix A,0 1 2 3 4 5 6 7 8 9) TAKEN \
+	SEL_EN HOLD $(addprefix YSEL,0 1 2 3 4 5 6 7) \
 	$(addprefix YSEL_N,0 1 2 3 4 5 6 7) $(addprefix RA,0 1 2 3 4 5 6)
 
 $(SEQUENCER_DIR)/sequencer.json: rtl/sequencer.sv flow/synth.tcl

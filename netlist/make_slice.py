@@ -21,8 +21,8 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CELL_WIDTH = 0.3
 SWITCH_WIDTH = 0.6
 PRECHARGE_WIDTH = 0.5
-MUX_NMOS_WIDTH = 0.15
-MUX_PMOS_WIDTH = 0.4
+MUX_NMOS_WIDTH = 0.6
+MUX_PMOS_WIDTH = 0.6
 # One cell gate at 0 V, the level of an unselected wordline: 123 gates gave 33.8, 35.0 and 36.0 fF at
 # ss 0 C, tt 27 C and ff 105 C in an AC run of the kit model (benches/idle_gate.sp)
 IDLE_CELL_GATE_FF = 0.285
@@ -50,9 +50,19 @@ WIRE_FF_PER_UM = {
 }
 # Metal4 strap at 0.088 ohm a square over half a row, 0.20 um wide; the kit has no metal resistor model
 HALF_ROW_OHMS = round(ARRAY_WIDTH / 2 / 0.20 * 0.088)
-# Pulse generator to the predecoder's WLP inputs, and DONE back to the sequencer, beside the decoder
+# Timing block to the predecoder's WLP inputs, beside the decoder, and the clock and HOLD into it
 WLP_LENGTH = 100
-DONE_LENGTH = 100
+CLOCK_LENGTH = 50
+HOLD_LENGTH = 50
+# Replica bitline: replica cells, each behind its own switch like a segmented column's 0-read, on a line
+# loaded like the heaviest selected column (GBL, mux and sense input), so the line trips after the
+# heaviest real 0-read has swung REPLICA_CELLS times less than the trip's own swing of about VDD/2
+REPLICA_CELLS = 2
+REPLICA_LINE_FF = 52
+# Replica segment behind a replica segment select: the select line carries the farthest real select's
+# wire and gates, and the segment the cells and wire of the heaviest real one
+REPLICA_SEGMENT_CELLS = 16
+REPLICA_SEGMENT_FF = 4
 
 
 # The periphery's probe column: a line and a segment wire near the extracted strip's (fF)
@@ -253,17 +263,44 @@ def replica_lines():
         f"rrwl rwl rwlf {HALF_ROW_OHMS}",
         wire("rwlf", "rwlf", ARRAY_WIDTH / 2, "row"),
         gate_load("rwlf", "rwlf", "n", COLUMNS // 2, CELL_WIDTH, "VSS"),
-        "xpulse start rwlf wlp done VDD_ROW VSS pulse_gen",
-        "* WLP to the predecoder and DONE back to the sequencer, Metal2 beside the decoder",
+        "* replica bitline on the replica row's far end, and the timing block",
+        f"xwrbl rbl VSS cparasitic c={REPLICA_LINE_FF}f",
+        *[line for cell in range(REPLICA_CELLS) for line in (
+            f"xrcell{cell} rwlf rlbl{cell} VSS rom_cell0",
+            f"xrswitch{cell} rbl rlbl{cell} rlbli{cell} VDD_ROW VSS VSS seg_switch")],
+        "xpulse clk_local sel_en hold rseg rbl pre_n pch wlp sae VDD_ROW VSS pulse_gen",
+        "* clock into the timing block, WLP to the predecoder and SAE to the amplifiers, Metal2",
+        f"rclk CLK clk_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
+        wire("clk", "clk_local", CLOCK_LENGTH, "route"),
         wire("wlp", "wlp", WLP_LENGTH, "route"),
-        wire("done", "done", DONE_LENGTH, "route"),
+        wire("sae", "sae", ARRAY_WIDTH, "route"),
+        wire("pch", "pch", WLP_LENGTH, "route"),
+        *replica_segment_lines(),
     ]
+
+
+def replica_segment_lines():
+    """A select line that the enable alone raises, loaded like the farthest real one, and at its far end a
+    switch and a segment as heavy as the heaviest, charged from a precharged line like a GBL."""
+    lines = ["* replica segment select and segment; the timing block holds the release until the segment is charged",
+             "xrsel sel_en VDD_ROW VSS rss VDD_ROW VSS select_gate",
+             wire("rssr", "rss", site_height(7), "route"),
+             wire("rssn", "rss", ARRAY_WIDTH / 2, "row"),
+             gate_load("rssn", "rss", "n", COLUMNS // 2, SWITCH_WIDTH, "VSS"),
+             f"rrss rss rssf {HALF_ROW_OHMS}",
+             wire("rssf", "rssf", ARRAY_WIDTH / 2, "row"),
+             gate_load("rssf", "rssf", "n", COLUMNS // 2 - 1, SWITCH_WIDTH, "VSS"),
+             "xrsswitch rgbl rseg rsegi rssf VSS VSS seg_switch",
+             "xprgbl rgbl pre_n VDD_ROW precharge",
+             f"xwrgbl rgbl VSS cparasitic c={REPLICA_LINE_FF}f",
+             f"xwrseg rseg VSS cparasitic c={REPLICA_SEGMENT_FF}f"]
+    return lines + [f"xrsegcell{cell} VSS rseg VSS rom_cell0" for cell in range(REPLICA_SEGMENT_CELLS)]
 
 
 def predecoder_lines(strip=len(STRIP)):
     outputs = " ".join([f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)] + [f"pcw{i}" for i in range(8)] + [f"ss{i}" for i in range(8)])
     lines = ["* predecoders and their lines, Metal2 up the decoder",
-             f"xpre {' '.join(f'ra{i}' for i in range(7))} wlp sel_en {outputs} rpcw VDD_ROW VSS row_predecoder"]
+             f"xpre {' '.join(f'ra{i}' for i in range(7))} wlp sel_en pch {outputs} rpcw VDD_ROW VSS row_predecoder"]
     for name in [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)]:
         lines.append(wire(name, name, DECODER_HEIGHT, "route"))
     for segment in range(8):
@@ -285,13 +322,9 @@ def control_lines():
     ysel = " ".join(f"ysel_d{i}" for i in range(8))
     ysel_n = " ".join(f"yseln_d{i}" for i in range(8))
     lines = ["* sequencer and line drivers",
-             f"xseq CLK CE RST_N {address} done taken clkg pre_n_d sel_en_d sae_d {ysel} {ysel_n} {' '.join(f'ra{i}' for i in range(7))} VDD_LOGIC VSS sequencer",
+             f"xseq CLK CE RST_N {address} taken sel_en_d hold {ysel} {ysel_n} {' '.join(f'ra{i}' for i in range(7))} VDD_LOGIC VSS sequencer",
              "xbsel sel_en sel_en_d VDD_LOGIC VSS sg13g2_buf_2",
-             "* SAE taper: the sequencer's small gate drives a buf_2, which drives the buf_16 on the line",
-             "xbsae1 sae_taper sae_d VDD_LOGIC VSS sg13g2_buf_2",
-             "xbsae sae sae_taper VDD_LOGIC VSS sg13g2_buf_16",
-             wire("sae", "sae", ARRAY_WIDTH, "route"),
-             "xbpre pre_n pre_n_d VDD_LOGIC VSS sg13g2_buf_16"]
+             wire("hold", "hold", HOLD_LENGTH, "route")]
     for column in range(8):
         lines += [f"xbys{column} ysel{column} ysel_d{column} VDD_LOGIC VSS sg13g2_buf_2",
                   f"xbysn{column} yseln{column} yseln_d{column} VDD_LOGIC VSS sg13g2_buf_2",
@@ -300,8 +333,8 @@ def control_lines():
                   gate_load(f"ys{column}", f"ysel{column}", "n", BITS - 1, MUX_NMOS_WIDTH, "VSS"),
                   gate_load(f"ysn{column}", f"yseln{column}", "p", BITS - 1, MUX_PMOS_WIDTH, "VDD_BIT")]
 
-    # PRE_N runs across all 128 columns; the strip group sits at the far end, so START is taken there
-    lines.append("* precharge line on Metal2 along the columns, far end returns as START")
+    # PRE_N runs across all 128 columns from the timing block; the strip group sits at the far end
+    lines.append("* precharge line on Metal2 along the columns, far end START")
     sections = 4
     per_section = COLUMNS // sections
     node = "pre_n"
@@ -364,11 +397,12 @@ def bit_lines(full):
              "xwsa sa_in VSS cparasitic c=1f",
              "xlatch outp outn RST_N DOUT taken_bit VDD_BIT VSS out_latch",
              "* completion: the macro joins the sixteen TAKEN lines in four nand4 and one nor4; the",
-             "* other fifteen bits decide sooner, so their inputs of the two gates are tied off here",
-             "xtake1 taken_group taken_bit VDD_BIT VDD_BIT VDD_BIT VDD_BIT VSS sg13g2_nand4_1",
-             "xtake2 taken_local taken_group VSS VSS VSS VDD_BIT VSS sg13g2_nor4_2",
+             "* other fifteen bits decide sooner, so their inputs of the two gates are tied off here.",
+             "* The macro has the gate and its line once, so they are on the logic supply, not the bit path's",
+             "xtake1 taken_group taken_bit VDD_LOGIC VDD_LOGIC VDD_LOGIC VDD_LOGIC VSS sg13g2_nand4_1",
+             "xtake2 taken_local taken_group VSS VSS VSS VDD_LOGIC VSS sg13g2_nor4_2",
              "* a buffer drives the line back to the sequencer, because the nor4's series PMOS rise slowly",
-             "xtake3 taken taken_local VDD_BIT VSS sg13g2_buf_4",
+             "xtake3 taken taken_local VDD_LOGIC VSS sg13g2_buf_4",
              wire("taken", "taken", ARRAY_WIDTH, "route")]
     quiet = BITS - 1
     if full:

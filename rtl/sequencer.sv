@@ -8,12 +8,9 @@ module sequencer (
   input  logic       CE,
   input  logic       RST_N,
   input  logic [9:0] A,
-  input  logic       DONE,
   input  logic       TAKEN,
-  output logic       CLKG,
-  output logic       PRE_N,
   output logic       SEL_EN,
-  output logic       SAE,
+  output logic       HOLD,
   output logic [7:0] YSEL,
   output logic [7:0] YSEL_N,
   output logic [6:0] RA
@@ -26,6 +23,7 @@ module sequencer (
   logic       sensed;
   logic       decided;
   logic       inputs_shut;
+  logic       CLKG;
 
   // Input latches, shut while CLK is high or a read is in flight
   assign decided     = sensed | TAKEN;
@@ -61,7 +59,7 @@ module sequencer (
   // falls with it, so the clear would otherwise race the set and lose the end of the read.
   set_latch sense_latch (
     .GATE   (TAKEN),
-    .RESET_B(RST_N & (DONE | TAKEN)),
+    .RESET_B(RST_N & (CLK | TAKEN)),
     .Q      (sensed)
   );
 
@@ -70,9 +68,8 @@ module sequencer (
   // which only has to hold the end of the read after SAE has fallen and the amplifier
   // has reset.
   always_comb begin
-    PRE_N   = CLKG | (reading & ~decided);
+    HOLD    = reading & ~decided;
     SEL_EN  = enable_latched;
-    SAE     = DONE & ~decided & (CLKG | reading);
   end
 
   // Column select and row address
