@@ -22,24 +22,25 @@ $(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))
 PLAN_mismatch := mismatch
 PLAN_default := readback
 
-# Stimulus: the crosstalk and mismatch benches read three times on a 7 ns cycle, readback at 100 MHz
-# The read ends by itself once the output latch has taken the decision, about 4.2 ns after the
-# clock edge at slow 1.08 V; the release of the precharge follows 1.35 ns later, and the extracted
-# bitlines, left near 0.3 V by a 0-read, need about 1.2 ns to precharge. The clock high phase stays
-# at 2.9 ns, which the read outlasts at slow, and each run stops 5 ns after its last edge.
-MARGIN_TIMING := --period 7e-9 --high 2.9e-9 --tail 5e-9 --first-edge 5e-9
+# Stimulus: the crosstalk and mismatch benches read three times on a 4.5 ns cycle, readback at 100 MHz
+# The read ends by itself once the output latch has taken the decision, about 2.4 ns after the clock
+# edge at slow 1.08 V, and the precharge of the bitlines, the replica bitline and the segments follows
+# in the low phase. Below the specified supply (the 0.96 V rows) the deck's cycle is 10 ns. The first
+# edge waits 5 ns after power-up, for the amplifiers' reference samples to settle, and each run stops
+# two thirds of a cycle after its last edge.
+MARGIN_TIMING := --period 4.5e-9 --high 2.5e-9 --tail 3e-9 --first-edge 5e-9 --low-supply-period 10e-9
 build/cases/%/stimulus.inc: build/cases/%/plan.inc benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $< --out $@ $(MARGIN_TIMING) --columns build/cases/$*/columns.csv
 # The short-high X bench: the read outlasts the clock's high phase at slow
 build/cases/xcase6/stimulus_short.inc: build/cases/xcase6/plan.inc benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py $< --out $@ --period 7e-9 --high 1.8e-9 --tail 5e-9 --columns build/cases/xcase6/columns.csv
+	$(PYTHON) benches/stimulus.py $< --out $@ --period 4.5e-9 --high 1.8e-9 --tail 3e-9 --first-edge 5e-9 --columns build/cases/xcase6/columns.csv
 build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.py
-	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4
+	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4 --first-edge 5e-9
 build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
-	$(PYTHON) benches/stimulus.py $< --out $@ --standby
+	$(PYTHON) benches/stimulus.py $< --out $@ --standby --first-edge 5e-9
 # The dummy-heavy X7 image's own reads at 100 MHz, then standby
 build/cases/xcase7/standby.inc: build/cases/xcase7/plan.inc benches/stimulus.py
-	$(PYTHON) benches/stimulus.py $< --out $@ --standby
+	$(PYTHON) benches/stimulus.py $< --out $@ --standby --first-edge 5e-9
 
 # Every row that a plan reads gets its full wordline driver in the slice; the others are stand-ins
 PLANS := $(foreach c,$(XCASES) mismatch default,build/cases/$(c)/plan.inc) benches/column_plan.inc
@@ -66,6 +67,10 @@ build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildca
 		&& test -f $@ || { cat build/layout/rom_strip_$*.log; exit 1; }
 
 layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
+
+# The via maps are intermediate files of the pattern rules, which make would delete after a build, so
+# the next make would compile and draw every strip again
+.SECONDARY: $(foreach c,$(STRIP_IMAGES),build/cases/$(c)/viamap.txt)
 
 netlists: build/slice/rom_slice.sp build/slice/rom_periphery.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES) layout

@@ -12,6 +12,7 @@ EDGE = 50e-12
 POWER_RAMP = 200e-12
 SOURCE_OHMS = 100
 ADDRESS_LEAD = 1e-9
+LOW_SUPPLY_BELOW = 1.0
 
 
 class PlanError(Exception):
@@ -45,18 +46,49 @@ def read_plan(path):
     return reads, values
 
 
+class Time:
+    """A time in the stimulus: whole cycles plus seconds. With a low-supply period the cycle is the
+    deck's parameter `cycle`, chosen by the supply, so times are written as expressions in it."""
+
+    def __init__(self, timing, cycles, seconds):
+        self.timing, self.cycles, self.seconds = timing, cycles, seconds
+
+    def __add__(self, seconds):
+        return Time(self.timing, self.cycles, self.seconds + seconds)
+
+    def __sub__(self, seconds):
+        return self + -seconds
+
+    def __float__(self):
+        return self.cycles * self.timing.period + self.seconds
+
+    def __format__(self, spec):
+        if self.timing.low_supply_period is None or self.cycles == 0:
+            return format(float(self), ".4g" if spec == "expression" else spec)
+        text = f"{self.seconds:.4g}+{self.cycles:.4g}*cycle"
+        return f"({text})" if spec == "expression" else f"{{{text}}}"
+
+
 class Timing:
-    def __init__(self, period, high, first_edge, reset_end, idle_after=None, tail=None):
+    def __init__(self, period, high, first_edge, reset_end, idle_after=None, tail=None, low_supply_period=None):
         self.period, self.high, self.first_edge, self.reset_end = period, high, first_edge, reset_end
         self.idle_after = idle_after
         self.tail = period if tail is None else tail
+        self.low_supply_period = low_supply_period
 
     def edge(self, cycle):
-        return self.first_edge + cycle * self.period
+        return Time(self, cycle, self.first_edge)
+
+    def cycle_parameter(self):
+        """The deck's cycle: the low-supply period below the specified 1.08 V, the period otherwise."""
+        if self.low_supply_period is None:
+            return []
+        return ["* cycle: a longer one below the specified supply range, where the read and precharge are slower",
+                f".param cycle={{vdd < {LOW_SUPPLY_BELOW} ? {self.low_supply_period:.4g} : {self.period:.4g}}}"]
 
     def end(self, last_cycle):
-        """End of the run: the last read's cycle, cut to the tail."""
-        return self.edge(last_cycle) + self.tail
+        """End of the run: the last read's cycle, cut to the tail, which stretches with the cycle."""
+        return Time(self, last_cycle + self.tail / self.period, self.first_edge)
 
 
 def schedule(reads, idle_after):
@@ -90,6 +122,7 @@ def sources(reads, timing, standby_from=None):
     lines = ["* power-up: the bench's supplies and reference rise over tramp, as these inputs do",
              f".param tramp={POWER_RAMP:.4g}",
              "* clock, enable and reset"]
+    lines += timing.cycle_parameter()
     clock = [(0, "0")]
     for cycle in range(total):
         start = timing.edge(cycle)
@@ -98,7 +131,7 @@ def sources(reads, timing, standby_from=None):
     enable = [(0, "{vdd}")]
     if timing.idle_after:
         idle = timing.edge(cycles[timing.idle_after - 1] + 1)
-        enable += [(idle - ADDRESS_LEAD, "0"), (idle + timing.period - ADDRESS_LEAD, "{vdd}")]
+        enable += [(idle - ADDRESS_LEAD, "0"), (timing.edge(cycles[timing.idle_after - 1] + 2) - ADDRESS_LEAD, "{vdd}")]
     if standby_from is not None:
         enable.append((standby_from, "0"))
     lines.append(f"vce ce_src 0 {pwl(enable)}")
@@ -109,7 +142,8 @@ def sources(reads, timing, standby_from=None):
         points = []
         for (row, column, _), cycle in zip(reads, cycles):
             address = row * 8 + column
-            points.append((max(timing.edge(cycle) - ADDRESS_LEAD, 0), level(address >> bit & 1)))
+            change = timing.edge(cycle) - ADDRESS_LEAD
+            points.append((change if float(change) > 0 else 0, level(address >> bit & 1)))
         points[0] = (0, points[0][1])
         lines.append(f"va{bit} a{bit}_src 0 {pwl(points)}")
 
@@ -132,7 +166,7 @@ def checks(reads, timing, cycles):
         lines.append(f".meas tran wrong{index} param='abs((dout{index} > vdd/2) - {bit})'")
         if bit != previous:
             lines.append(f".meas tran cross{index} when v(DOUT)={{vdd/2}} cross=1 td={edge:.4g}")
-            lines.append(f".meas tran access{index} param='cross{index} - {edge + EDGE / 2:.4g}'")
+            lines.append(f".meas tran access{index} param='cross{index} - {edge + EDGE / 2:expression}'")
             moved.append(index)
         previous = bit
     if timing.idle_after:
@@ -178,6 +212,8 @@ def main(argv=None):
     parser.add_argument("--columns", help="the compiler's column report; starts a segmented victim's segment at 0 V")
     parser.add_argument("--standby", action="store_true", help="CE falls for good as the clock stops low after the last read")
     parser.add_argument("--tail", type=float, default=None, help="run this long after the last read's edge (default: one period)")
+    parser.add_argument("--low-supply-period", type=float, default=None,
+                        help=f"clock period of the deck when it runs below {LOW_SUPPLY_BELOW} V")
     args = parser.parse_args(argv)
     try:
         reads, values = read_plan(args.plan)
@@ -189,7 +225,11 @@ def main(argv=None):
         print("stimulus: --tail must lie between the clock high time and the period, without --idle-after or --standby",
               file=sys.stderr)
         return 2
-    timing = Timing(args.period, args.high, args.first_edge, args.reset_end, args.idle_after, args.tail)
+    if args.low_supply_period is not None and args.low_supply_period < args.period:
+        print("stimulus: --low-supply-period must not be shorter than --period", file=sys.stderr)
+        return 2
+    timing = Timing(args.period, args.high, args.first_edge, args.reset_end, args.idle_after, args.tail,
+                    args.low_supply_period)
     standby = timing.edge(len(reads) - 1 + bool(args.idle_after)) + args.high if args.standby else None
     lines, cycles, total = sources(reads, timing, standby)
     lines += start + checks(reads, timing, cycles)

@@ -1,12 +1,12 @@
 * Timing block: clock gate, precharge release, wordline pulse and sense enable from the replica bitline
-.subckt pulse_gen CLK SEL_EN HOLD RSEG RBL PRE_N PCH WLP SAE VDD VSS
+.subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG RBL PRE_N PCH WLP SAE VDD VSS
 
 * replica segment: discharged while the enable is low, so after standby it stands for a segment that
 * has leaked to 0 V; READY once it has charged through its switch
 xmp15 sel_en_b SEL_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ not timed
 xmn15 sel_en_b SEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
 xmn16 RSEG sel_en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ empties the replica segment in standby
-xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ weak and long, so the trip sits near 0.4 V, below where any segment tops out
+xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip sits just above the NMOS threshold, below where a segment tops out at 0.96 V
 xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
 xmp18 ready ready_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ high through every read while the enable stays high
 xmn18 ready ready_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
@@ -19,9 +19,15 @@ xmn1 clkg_b CLK n1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=
 xmn2 n1 SEL_EN n2 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.4p ps=4.4u $ static during the high phase
 xmn19 n2 ready VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ static except after standby
 
-* release = gated clock or the sequencer's HOLD, which keeps the read open until the decision is taken
-xmp3 hold_b HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ HOLD moves well inside the high phase, not timed
-xmn3 hold_b HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
+* release = gated clock, or the sequencer's HOLD until TAKEN comes
+* TAKEN cuts the hold here as well as in the sequencer, which saves the round trip through its gates
+* at the end of every read. HOLD has fallen long before TAKEN falls after the amplifiers reset.
+xmp21 taken_b TAKEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ inverts TAKEN
+xmn21 taken_b TAKEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ its fall starts the precharge
+xmp3 hold_b HOLD VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND2 pull-up
+xmp3b hold_b taken_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ its rise ends the hold
+xmn3 hold_b HOLD n3 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.12p ps=1.6u $ HOLD moves well inside the high phase, not timed
+xmn3b n3 taken_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.12p pd=1.6u as=0.204p ps=1.88u $ same
 xmp4 release clkg_b VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ rising release is on the access path twice, to PRE_N and to WLP
 xmp5 release hold_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ HOLD keeps it high after CLK falls
 xmn4 release clkg_b n4 VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ the precharge start is not on the access path
@@ -39,7 +45,7 @@ xmp20 PCH release VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p
 xmn20 PCH release VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ its fall cuts the unaddressed segments before the wordline rises
 
 * replica bitline: precharged with the columns, discharged by replica cells on the replica wordline
-xmp8 RBL PRE_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ twice a column's precharge for the replica's heavier line
+xmp8 RBL PRE_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ the replica's recovery ends SAE and the amplifiers' reset, so four times a column's
 xmp9 trip RBL VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ trip near VDD/2, where the replica has swung as far as the cells need
 xmn9 trip RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ same
 
@@ -47,7 +53,7 @@ xmn9 trip RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p p
 xmp10 sae_b trip VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p pd=3.88u as=0.544p ps=3.88u $ taper stage
 xmn10 sae_b trip VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p pd=5.48u as=0.816p ps=5.48u $ its fall fires SAE, so wide
 xmp11 SAE sae_b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.7p pd=13.4u as=2.38p ps=17.84u $ the strobe edge
-xmn11 SAE sae_b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p pd=3.76u as=1.02p ps=6.68u $ SAE falls with the precharge, not timed
+xmn11 SAE sae_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.02p pd=8.04u as=1.36p ps=10.72u $ SAE's fall resets the amplifiers, which ends the read for the next cycle
 
 * wordline pulse: from the release until the replica bitline falls through the NAND's trip
 * RBL drives the NAND itself, one gate ahead of SAE, so the far wordline falls about when SAE rises

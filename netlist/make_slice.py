@@ -60,9 +60,10 @@ HOLD_LENGTH = 50
 REPLICA_CELLS = 2
 REPLICA_LINE_FF = 52
 # Replica segment behind a replica segment select: the select line carries the farthest real select's
-# wire and gates, and the segment the cells and wire of the heaviest real one
-REPLICA_SEGMENT_CELLS = 16
-REPLICA_SEGMENT_FF = 4
+# wire and gates, and the segment twice the cells and wire of the heaviest real one, so a real segment
+# has charged well past the detector's trip, near the NMOS threshold, when the replica reaches it
+REPLICA_SEGMENT_CELLS = 32
+REPLICA_SEGMENT_FF = 8
 
 
 # The periphery's probe column: a line and a segment wire near the extracted strip's (fF)
@@ -268,7 +269,7 @@ def replica_lines():
         *[line for cell in range(REPLICA_CELLS) for line in (
             f"xrcell{cell} rwlf rlbl{cell} VSS rom_cell0",
             f"xrswitch{cell} rbl rlbl{cell} rlbli{cell} VDD_ROW VSS VSS seg_switch")],
-        "xpulse clk_local sel_en hold rseg rbl pre_n pch wlp sae VDD_ROW VSS pulse_gen",
+        "xpulse clk_local sel_en hold taken rseg rbl pre_n pch wlp sae VDD_ROW VSS pulse_gen",
         "* clock into the timing block, WLP to the predecoder and SAE to the amplifiers, Metal2",
         f"rclk CLK clk_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
         wire("clk", "clk_local", CLOCK_LENGTH, "route"),
@@ -281,7 +282,7 @@ def replica_lines():
 
 def replica_segment_lines():
     """A select line that the enable alone raises, loaded like the farthest real one, and at its far end a
-    switch and a segment as heavy as the heaviest, charged from a precharged line like a GBL."""
+    switch and a segment twice as heavy as the heaviest, charged from a precharged line like a GBL."""
     lines = ["* replica segment select and segment; the timing block holds the release until the segment is charged",
              "xrsel sel_en VDD_ROW VSS rss VDD_ROW VSS select_gate",
              wire("rssr", "rss", site_height(7), "route"),
