@@ -32,3 +32,6 @@ export CTS_BUF_DISTANCE = 100
 
 # Fill, without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Detailed router seed, fixed so that a run routes the same way each time
+export OR_SEED = 1

@@ -93,6 +93,7 @@ def route_violations(logs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/flow", help="build folder, under the project")
+    parser.add_argument("--cores", type=int, help="cores for the flow, all of them by default")
     arguments = parser.parse_args()
 
     flow_home = os.environ.get("FLOW_HOME")
@@ -108,6 +109,8 @@ def main():
     netlist = gate_netlist(work)
     orfs = ["make", "-C", flow_home, f"DESIGN_CONFIG={SOURCE / 'config.mk'}", f"WORK_HOME={work}",
             f"FLOW_SOURCE={SOURCE}", f"FLOW_NETLIST={netlist}", "finish"]
+    if arguments.cores:
+        orfs.append(f"NUM_CORES={arguments.cores}")
     run(orfs, work / "orfs.log")
 
     variant = Path("ihp-sg13g2") / "sequencer" / "base"

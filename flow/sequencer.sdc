@@ -34,17 +34,17 @@ set static_outputs [get_ports {RA[*] YSEL[*] YSEL_N[*] SEL_EN}]
 set_output_delay -clock clk -max 1.0 $static_outputs
 set_output_delay -clock clk -min 0.0 $static_outputs
 
-# Gated clock, precharge and strobe to the macro
-set strobe_outputs [get_ports {CLKG PRE_N SAE}]
-set_output_delay -clock clk -max 1.0 $strobe_outputs
-set_output_delay -clock clk -min 0.0 $strobe_outputs
+# Read hold to the timing block
+# The timing block releases the precharge on (CLK & SEL_EN) | HOLD, so HOLD must be high before
+# CLK falls at the shortest high phase of the short-clock bench (1.8 ns). It is bounded at 1 ns
+# from CLK, clock latency included, and carries no output delay of its own.
+set_max_delay 1.2 -from [get_clocks clk] -to [get_ports HOLD]
 
-# Returns from the array
-# DONE and TAKEN are asynchronous: they come from the pulse generator and the output latches
-# a delay after the read starts that depends on the corner and the image, not on an edge of
-# CLK. Each keeps a bound instead, from the port to the strobe, the precharge and the latches.
-# To an output port the bound takes in that port's output delay.
-# TAKEN also sets the sense latch, which is left unclocked for the same reason.
-set returns [get_ports {DONE TAKEN}]
+# Return from the output latches
+# TAKEN is asynchronous: the output latches raise it a delay after the read starts that
+# depends on the corner and the image, not on an edge of CLK. It keeps a bound instead, from
+# the port to HOLD, the sense latch and the input latches. TAKEN sets the sense latch, which
+# is left unclocked for the same reason.
+set returns [get_ports TAKEN]
 set_max_delay 2.0 -ignore_clock_latency -from $returns
 set_false_path -hold -from $returns

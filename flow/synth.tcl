@@ -33,8 +33,7 @@ abc -liberty $liberty
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
-# Buffer aliased ports so that every output has its own cell, because PRE_N
-# and CLKG are one net after mapping.
+# Buffer any output that shares its net with another, so that every output has its own cell
 insbuf -buf sg13g2_buf_1 A X
 opt_clean
 

@@ -1,23 +1,23 @@
 `timescale 1ns / 1ps
 
-// The macro's analog part as the sequencer sees it: a read released by PRE_N, DONE once the window has
-// run, and on SAE the sixteen sense decisions from the model's margins, then TAKEN. A read whose row or
+// The macro's analog part as the sequencer sees it. The timing block releases the precharge and
+// launches the wordline pulse on (CLK & SEL_EN) | HOLD, the replica bitline fires SAE the fitted
+// read time later, and the sixteen sense decisions from the model's margins follow, then TAKEN.
+// A precharge drops SAE, and TAKEN falls once the amplifiers have reset. A read whose row or
 // column moved after the release, or whose column select is not one-hot, gives X on DOUT.
 module arisegrom_model #(
   parameter string IMAGE = "",
   parameter string REPORT = "",
   parameter string FIT = "",
-  parameter real SAE_PATH_NS = 0.2,
   parameter real DECIDE_NS = 0.6,
   parameter real RESET_NS = 0.3
 ) (
   input  logic        RST_N,
-  input  logic        PRE_N,
+  input  logic        CLK,
   input  logic        SEL_EN,
-  input  logic        SAE,
+  input  logic        HOLD,
   input  logic [7:0]  YSEL,
   input  logic [6:0]  RA,
-  output logic        DONE,
   output logic        TAKEN,
   output logic [15:0] DOUT
 );
@@ -32,16 +32,21 @@ module arisegrom_model #(
   logic [7:0] read_column;
   bit   read_selected;
   real  read_charged;
+  logic release_read;
+  logic SAE;
 
   initial begin
     if (!load(FIT) || !load_image(IMAGE) || !load_report(REPORT))
       $fatal(1, "arisegrom_model: an input could not be read");
     for (int segment = 0; segment < SEGMENTS; segment++) charged[segment] = 0.0;
     selected_segment = -1;
-    DONE = 0;
+    SAE = 0;
     TAKEN = 0;
     DOUT = '0;
   end
+
+  // Timing block: precharge off and the pulse launched while the release is high
+  assign release_read = (CLK & SEL_EN) | HOLD;
 
   // Segment select: a selected segment charges from its GBL, and keeps its charge while it floats
   always @(SEL_EN, RA[6:4]) begin
@@ -54,22 +59,22 @@ module arisegrom_model #(
     return charged[segment] + (segment == selected_segment ? $realtime - selected_since : 0.0);
   endfunction
 
-  // The release: the wordline of the latched row, and DONE a read's time later
-  always @(posedge PRE_N) begin
+  // The release: the wordline of the latched row, and SAE from the replica bitline a read's time later
+  always @(posedge release_read) begin
     read_row = RA;
     read_column = YSEL;
     read_selected = SEL_EN === 1'b1 && selected_segment == int'(RA[6:4]);
     read_charged = $isunknown(RA) ? 0.0 : charged_now(int'(RA[6:4]));
     begin : window
-      #((read_ns - SAE_PATH_NS) * 1ns);
-      DONE = 1;
+      #(read_ns * 1ns);
+      SAE = 1;
     end
   end
 
-  // A precharge ends the read, and a window still running with it
-  always @(negedge PRE_N) begin
+  // A precharge restores the replica bitline, which drops SAE, and ends a window still running
+  always @(negedge release_read) begin
     disable window;
-    DONE = 0;
+    SAE = 0;
   end
 
   // The strobe: sixteen decisions, then TAKEN

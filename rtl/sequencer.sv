@@ -1,19 +1,16 @@
-// The sequencer latches the chip enable and the address while CLK is low and holds
-// them for the whole read, and RST_N clears the latches at any time. CLKG is CLK gated
-// by the latched enable, so it cannot glitch. A read runs from the rising CLKG until the
-// output latch has taken the decision (TAKEN): precharge stays off and the input latches
-// stay shut until then, and SAE fires once DONE comes, whatever CLK does meanwhile.
+// The sequencer latches the chip enable and the address while CLK is low and holds them
+// for the whole read, and RST_N clears the latches at any time. The timing block outside
+// runs the access itself, from CLK gated by SEL_EN, so the sequencer only marks a read in
+// flight: HOLD keeps the precharge off and the input latches shut from the rising CLKG
+// until the output latch has taken the decision (TAKEN), whatever CLK does meanwhile.
 module sequencer (
   input  logic       CLK,
   input  logic       CE,
   input  logic       RST_N,
   input  logic [9:0] A,
-  input  logic       DONE,
   input  logic       TAKEN,
-  output logic       CLKG,
-  output logic       PRE_N,
   output logic       SEL_EN,
-  output logic       SAE,
+  output logic       HOLD,
   output logic [7:0] YSEL,
   output logic [7:0] YSEL_N,
   output logic [6:0] RA
@@ -22,6 +19,7 @@ module sequencer (
   logic       enable_latched;
   logic [9:0] address_latched;
   logic [2:0] column;
+  logic       clock_gated;
   logic       reading;
   logic       sensed;
   logic       decided;
@@ -47,32 +45,30 @@ module sequencer (
     );
   end
 
-  assign CLKG = CLK & enable_latched;
+  assign clock_gated = CLK & enable_latched;
 
-  // Read in flight: set by CLKG, cleared once the decision is taken
+  // Read in flight: set by the gated clock, cleared once the decision is taken
   set_latch read_latch (
-    .GATE   (CLKG),
+    .GATE   (clock_gated),
     .RESET_B(RST_N & ~sensed),
     .Q      (reading)
   );
 
-  // Decision taken: set by TAKEN, cleared when DONE falls with the next precharge
-  // TAKEN holds off the clear. With CLK low, TAKEN itself starts the precharge, and DONE
-  // falls with it, so the clear would otherwise race the set and lose the end of the read.
+  // Decision taken: set by TAKEN, cleared once CLK is low and TAKEN has fallen
+  // TAKEN holds off the clear. A read that outlasts CLK is decided with CLK low, so the
+  // low clock alone would clear the latch while TAKEN sets it, and the read would stay open.
   set_latch sense_latch (
     .GATE   (TAKEN),
-    .RESET_B(RST_N & (DONE | TAKEN)),
+    .RESET_B(RST_N & (CLK | TAKEN)),
     .Q      (sensed)
   );
 
-  // Precharge, enables and strobe
-  // TAKEN acts at once, here and on the input latches, as well as through its latch,
-  // which only has to hold the end of the read after SAE has fallen and the amplifier
-  // has reset.
+  // Read hold and segment enable
+  // TAKEN ends HOLD at once as well as through its latch, which only has to hold the end
+  // of the read after the amplifier has reset and TAKEN has fallen.
   always_comb begin
-    PRE_N   = CLKG | (reading & ~decided);
-    SEL_EN  = enable_latched;
-    SAE     = DONE & ~decided & (CLKG | reading);
+    HOLD   = reading & ~decided;
+    SEL_EN = enable_latched;
   end
 
   // Column select and row address

@@ -26,21 +26,24 @@ module logic_bench;
   logic       rst_n = 1'b0;
   logic [9:0] address = '0;
 
-  logic       clkg, pre_n, sel_en, sae, done, taken;
+  logic       sel_en, hold, taken;
   logic [7:0] ysel, ysel_n;
   logic [6:0] ra;
   logic [15:0] dout;
 
   sequencer sequencer (
-    .CLK(clk), .CE(ce), .RST_N(rst_n), .A(address), .DONE(done), .TAKEN(taken),
-    .CLKG(clkg), .PRE_N(pre_n), .SEL_EN(sel_en), .SAE(sae),
-    .YSEL(ysel), .YSEL_N(ysel_n), .RA(ra)
+    .CLK(clk), .CE(ce), .RST_N(rst_n), .A(address), .TAKEN(taken),
+    .SEL_EN(sel_en), .HOLD(hold), .YSEL(ysel), .YSEL_N(ysel_n), .RA(ra)
   );
 
   arisegrom_model #(.IMAGE(`IMAGE), .REPORT(`REPORT), .FIT(`FIT)) macro (
-    .RST_N(rst_n), .PRE_N(pre_n), .SEL_EN(sel_en), .SAE(sae), .YSEL(ysel), .RA(ra),
-    .DONE(done), .TAKEN(taken), .DOUT(dout)
+    .RST_N(rst_n), .CLK(clk), .SEL_EN(sel_en), .HOLD(hold), .YSEL(ysel), .RA(ra),
+    .TAKEN(taken), .DOUT(dout)
   );
+
+  // The timing block's release and the gated clock, as the macro forms them
+  wire clock_gated = clk & sel_en;
+  wire release_read = clock_gated | hold;
 
   logic [15:0] image [1024];
   int failures = 0;
@@ -54,39 +57,40 @@ module logic_bench;
     end
   endfunction
 
-  // Read state seen from the ports
+  // Read state seen from the ports, and the strobes inside the macro
   bit read_open = 0;
+  int releases = 0;
   int strobes = 0;
   int decisions = 0;
 
-  always @(posedge clkg)
+  always @(posedge clock_gated)
     if (rst_n === 1'b1) read_open = 1;
-  always @(posedge sae) strobes++;
+  always @(posedge release_read) releases++;
+  always @(posedge macro.SAE) strobes++;
   always @(posedge taken) begin
     decisions++;
-    #0.05;
-    check(sae === 1'b0, "SAE still high 50 ps after TAKEN rose");
+    #0.001;
+    check(hold === 1'b0 || rst_n !== 1'b1, "HOLD still high after TAKEN rose");
   end
   always @(posedge taken or negedge rst_n) read_open = 0;
 
-  // Only the gated clock releases the precharge
-  always @(posedge pre_n)
-    check(clkg === 1'b1 || rst_n !== 1'b1, "PRE_N rose while CLKG is low");
+  // Only the gated clock starts a read
+  always @(posedge hold)
+    check(clock_gated === 1'b1 || rst_n !== 1'b1, "HOLD rose while CLK & SEL_EN is low");
 
-  // Precharge may start again only once the decision is taken
-  always @(negedge pre_n) begin
-    check(!(read_open && rst_n === 1'b1), "PRE_N fell during a read, before TAKEN");
-    #0.001;
-    check(sae === 1'b0, "SAE high while PRE_N is low");
-  end
+  // HOLD ends only with the decision, and the precharge starts again only once it is taken
+  always @(negedge hold)
+    check(taken === 1'b1 || rst_n !== 1'b1, "HOLD fell before TAKEN");
+  always @(negedge release_read)
+    check(!(read_open && rst_n === 1'b1), "release fell during a read, before TAKEN");
 
   // Address and enables hold while the read is in flight
   always @(ra or ysel or ysel_n or sel_en)
     fork
       begin
         #0.001;
-        check(!(pre_n === 1'b1 && rst_n === 1'b1), $sformatf(
-          "RA, YSEL or SEL_EN moved while PRE_N is high: RA=%h YSEL=%b SEL_EN=%b", ra, ysel, sel_en));
+        check(!(release_read === 1'b1 && rst_n === 1'b1), $sformatf(
+          "RA, YSEL or SEL_EN moved during the release: RA=%h YSEL=%b SEL_EN=%b", ra, ysel, sel_en));
         check(ysel_n === ~ysel && $onehot(ysel), $sformatf("YSEL=%b YSEL_N=%b", ysel, ysel_n));
       end
     join_none
@@ -124,6 +128,7 @@ module logic_bench;
   endtask
 
   task automatic read(logic [9:0] word_address, string step);
+    int releases_before = releases;
     int strobes_before = strobes;
     int decisions_before = decisions;
     cycle(word_address, 1'b1);
@@ -131,14 +136,16 @@ module logic_bench;
     #0.5;
     check_word(word_address, step);
     check_latched(word_address, 1'b1, step);
-    check(strobes == strobes_before + 1 && decisions == decisions_before + 1,
-           $sformatf("%s: %0d strobes and %0d decisions in one read", step,
-                     strobes - strobes_before, decisions - decisions_before));
+    check(releases == releases_before + 1 && strobes == strobes_before + 1
+           && decisions == decisions_before + 1,
+           $sformatf("%s: %0d releases, %0d strobes and %0d decisions in one read", step,
+                     releases - releases_before, strobes - strobes_before, decisions - decisions_before));
   endtask
 
   logic [9:0] word_address;
   logic [15:0] held;
   int strobes_before;
+  int releases_before;
 
   initial begin
     if (`IMAGE == "") $fatal(1, "no IMAGE given");
@@ -153,7 +160,7 @@ module logic_bench;
       #(PERIOD - HIGH) clk = 1'b1;
       #(HIGH) clk = 1'b0;
     end
-    check(pre_n === 1'b0 && sae === 1'b0 && sel_en === 1'b0 && ra === '0,
+    check(hold === 1'b0 && sel_en === 1'b0 && ra === '0 && ysel === 8'b1 && taken === 1'b0,
            "outputs not cleared by reset");
     address = '0;
     ce = 1'b0;
@@ -174,11 +181,12 @@ module logic_bench;
     // CE low: no read, DOUT held
     held = dout;
     strobes_before = strobes;
+    releases_before = releases;
     cycle(10'h2a5, 1'b0);
     #0.5;
     check(dout === held, "CE low: DOUT not held");
-    check(strobes == strobes_before, "CE low: SAE fired");
-    check(done === 1'b0 && pre_n === 1'b0, "CE low: precharge released");
+    check(strobes == strobes_before && releases == releases_before, "CE low: precharge released or SAE fired");
+    check(hold === 1'b0 && release_read === 1'b0, "CE low: precharge released");
     read(10'h2a5, "read after CE low");
 
     // Address changes while CLK is high must not reach the read
@@ -216,7 +224,7 @@ module logic_bench;
     address = 10'h3c1;
     #(PERIOD - HIGH - INPUT_DELAY);
     clk = 1'b1;
-    wait (clkg === 1'b1);
+    wait (hold === 1'b1);
     #0.05 clk = 1'b0;
     check(read_open == 1 && taken === 1'b0,
            "short high phase: the read ended before CLK fell, so the case is not exercised");
@@ -233,13 +241,13 @@ module logic_bench;
     address = 10'h1f7;
     #(PERIOD - HIGH - INPUT_DELAY);
     clk = 1'b1;
-    wait (clkg === 1'b1);
+    wait (hold === 1'b1);
     #0.05;
-    check(pre_n === 1'b1 && taken === 1'b0, "reset during a read: no read in flight");
+    check(release_read === 1'b1 && taken === 1'b0, "reset during a read: no read in flight");
     rst_n = 1'b0;
     #0.5;
-    check(pre_n === 1'b0 && sae === 1'b0 && sel_en === 1'b0 && clkg === 1'b0 && ra === '0,
-           "reset during a read: sequencer outputs not cleared");
+    check(hold === 1'b0 && sel_en === 1'b0 && release_read === 1'b0 && ra === '0 && taken === 1'b0,
+           "reset during a read: outputs not cleared");
     #(HIGH - 0.55) clk = 1'b0;
     #0.5 rst_n = 1'b1;
     #(PERIOD - HIGH - 0.5);

@@ -3,27 +3,25 @@
 
 module reset_test;
 
-  localparam int CASES = 16;
-  localparam int OUTPUT_BITS = 4 + 8 + 8 + 7;
+  localparam int CASES = 8;
+  localparam int OUTPUT_BITS = 2 + 8 + 8 + 7;
 
   // One sequencer a case, each starting from unknown inputs and state
-  logic [CASES-1:0] clk, ce, rst_n, done, taken;
+  logic [CASES-1:0] clk, ce, rst_n, taken;
   logic [9:0] address [CASES];
   logic [OUTPUT_BITS-1:0] outputs [CASES];
 
   for (genvar c = 0; c < CASES; c++) begin : dut
-    logic clkg, pre_n, sel_en, sae;
+    logic sel_en, hold;
     logic [7:0] ysel, ysel_n;
     logic [6:0] ra;
 
     sequencer sequencer (
-      .CLK(clk[c]), .CE(ce[c]), .RST_N(rst_n[c]), .A(address[c]),
-      .DONE(done[c]), .TAKEN(taken[c]),
-      .CLKG(clkg), .PRE_N(pre_n), .SEL_EN(sel_en), .SAE(sae),
-      .YSEL(ysel), .YSEL_N(ysel_n), .RA(ra)
+      .CLK(clk[c]), .CE(ce[c]), .RST_N(rst_n[c]), .A(address[c]), .TAKEN(taken[c]),
+      .SEL_EN(sel_en), .HOLD(hold), .YSEL(ysel), .YSEL_N(ysel_n), .RA(ra)
     );
 
-    assign outputs[c] = {clkg, pre_n, sel_en, sae, ysel, ysel_n, ra};
+    assign outputs[c] = {sel_en, hold, ysel, ysel_n, ra};
   end
 
   int unknown_outputs = 0;
@@ -44,20 +42,19 @@ module reset_test;
       checks++;
       if (count != 0) begin
         unknown_outputs += count;
-        $display("unknown: %0d output bits after %s, case %0d (CLK=%b CE=%b DONE=%b TAKEN=%b): %b",
-                 count, step, c, clk[c], ce[c], done[c], taken[c], outputs[c]);
+        $display("unknown: %0d output bits after %s, case %0d (CLK=%b CE=%b TAKEN=%b): %b",
+                 count, step, c, clk[c], ce[c], taken[c], outputs[c]);
       end
     end
     #5;
   endtask
 
-  // Case c: CLK, CE, DONE and TAKEN from its bits, so that every level of CLK and CE meets
-  // every state in which a read can leave DONE and TAKEN
+  // Case c: CLK, CE and TAKEN from its bits, so that every level of CLK and CE meets
+  // both levels in which a read can leave TAKEN
   initial begin
     clk = 'x;
     ce = 'x;
     rst_n = 'x;
-    done = 'x;
     taken = 'x;
     for (int c = 0; c < CASES; c++)
       address[c] = 'x;
@@ -69,7 +66,7 @@ module reset_test;
 
     // Reset held, inputs known
     for (int c = 0; c < CASES; c++) begin
-      {clk[c], ce[c], done[c], taken[c]} = 4'(c);
+      {clk[c], ce[c], taken[c]} = 3'(c);
       address[c] = 10'(c * 293 + 101);
     end
     check("reset with known inputs");
@@ -78,15 +75,15 @@ module reset_test;
     rst_n = '1;
     check("release");
 
-    // A clock edge of each polarity, then the returns of a read in turn
+    // A clock edge of each polarity, then TAKEN in both directions, then a third edge
     clk = ~clk;
     check("first clock edge");
     clk = ~clk;
     check("second clock edge");
-    done = ~done;
-    check("DONE toggled");
     taken = ~taken;
     check("TAKEN toggled");
+    taken = ~taken;
+    check("TAKEN toggled back");
     clk = ~clk;
     check("third clock edge");
 

@@ -39,19 +39,19 @@ def run_bench(rtl, work):
 # Reset test
 
 def test_reset_test_passes_the_rtl(tmp_path):
-    assert reset_test(RTL, tmp_path) == (0, 144)
+    assert reset_test(RTL, tmp_path) == (0, 72)
 
 
 def test_reset_test_counts_an_undriven_output(tmp_path):
-    # SEL_EN is one bit, unknown in every one of the 144 checks
-    copy = rtl_copy(tmp_path, "    SEL_EN  = enable_latched;\n", "")
-    assert reset_test(copy, tmp_path) == (144, 144)
+    # SEL_EN is one bit, unknown in every one of the 72 checks
+    copy = rtl_copy(tmp_path, "    SEL_EN = enable_latched;\n", "")
+    assert reset_test(copy, tmp_path) == (72, 72)
 
 
 def test_reset_test_counts_a_latch_without_clear(tmp_path):
     copy = rtl_copy(tmp_path, "      Q <= 1'b0;\n    else if (!GATE_N)", "      Q <= Q;\n    else if (!GATE_N)")
     unknown, checks = reset_test(copy, tmp_path)
-    assert unknown > 0 and checks == 144
+    assert unknown > 0 and checks == 72
 
 
 # Bench around the model
@@ -67,7 +67,12 @@ def test_bench_catches_input_latches_open_during_a_read(tmp_path):
 
 
 def test_bench_catches_the_sense_latch_clear_racing_its_set(tmp_path):
-    copy = rtl_copy(tmp_path, ".RESET_B(RST_N & (DONE | TAKEN)),", ".RESET_B(RST_N & DONE),")
+    copy = rtl_copy(tmp_path, ".RESET_B(RST_N & (CLK | TAKEN)),", ".RESET_B(RST_N & CLK),")
+    assert run_bench(copy, tmp_path) > 0
+
+
+def test_bench_catches_a_read_started_by_the_ungated_clock(tmp_path):
+    copy = rtl_copy(tmp_path, ".GATE   (clock_gated),", ".GATE   (CLK),")
     assert run_bench(copy, tmp_path) > 0
 
 

@@ -16,14 +16,15 @@ RTL = ROOT / "rtl" / "sequencer.sv"
 
 VDD = 1.2
 # The longest path, TAKEN through both set latches to the opened input latches and YSEL,
-# takes about 1.2 ns at tt, so each vector lasts long enough to settle by its middle
+# takes about 1.2 ns at tt in the synthesis netlist, so each vector lasts long enough to settle
+# by its middle; the routed netlist adds port buffers and hold delay cells
 PERIOD = 3e-9
 EDGE = 50e-12
 SOURCE_RESISTANCE = 200
 LOAD = "5f"
 
-INPUTS = ["CLK", "CE", "RST_N", *(f"A{i}" for i in range(10)), "DONE", "TAKEN"]
-OUTPUTS = ["CLKG", "PRE_N", "SEL_EN", "SAE",
+INPUTS = ["CLK", "CE", "RST_N", *(f"A{i}" for i in range(10)), "TAKEN"]
+OUTPUTS = ["SEL_EN", "HOLD",
            *(f"YSEL{i}" for i in range(8)),
            *(f"YSEL_N{i}" for i in range(8)),
            *(f"RA{i}" for i in range(7))]
@@ -57,27 +58,25 @@ class Vector:
     ce: int
     rst_n: int
     address: int
-    done: int
     taken: int
 
     def inputs(self):
-        values = {"CLK": self.clk, "CE": self.ce, "RST_N": self.rst_n, "DONE": self.done,
-                  "TAKEN": self.taken}
+        values = {"CLK": self.clk, "CE": self.ce, "RST_N": self.rst_n, "TAKEN": self.taken}
         values.update({f"A{i}": self.address >> i & 1 for i in range(10)})
         return values
 
     def __str__(self):
         return (f"CLK={self.clk} CE={self.ce} RST_N={self.rst_n} "
-                f"A=0x{self.address:03x} DONE={self.done} TAKEN={self.taken}")
+                f"A=0x{self.address:03x} TAKEN={self.taken}")
 
 
 def read_vectors():
     vectors = []
-    state = {"clk": 0, "ce": 0, "rst_n": 0, "address": 0, "done": 0, "taken": 0}
+    state = {"clk": 0, "ce": 0, "rst_n": 0, "address": 0, "taken": 0}
 
     def step(**changes):
-        # An edge that shuts or opens the input latches never moves a latch input in the
-        # same vector, because the RTL has no delays and that race would have no defined answer.
+        # An edge that shuts or opens the input latches never moves a latch input in the same vector,
+        # because the RTL has no delays and that race would have no defined answer.
         if any(changes.get(name, state[name]) != state[name] for name in ("clk", "taken")):
             for name in ("ce", "rst_n", "address"):
                 assert changes.get(name, state[name]) == state[name], name
@@ -88,8 +87,8 @@ def read_vectors():
     step()
     step(rst_n=1, ce=1, address=0x2AA)
 
-    # Read cycles through every column and both values of every row bit, each decided
-    # while CLK is high
+    # Read cycles through every column and both values of every row bit, each decided while
+    # CLK is high; TAKEN falls once CLK has fallen and the precharge has reset the amplifiers
     rows = [0x55, 0x2A, 0x7F, 0x00, 0x0F, 0x70, 0x33, 0x4C]
     enables = [1, 1, 0, 1, 1, 1, 0, 1]
     for column, (row, enable) in enumerate(zip(rows, enables)):
@@ -97,48 +96,40 @@ def read_vectors():
         step(address=address, ce=enable)
         step(clk=1)
         step(address=address ^ 0x3FF, ce=1 - enable)
-        step(done=1)
         if enable:
             step(taken=1)
-            step(taken=0)
         step(clk=0)
-        step(done=0)
+        if enable:
+            step(taken=0)
 
-    # A read that outlasts the clock's high phase: the inputs stay shut and the
-    # precharge off until the decision is taken
+    # A read that outlasts the clock's high phase: HOLD stays high and the inputs shut until
+    # the decision is taken
     step(address=0x155, ce=1)
     step(clk=1)
     step(clk=0)
     step(address=0x0AA, ce=0)
-    step(done=1)
     step(taken=1)
     step(taken=0)
-    step(done=0)
     step(ce=1)
 
-    # Clear while CLK is low, then while CLK is high, then during a late read
+    # Clear while CLK is low, then while CLK is high during a read, then during a late read
     step(address=0x3FF, ce=1)
     step(rst_n=0)
     step(clk=1)
     step(clk=0)
     step(rst_n=1)
     step(clk=1)
-    step(done=1)
     step(rst_n=0)
-    step(done=0)
     step(clk=0)
     step(rst_n=1, address=0x1C6)
     step(clk=1)
     step(clk=0)
-    step(done=1)
     step(rst_n=0)
-    step(done=0)
     step(rst_n=1)
     step(clk=1)
-    step(done=1)
     step(taken=1)
     step(clk=0, taken=0)
-    step(done=0)
+    step(address=0x0E3)
     return vectors
 
 
@@ -151,21 +142,18 @@ def reference(vectors):
         else:
             # latches settle in a few passes, since each may open another
             for _ in range(4):
-                if not vector.done:
+                if not (vector.clk or vector.taken):
                     sensed = 0
                 elif vector.taken:
                     sensed = 1
-                clkg = vector.clk & enable
                 if sensed:
                     reading = 0
-                elif clkg:
+                elif vector.clk & enable:
                     reading = 1
                 if not (vector.clk or (reading and not (sensed or vector.taken))):
                     enable, address = vector.ce, vector.address
-        clkg = vector.clk & enable
         decided = sensed | vector.taken
-        outputs = {"CLKG": clkg, "PRE_N": clkg | (reading & (1 - decided)), "SEL_EN": enable,
-                   "SAE": vector.done & (1 - decided) & (clkg | reading)}
+        outputs = {"SEL_EN": enable, "HOLD": reading & (1 - decided)}
         for i in range(8):
             outputs[f"YSEL{i}"] = int(address & 7 == i)
             outputs[f"YSEL_N{i}"] = int(address & 7 != i)
@@ -193,21 +181,21 @@ def mismatches(vectors, expected, observed, label, reference_label):
 BENCH = """\
 `timescale 1ns/1ps
 module bench;
-  logic CLK, CE, RST_N, DONE, TAKEN;
+  logic CLK, CE, RST_N, TAKEN;
   logic [9:0] A;
-  logic CLKG, PRE_N, SEL_EN, SAE;
+  logic SEL_EN, HOLD;
   logic [7:0] YSEL, YSEL_N;
   logic [6:0] RA;
-  logic [14:0] vectors [0:COUNT-1];
+  logic [13:0] vectors [0:COUNT-1];
 
   sequencer dut (.*);
 
   initial begin
     $readmemb("vectors.txt", vectors);
     for (int k = 0; k < COUNT; k++) begin
-      {CLK, CE, RST_N, DONE, TAKEN, A} = vectors[k];
+      {CLK, CE, RST_N, TAKEN, A} = vectors[k];
       #1;
-      $display("%b %b %b %b %b %b %b", CLKG, PRE_N, SEL_EN, SAE, YSEL, YSEL_N, RA);
+      $display("%b %b %b %b %b", SEL_EN, HOLD, YSEL, YSEL_N, RA);
       #1;
     end
     $finish;
@@ -221,7 +209,7 @@ def simulate_rtl(vectors, folder):
     require_tool("vvp")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "vectors.txt").write_text("".join(
-        f"{v.clk}{v.ce}{v.rst_n}{v.done}{v.taken}{v.address:010b}\n" for v in vectors))
+        f"{v.clk}{v.ce}{v.rst_n}{v.taken}{v.address:010b}\n" for v in vectors))
     (folder / "bench.sv").write_text(BENCH.replace("COUNT", str(len(vectors))))
     run(["iverilog", "-g2012", "-o", "bench.vvp", "bench.sv", str(RTL)], folder, 60)
     result = run(["vvp", "-n", "bench.vvp"], folder, 60)
@@ -229,10 +217,10 @@ def simulate_rtl(vectors, folder):
     observed = []
     for line in result.stdout.splitlines():
         fields = line.split()
-        if len(fields) != 7:
+        if len(fields) != 5:
             continue
-        clkg, pre_n, sel_en, sae, ysel, ysel_n, ra = fields
-        sample = {"CLKG": clkg, "PRE_N": pre_n, "SEL_EN": sel_en, "SAE": sae}
+        sel_en, hold, ysel, ysel_n, ra = fields
+        sample = {"SEL_EN": sel_en, "HOLD": hold}
         for i in range(8):
             sample[f"YSEL{i}"] = ysel[7 - i]
             sample[f"YSEL_N{i}"] = ysel_n[7 - i]
@@ -357,7 +345,7 @@ def netlist(tmp_path_factory):
     require_tool("make")
     kit_root()
     folder = tmp_path_factory.mktemp("build") / "sequencer"
-    target = folder / "sequencer.sp"
+    target = folder / "sequencer_synth.sp"
     run(["make", "-f", "flow/sequencer.mk", f"SEQUENCER_DIR={folder}", str(target)], ROOT, 300)
     return target
 
@@ -528,7 +516,7 @@ def test_vectors_cover_the_equations(vectors):
     for bit in range(3, 10):
         assert {address >> bit & 1 for address in addresses} == {0, 1}, f"A{bit}"
     assert {(v.ce, v.clk) for v in vectors} == {(0, 0), (0, 1), (1, 0), (1, 1)}
-    assert {(out["CLKG"], v.done) for v, out in zip(vectors, expected)} == {
+    assert {(out["HOLD"], v.clk) for v, out in zip(vectors, expected)} == {
         (0, 0), (0, 1), (1, 0), (1, 1)}
 
     pairs = list(zip(vectors, vectors[1:], latched, latched[1:]))
@@ -543,12 +531,14 @@ def test_vectors_cover_the_equations(vectors):
                   and now.address != before.address and now.ce != before.ce]
     assert follows and holds and late_holds
 
-    # A read that outlasts CLK keeps precharge off and strobes with CLK low, and
-    # a decision taken while CLK is high ends the strobe
-    assert any(not v.clk and out["PRE_N"] and out["SAE"] for v, out in zip(vectors, expected))
-    assert any(v.clk and v.done and out["CLKG"] and not out["SAE"]
-               for v, out in zip(vectors, expected))
-    assert any(not v.clk and not out["PRE_N"] and v.done for v, out in zip(vectors, expected))
+    # A read that outlasts CLK keeps HOLD high with CLK low, TAKEN ends HOLD with CLK at either
+    # level, and the sense latch is set with CLK low, where only TAKEN holds off its clear
+    steps = list(zip(vectors, vectors[1:], expected, expected[1:]))
+    assert any(not v.clk and out["HOLD"] for v, out in zip(vectors, expected))
+    for level in (0, 1):
+        assert any(now.clk == level and now.taken and not before.taken and was["HOLD"]
+                   and not out["HOLD"] for before, now, was, out in steps), f"CLK={level}"
+    assert any(not v.clk and v.taken and sense for v, (_, _, _, sense) in zip(vectors, states))
 
     for level in (0, 1):
         clears = [now for before, now, old, state in pairs
@@ -579,5 +569,34 @@ def test_netlist_has_fixed_ports_and_kit_latches(netlist):
 def test_netlist_matches_rtl(vectors, netlist, tmp_path):
     rtl = simulate_rtl(vectors, tmp_path / "rtl")
     spice = simulate_netlist(vectors, netlist, tmp_path / "spice")
+    errors = mismatches(vectors, rtl, spice, "spice", "rtl")
+    assert not errors, "\n".join(errors)
+
+
+# The routed netlist that the slice simulates, from make build
+
+@pytest.fixture(scope="module")
+def routed():
+    path = ROOT / "build" / "sequencer" / "sequencer.sp"
+    assert path.is_file(), f"{path} is missing; make build writes it"
+    return path
+
+
+def test_routed_netlist_has_fixed_ports_and_wire_loads(routed):
+    lines = routed.read_text().replace("\n+", " ").splitlines()
+    assert lines[0].startswith("* Generated by flow/routed_to_spice.py")
+    assert lines[1].split() == [".subckt", "sequencer", *PORTS]
+    instances = [line.split() for line in lines if line.startswith("x")]
+    cells = [words[-1] for words in instances if not words[0].startswith("xwire")]
+    wires = [words for words in instances if words[0].startswith("xwire")]
+    assert all(words[2:4] == ["VSS", "cparasitic"] for words in wires)
+    assert sum(cell == "sg13g2_dllrq_1" for cell in cells) == 11
+    assert not any(cell.startswith("sg13g2_fill") for cell in cells)
+    assert {words[1] for words in wires} >= {name for name in PORTS[:-2]}
+
+
+def test_routed_netlist_matches_rtl(vectors, routed, tmp_path):
+    rtl = simulate_rtl(vectors, tmp_path / "rtl")
+    spice = simulate_netlist(vectors, routed, tmp_path / "spice")
     errors = mismatches(vectors, rtl, spice, "spice", "rtl")
     assert not errors, "\n".join(errors)
