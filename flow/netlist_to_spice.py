@@ -57,7 +57,19 @@ def read_kit_pins(path):
 
 
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") or "net"
+    # A node must not start with a digit, so that a name such as _00_ can't read as ground
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") or "net"
+    return f"n{name}" if name[0].isdigit() else name
+
+
+def unique_name(base, taken):
+    name = base
+    suffix = 1
+    while name.lower() in taken:
+        name = f"{base}_{suffix}"
+        suffix += 1
+    taken.add(name.lower())
+    return name
 
 
 def port_bits(module):
@@ -101,21 +113,16 @@ def name_nets(module, ports):
             if isinstance(bit, str) or bit in net_of_bit:
                 continue
             base = spice_name(wire if len(bits) == 1 else f"{wire}{entry.get('offset', 0) + i}")
-            name = base
-            suffix = 1
-            while name.lower() in taken:
-                name = f"{base}_{suffix}"
-                suffix += 1
-            net_of_bit[bit] = name
-            taken.add(name.lower())
+            net_of_bit[bit] = unique_name(base, taken)
     return net_of_bit
 
 
-def cell_instances(netlist, top, port_order, kit_pins, drop=(), open_outputs=False):
+def cell_instances(netlist, top, port_order, kit_pins, drop=(), open_outputs=False, by_name=False):
     """Instance lines of the top module's cells, and the SPICE node of every bit.
 
     Cells of a type in drop are left out. With open_outputs, an output pin left unconnected, as
-    on a clock tree's dummy load, gets a node of its own.
+    on a clock tree's dummy load, gets a node of its own. With by_name, the cells come in the
+    order of their names and each instance keeps its cell's name, else they are numbered.
     """
     modules = netlist.get("modules", {})
     if top not in modules:
@@ -131,17 +138,22 @@ def cell_instances(netlist, top, port_order, kit_pins, drop=(), open_outputs=Fal
             f"missing {missing or 'none'}, unknown {extra or 'none'}")
 
     net_of_bit = name_nets(module, ports)
+    taken = {name.lower() for name in net_of_bit.values()}
     drivers = {}
     instances = []
 
-    index = 0
-    for cell_name, cell in module["cells"].items():
+    cells = sorted(module["cells"].items()) if by_name else module["cells"].items()
+    labels = set()
+    for cell_name, cell in cells:
         kind = cell["type"]
         if kind not in kit_pins:
             raise ConversionError(f"cell {cell_name}: type {kind} is not a kit standard cell")
         if kind in drop:
             continue
-        index += 1
+        label = f"x{spice_name(cell_name)}" if by_name else f"x{len(instances) + 1}"
+        if label.lower() in labels:
+            raise ConversionError(f"cell {cell_name}: instance name {label} is taken")
+        labels.add(label.lower())
         connections = cell["connections"]
         directions = cell.get("port_directions")
         if directions is None:
@@ -159,7 +171,7 @@ def cell_instances(netlist, top, port_order, kit_pins, drop=(), open_outputs=Fal
             if pin not in connections or connections[pin] == []:
                 library_pins = modules.get(kind, {}).get("ports", {})
                 if open_outputs and library_pins.get(pin, {}).get("direction") == "output":
-                    nodes.append(spice_name(f"{cell_name}_{pin}_open"))
+                    nodes.append(unique_name(spice_name(f"{cell_name}_{pin}_open"), taken))
                     continue
                 raise ConversionError(f"cell {cell_name}: pin {pin} of {kind} is not connected")
             bits = connections[pin]
@@ -170,14 +182,14 @@ def cell_instances(netlist, top, port_order, kit_pins, drop=(), open_outputs=Fal
                 raise ConversionError(
                     f"cell {cell_name}: pin {pin} is tied to {bit!r}; map constants to tie cells")
             if bit not in net_of_bit:
-                net_of_bit[bit] = f"net{bit}"
+                net_of_bit[bit] = unique_name(f"net{bit}", taken)
             if directions.get(pin) == "output":
                 if bit in drivers:
                     raise ConversionError(
                         f"net {net_of_bit[bit]} is driven by {drivers[bit]} and {cell_name}")
                 drivers[bit] = cell_name
             nodes.append(net_of_bit[bit])
-        instances.append(f"x{index} {' '.join(nodes)} {kind}")
+        instances.append(f"{label} {' '.join(nodes)} {kind}")
 
     # Every output port needs its own cell output
     for name, (direction, bit) in ports.items():
