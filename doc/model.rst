@@ -18,7 +18,7 @@ sense.sv            the multiplexer's transfer onto SA_IN, SM0, SM1 and the deci
 array.sv            the image's cells, the compiler's decisions and dummies from its column report, and
                     each read's loads
 margins.sv          a read plan's SM0 and SM1, the top that the model bench runs for each X image
-arisegrom_model.sv  the macro as the sequencer sees it: DONE, the sixteen decisions and TAKEN
+arisegrom_model.sv  the macro as the sequencer sees it: the release, SAE, sixteen decisions and TAKEN
 ==================  ================================================================================
 
 ``romc/model.py`` holds the same equations in Python for the compiler. The model bench compares the

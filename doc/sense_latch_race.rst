@@ -27,3 +27,9 @@ slice with the extracted strip). ``xshort`` at slow and 1.08 V, whose read outla
 clock high, gave no wrong read, a capture 1.338 ns before the precharge release and an access of
 3.936 ns. ``readback`` at the typical corner gave no wrong read in its eight reads, with an
 access of 2.432 ns. The other benches and corners have not been run on it.
+
+In the sequencer of the re-timed read, DONE is gone and the timing block drops SAE with the
+precharge, so TAKEN falls only once CLK is low. The latch is now cleared while CLK and TAKEN are
+both low. The same race would come back if the low clock alone cleared it, since a read that
+outlasts the high phase is decided with CLK low. ``tests/test_logic.py`` keeps that clear as a
+test, and the planted fault ``sequencer_sense_clear_on_clock`` plants it in the logic bench.

@@ -160,15 +160,15 @@ def test_macro_model_reads_the_image(tmp_path):
     words = [int(line, 16) for line in (ROOT / "tests/cases/default.hex").read_text().split()]
     addresses = [0, 9, 250, 1023]
     checks = "\n".join(
-        f"    RA = 7'd{address >> 3}; YSEL = 8'b1 << {address & 7}; SEL_EN = 1; #2 PRE_N = 1; wait (DONE);"
-        f" SAE = 1; wait (TAKEN); #0.1 SAE = 0; #0.5 PRE_N = 0; #2;"
+        f"    RA = 7'd{address >> 3}; YSEL = 8'b1 << {address & 7}; SEL_EN = 1; #2 CLK = 1; wait (TAKEN);"
+        f" #0.5 CLK = 0; wait (!TAKEN); #2;"
         f" if (DOUT !== 16'h{words[address]:04x}) failures++;" for address in addresses)
     bench.write_text(f"""`timescale 1ns/1ps
 module bench;
-  logic RST_N = 0, PRE_N = 0, SEL_EN = 0, SAE = 0;
+  logic RST_N = 0, CLK = 0, SEL_EN = 0, HOLD = 0;
   logic [7:0] YSEL = 0;
   logic [6:0] RA = 0;
-  logic DONE, TAKEN;
+  logic TAKEN;
   logic [15:0] DOUT;
   int failures = 0;
   arisegrom_model #(.IMAGE("{ROOT}/tests/cases/default.hex"), .REPORT("{ROOT}/build/cases/default/columns.csv"),
