@@ -1,8 +1,8 @@
 // The sequencer latches the chip enable and the address while CLK is low and holds them
 // for the whole read, and RST_N clears the latches at any time. The timing block outside
-// runs the access itself, from CLK gated by SEL_EN, so the sequencer only marks a read in
-// flight: HOLD keeps the precharge off and the input latches shut from the rising CLKG
-// until the output latch has taken the decision (TAKEN), whatever CLK does meanwhile.
+// runs the access itself from CLK gated by SEL_EN, so the sequencer only marks the read in
+// flight. HOLD rises with the gated clock and keeps the precharge off and the input latches
+// shut until the output latch has taken the decision (TAKEN), whatever CLK does meanwhile.
 module sequencer (
   input  logic       CLK,
   input  logic       CE,
