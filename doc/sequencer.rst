@@ -113,7 +113,8 @@ The slice simulates the sequencer as the stock flow routes it (design review R21
 1. ``flow/run_flow.py --work build/sequencer/flow --cores 1`` runs the stock flow below on the
    synthesis netlist in a folder of its own, because the ``flow`` bench empties ``build/flow``. The
    flow uses one core and the detailed router's fixed seed (``OR_SEED`` in ``flow/config.mk``), so
-   a run routes the same way each time. It took 58 s.
+   a run routes the same way each time. Three runs took 54 to 62 s and gave the same netlist and
+   capacitances.
 2. ``flow/write_routed.tcl`` writes the final database ``6_final.odb`` as Verilog with every placed
    cell. The flow's own ``6_final.v`` leaves out every cell without signal pins, decap cells
    included.
@@ -282,7 +283,7 @@ Figure                           Value        Worst path
 Setup slack, worst of both       0.148 ns     CLK to HOLD at slow, against its bound
 Hold slack, worst of both        0.093 ns     RST_N at an address latch's clear, slow
 Route violations                 0
-Wall time                        54 s         8 cores
+Wall time                        54 s, 87 s   two runs on 8 shared cores
 ================================ ============ ==========================================
 
 These figures come from ``make flow`` on the routed layout with extracted parasitics. The routed
