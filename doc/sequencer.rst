@@ -113,8 +113,8 @@ The slice simulates the sequencer as the stock flow routes it (design review R21
 1. ``flow/run_flow.py --work build/sequencer/flow --cores 1`` runs the stock flow below on the
    synthesis netlist in a folder of its own, because the ``flow`` bench empties ``build/flow``. The
    flow uses one core and the detailed router's fixed seed (``OR_SEED`` in ``flow/config.mk``), so
-   a run routes the same way each time. Three runs took 54 to 62 s and gave the same netlist and
-   capacitances.
+   a run routes the same way each time. Two runs of the same sources took 58 and 54 s and gave the
+   same slack and the same 114 net capacitances in total (290.01 fF).
 2. ``flow/write_routed.tcl`` writes the final database ``6_final.odb`` as Verilog with every placed
    cell. The flow's own ``6_final.v`` leaves out every cell without signal pins, decap cells
    included.
