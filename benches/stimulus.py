@@ -12,6 +12,9 @@ EDGE = 50e-12
 POWER_RAMP = 200e-12
 SOURCE_OHMS = 100
 ADDRESS_LEAD = 1e-9
+# CE returns after an idle cycle this long before the edge: the routed sequencer's enable path, with
+# the flow's hold-delay cells, takes about 1.2 ns at slow to raise SEL_EN, which the clock gate waits for
+ENABLE_LEAD = 2e-9
 LOW_SUPPLY_BELOW = 1.0
 
 
@@ -131,7 +134,7 @@ def sources(reads, timing, standby_from=None):
     enable = [(0, "{vdd}")]
     if timing.idle_after:
         idle = timing.edge(cycles[timing.idle_after - 1] + 1)
-        enable += [(idle - ADDRESS_LEAD, "0"), (timing.edge(cycles[timing.idle_after - 1] + 2) - ADDRESS_LEAD, "{vdd}")]
+        enable += [(idle - ADDRESS_LEAD, "0"), (timing.edge(cycles[timing.idle_after - 1] + 2) - ENABLE_LEAD, "{vdd}")]
     if standby_from is not None:
         enable.append((standby_from, "0"))
     lines.append(f"vce ce_src 0 {pwl(enable)}")

@@ -1,11 +1,9 @@
 * Timing block: clock gate, precharge release, wordline pulse and sense enable from the replica bitline
 .subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG RBL PRE_N PCH WLP SAE VDD VSS
 
-* replica segment: discharged while the enable is low, so after standby it stands for a segment that
-* has leaked to 0 V; READY once it has charged through its switch
-xmp15 sel_en_b SEL_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ not timed
-xmn15 sel_en_b SEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
-xmn16 RSEG sel_en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ empties the replica segment in standby
+* replica segment: it floats while the enable is low and leaks like every segment, through twice the
+* cells of the heaviest, so after a long standby it has fallen below the trip before any real segment
+* has leaked that far, and a short gap in CE leaves it charged; READY once it has charged again
 xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip sits just above the NMOS threshold, below where a segment tops out at 0.96 V
 xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
 xmp18 ready ready_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ high through every read while the enable stays high
@@ -50,10 +48,25 @@ xmp9 trip RBL VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=
 xmn9 trip RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ same
 
 * sense enable, local driver to the sixteen amplifiers and 128 um of Metal2, about 70 fF
-xmp10 sae_b trip VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p pd=3.88u as=0.544p ps=3.88u $ taper stage
-xmn10 sae_b trip VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p pd=5.48u as=0.816p ps=5.48u $ its fall fires SAE, so wide
-xmp11 SAE sae_b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.7p pd=13.4u as=2.38p ps=17.84u $ the strobe edge
-xmn11 SAE sae_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.02p pd=8.04u as=1.36p ps=10.72u $ SAE's fall resets the amplifiers, which ends the read for the next cycle
+* SAE falls once TAKEN says the output latches have the decision, so the amplifiers reset while the
+* columns precharge. The cut is latched until the replica bitline has recovered, because TAKEN itself
+* falls once the amplifiers have reset, and the clear wins if both are asserted.
+xmp10 sae_b trip VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ clears the cut once the replica has recovered
+xmn10 sae_b trip VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ not timed
+xmp22 cut_p TAKEN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ cut_b = nor(TAKEN, cut), series pull-up
+xmp23 cut_b cut cut_p VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ same
+xmn22 cut_b TAKEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ TAKEN sets the cut, its fall ends SAE
+xmn23 cut_b cut VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ holds
+xmp24 cl_p cut_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.12p ps=1.6u $ cut = nor(cut_b, sae_b), series pull-up
+xmp25 cut sae_b cl_p VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.12p pd=1.6u as=0.204p ps=1.88u $ same
+xmn24 cut cut_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ holds
+xmn25 cut sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ the recovered replica clears the cut
+xmp26 sae_x trip VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p pd=3.88u as=0.544p ps=3.88u $ NAND2 of trip and cut_b, the SAE end
+xmp27 sae_x cut_b VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p pd=3.88u as=0.544p ps=3.88u $ same
+xmn26 sae_x trip n26 VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p pd=4.36u as=0.64p ps=6.4u $ trip on top, its rise fires SAE
+xmn27 n26 cut_b VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.64p pd=6.4u as=0.608p ps=4.36u $ high through the strobe
+xmp11 SAE sae_x VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.7p pd=13.4u as=2.38p ps=17.84u $ the strobe edge
+xmn11 SAE sae_x VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.02p pd=8.04u as=1.36p ps=10.72u $ SAE's fall resets the amplifiers, which ends the read for the next cycle
 
 * wordline pulse: from the release until the replica bitline falls through the NAND's trip
 * RBL drives the NAND itself, one gate ahead of SAE, so the far wordline falls about when SAE rises

@@ -7,7 +7,9 @@ and which bench, test or run now covers each fault. A second reading of the plan
 R11 to R13. No circuit was simulated for either review, so the numbers in the failing cases are
 estimates that the first transistor cut replaced. R14 to R18 came from a review of the first
 circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at slow. R19 came from
-the logic bench around the real-number model.
+the logic bench around the real-number model. R20 to R23 came from a review of the design with its
+strip drawn and extracted, by reading its cells, slice, layout script, benches, model and notes and
+running xcase6 at slow; they led to the faster read (note: Faster read).
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +86,13 @@ the logic bench around the real-number model.
    * - R10
      - 90 X runs, mismatch, readback and fault reruns come to about 260 CPU-minutes.
      - Costs CI time
-     - Short X and mismatch runs (three reads on a 7 ns cycle cut 5 ns after the last edge, only
-       measured nodes saved), stand-ins for the unread wordline drivers and the quiet amplifiers,
-       trapezoidal integration at reltol 2e-4 and a truncation factor of 10 for the read benches,
-       circuit faults aimed at single-run rows, and the tests and the strip's sign-off run beside
-       the macro's.
-     - CI wall time printed by the CI script; ``make reference`` against the full slice
+     - Short X and mismatch runs (three reads on the 5 ns cycle of the faster read, cut two thirds
+       of a cycle after the last edge, only measured nodes saved), stand-ins for the unread
+       wordline drivers and the quiet amplifiers, trapezoidal integration at reltol 2e-4 and a
+       truncation factor of 10 for the read benches, circuit faults aimed at single-run rows, and
+       the tests and the strip's sign-off run beside the macro's.
+     - CI wall time and the summed ngspice analysis time, both printed by the CI script;
+       ``make reference`` against the full slice
    * - R11
      - A victim segment left floating by standby leaks to 0 V. Selected 1 ns before the edge it
        recharges through its switch and steals about 30 mV from the victim's GBL, while the X
@@ -173,3 +176,43 @@ the logic bench around the real-number model.
      - The latch is cleared only while DONE and TAKEN are both low (note: Sense latch clear
        racing its set). Found by the logic bench around the model, where DONE falls with PRE_N.
      - ``logic_bench``; ``tests/test_logic.py`` keeps the old clear as a case that must fail
+   * - R20
+     - Fast, 1.32 V, 105 C: the first read after CE has been low for microseconds, with CE and A
+       at the published setup. Every segment has leaked to 0 V, its select rises after the
+       precharge release, and the segment charges from the floating bitline during the read
+       (SM1 -19 mV in the power-up runs at fast).
+     - Wrong data at the published timing
+     - Every segment is charged through its switch while the columns precharge (all selects
+       high while PCH is high), so no read in a run of reads meets a leaked segment. After CE
+       rises, the timing block holds the release until a replica segment, twice the heaviest
+       and behind a replica select line loaded like the farthest one, has charged past a trip
+       near the NMOS threshold (READY).
+     - ``first_read`` bench (row ``first_read_margin`` at fast and tt); the X benches, whose
+       victim segment starts at 0 V
+   * - R21
+     - Access and pin timing came from the 47-cell synthesis netlist of the sequencer with no
+       wire, while the routed block has port buffers, a clock tree and hold-delay cells.
+     - Access and pin timing optimistic
+     - The access path leaves the sequencer: the timing block gates the clock and drives PRE_N,
+       WLP and SAE itself. The slice simulates the routed sequencer, with each routed net's
+       capacitance from the flow's extraction (note: Sequencer). HOLD is bounded in the flow's
+       constraints.
+     - ``readback`` and X access on the routed sequencer; ``make characterise``
+   * - R22
+     - The model's SM1 base and SM0 window were fitted to slice runs of the X6 plan and compared
+       with the slice at X6, so the agreement tested only about 9 mV of coupling and refill.
+     - Model weaker than reported
+     - Fit from block runs only, compare on the model's worst X image and on the compiler's worst
+       column of the default image (note: Real-number model).
+     - ``model`` bench (``error_mv``)
+   * - R23
+     - Slow, 1.08 V: access 3.936 ns against 4.0 and read power 1.186 mW against 1.2, each inside
+       its own accounting error, because the read was serial (clock gate, PRE_N far end, pulse,
+       wordline, window, replica fall, DONE, sequencer gate, SAE, output latch).
+     - No margin on two rows
+     - The faster read: static segment decode, the pulse launched from the gated clock beside the
+       precharge release, SAE from a replica bitline through a local driver, the output latch's
+       pulses on DOUT, VOFF re-centred, and read power scaled from what the macro repeats
+       (note: Faster read).
+     - ``readback`` access at slow (rows ``access_time`` and ``access_stretch``); ``column``
+       read power with PA, PB, the selects and DOUT moving on every read

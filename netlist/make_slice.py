@@ -20,7 +20,7 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Device widths of the leaf cells that the slice repeats as merged gate loads (um)
 CELL_WIDTH = 0.3
 SWITCH_WIDTH = 0.6
-PRECHARGE_WIDTH = 0.5
+PRECHARGE_WIDTH = 1.0
 MUX_NMOS_WIDTH = 0.6
 MUX_PMOS_WIDTH = 0.6
 # One cell gate at 0 V, the level of an unselected wordline: 123 gates gave 33.8, 35.0 and 36.0 fF at
@@ -58,7 +58,7 @@ HOLD_LENGTH = 50
 # loaded like the heaviest selected column (GBL, mux and sense input), so the line trips after the
 # heaviest real 0-read has swung REPLICA_CELLS times less than the trip's own swing of about VDD/2
 REPLICA_CELLS = 2
-REPLICA_LINE_FF = 52
+REPLICA_LINE_FF = 46
 # Replica segment behind a replica segment select: the select line carries the farthest real select's
 # wire and gates, and the segment twice the cells and wire of the heaviest real one, so a real segment
 # has charged well past the detector's trip, near the NMOS threshold, when the replica reaches it
@@ -295,7 +295,13 @@ def replica_segment_lines():
              "xprgbl rgbl pre_n VDD_ROW precharge",
              f"xwrgbl rgbl VSS cparasitic c={REPLICA_LINE_FF}f",
              f"xwrseg rseg VSS cparasitic c={REPLICA_SEGMENT_FF}f"]
-    return lines + [f"xrsegcell{cell} VSS rseg VSS rom_cell0" for cell in range(REPLICA_SEGMENT_CELLS)]
+    # the replica's 0 cells, off, as one kit device of their count: a cell's drain and its share of a source
+    _, body = read_cell(CELLS / "rom_cell0.sp", "rom_cell0")
+    plain = [word for word in body[0] if "=" not in word] if len(body) == 1 else []
+    cell = (plain[-1], parameters(body[0])) if plain else None
+    if cell is None or cell[0] != "sg13_lv_nmos":
+        raise CellError("rom_cell0 is not one kit NMOS, so the replica segment's cells cannot be merged")
+    return lines + [device_line("rsegcells", "rseg", "VSS", "VSS", "VSS", cell, copies=REPLICA_SEGMENT_CELLS)]
 
 
 def predecoder_lines(strip=len(STRIP)):

@@ -138,3 +138,27 @@ def test_floating_victim_only_when_segmented(tmp_path):
     assert stimulus.floating_victim(continuous, {"victim_segment": 2}) == []
     with pytest.raises(stimulus.PlanError):
         stimulus.floating_victim(write(tmp_path, header + "122,segmented\n", "none.csv"), {"victim_segment": 2})
+
+
+def test_low_supply_period_follows_the_deck_supply(tmp_path):
+    plan = write(tmp_path, PLAN)
+    out = tmp_path / "stimulus.inc"
+    assert stimulus.main([str(plan), "--out", str(out), "--period", "5e-9", "--high", "2.5e-9",
+                          "--tail", "3e-9", "--first-edge", "5e-9", "--low-supply-period", "10e-9"]) == 0
+    text = out.read_text()
+    assert ".param cycle={vdd < 1.0 ? 1e-08 : 5e-09}" in text
+    # the first edge is a number, the later ones count cycles of the deck's own period
+    assert ".param edge1=5e-09 edge2={5e-09+1*cycle} edge3={5e-09+2*cycle}" in text
+    # the tail stretches with the cycle: 3 ns of a 5 ns cycle is 0.6 of it
+    assert ".param stimulus_end={5e-09+2.6*cycle}" in text
+    # read 2 is checked 0.1 ns before edge 3, and its access counts from its own edge
+    assert "dout2 find v(DOUT) at={4.9e-09+2*cycle}" in text
+    assert "access2 param='cross2 - (5.025e-09+1*cycle)'" in text
+    clock = next(line for line in text.splitlines() if line.startswith("vclk"))
+    assert "{7.5e-09+1*cycle} {vdd} {7.55e-09+1*cycle} 0" in clock
+
+
+def test_low_supply_period_shorter_than_the_period_fails(tmp_path):
+    plan = write(tmp_path, PLAN)
+    assert stimulus.main([str(plan), "--out", str(tmp_path / "out.inc"), "--period", "5e-9",
+                          "--high", "2.5e-9", "--tail", "3e-9", "--low-supply-period", "4e-9"]) == 2

@@ -6,14 +6,17 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ```
  CLK CE RST_N A[9:0]
-        |
-   sequencer (latches, clock gate) --PRE_N--> precharge (128) --far end = START--> pulse_gen
-        | RA, SEL_EN                                                               | WLP      ^ RWL
-   row_predecoder --PA/PB/PCW--> wl_driver x128 --WL--> array 128 x 128            |          |
-        |          \--RPCW-----> replica wl_driver --RWL (128 gate loads)----------+----------+
-        +--SS[7:0]--> seg_switch / strap --> GBL x128 --col_mux 8:1--> sense_amp x16 --> out_latch --> DOUT[15:0]
-                                                                          ^ VREF    ^ SAE: DONE until TAKEN   | TAKEN
-                                                                                                     (to sequencer)
+   |     |
+   |   sequencer (input latches, read and sense latches, column select)
+   |     | SEL_EN, HOLD                    | RA               | YSEL
+   v     v                                 v                  |
+ pulse_gen (timing block) --PRE_N--> precharge (128)          |
+   |  |  \--PCH, WLP--> row_predecoder --PA/PB/PCW--> wl_driver x128 --WL--> array 128 x 128
+   |  |                       |  \--RPCW--> replica wl_driver --RWL--> replica cells --RBL--+
+   |  |                       +--SS[7:0]--> seg_switch / strap --> GBL x128 --col_mux 8:1--+--> sense_amp x16 --> out_latch --> DOUT[15:0]
+   |  +--<-- RBL (ends WLP)                                                                 ^ VREF    ^ SAE            | TAKEN
+   +--SAE (local driver) -------------------------------------------------------------------------------+                |
+   +--<-- TAKEN (cuts HOLD and SAE) <-------------------------------------------------------------------------------------+
 ```
 
 ## Results
