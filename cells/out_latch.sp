@@ -16,9 +16,9 @@ xclear_p clear RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 xq_reset q reset VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ first stage of the 1-to-0 path
 xq_hold q qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as xq_reset
 xq_clear q clear VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as xq_reset
-xq_up1 q_mid1 reset VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ q rises after qb, off the DOUT path
-xq_up2 q_mid2 qb q_mid1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xq_up1
-xq_up3 q clear q_mid2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xq_up1
+xq_up1 q_mid1 reset VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ q rises after qb; its rise completes TAKEN on a 1-read, which starts the precharge
+xq_up2 q_mid2 qb q_mid1 VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as xq_up1
+xq_up3 q clear q_mid2 VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as xq_up1
 
 * qb = nor(set, q)
 xqb_set qb set VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ first stage of the 0-to-1 path
