@@ -1,5 +1,5 @@
 * Timing block: clock gate, precharge release, wordline pulse and sense enable from the replica bitline
-.subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG RBL PRE_N PCH WLP SAE VDD VSS
+.subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG RBL RPL PRE_N PCH WLP SAE VDD VSS
 
 * replica segment: it floats while the enable is low and leaks like every segment, through twice the
 * cells of the heaviest, so after a long standby it has fallen below the trip before any real segment
@@ -68,13 +68,15 @@ xmn27 n26 cut_b VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.64p pd=6.4u as=0.6
 xmp11 SAE sae_x VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.7p pd=13.4u as=2.38p ps=17.84u $ the strobe edge
 xmn11 SAE sae_x VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.02p pd=8.04u as=1.36p ps=10.72u $ SAE's fall resets the amplifiers, which ends the read for the next cycle
 
-* wordline pulse: from the release until the replica bitline falls through the NAND's trip
-* RBL drives the NAND itself, one gate ahead of SAE, so the far wordline falls about when SAE rises
-* and the bitlines stop swinging once the amplifiers have their inputs.
+* wordline pulse: from the release until the pulse replica line falls through the NAND's trip
+* The pulse replica has twice the replica bitline's cells, so the far wordline falls a few hundred
+* picoseconds before SAE: the bitlines stop, SA_IN catches up with its GBL through the mux, and no
+* column swings further than the amplifiers need.
+xmp28 RPL PRE_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ as the replica bitline's
 xmp12 wlp_b release VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND2 pull-up
-xmp13 wlp_b RBL VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ the pulse end, as strong as the stack
+xmp13 wlp_b RPL VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ the pulse end, as strong as the stack
 xmn12 wlp_b release n12 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ release on top, its edge launches the pulse
-xmn13 n12 RBL VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ on until the replica has swung
+xmn13 n12 RPL VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ on until the pulse replica has swung
 xmp14 WLP wlp_b VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=4 ad=1.36p pd=10.72u as=1.7p ps=13.4u $ nine NAND2 inputs and the wire, about 45 fF
 xmn14 WLP wlp_b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ ends the window
 .ends pulse_gen

@@ -59,6 +59,8 @@ HOLD_LENGTH = 50
 # heaviest real 0-read has swung REPLICA_CELLS times less than the trip's own swing of about VDD/2
 REPLICA_CELLS = 2
 REPLICA_LINE_FF = 46
+# The pulse replica ends WLP: the same line with twice the cells, so the wordline falls before SAE
+PULSE_REPLICA_CELLS = 4
 # Replica segment behind a replica segment select: the select line carries the farthest real select's
 # wire and gates, and the segment twice the cells and wire of the heaviest real one, so a real segment
 # has charged well past the detector's trip, near the NMOS threshold, when the replica reaches it
@@ -269,7 +271,12 @@ def replica_lines():
         *[line for cell in range(REPLICA_CELLS) for line in (
             f"xrcell{cell} rwlf rlbl{cell} VSS rom_cell0",
             f"xrswitch{cell} rbl rlbl{cell} rlbli{cell} VDD_ROW VSS VSS seg_switch")],
-        "xpulse clk_local sel_en hold taken rseg rbl pre_n pch wlp sae VDD_ROW VSS pulse_gen",
+        "* pulse replica line, the same on twice the cells",
+        f"xwrpl rpl VSS cparasitic c={REPLICA_LINE_FF}f",
+        *[line for cell in range(PULSE_REPLICA_CELLS) for line in (
+            f"xpcell{cell} rwlf plbl{cell} VSS rom_cell0",
+            f"xpswitch{cell} rpl plbl{cell} plbli{cell} VDD_ROW VSS VSS seg_switch")],
+        "xpulse clk_local sel_en hold taken rseg rbl rpl pre_n pch wlp sae VDD_ROW VSS pulse_gen",
         "* clock into the timing block, WLP to the predecoder and SAE to the amplifiers, Metal2",
         f"rclk CLK clk_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
         wire("clk", "clk_local", CLOCK_LENGTH, "route"),
