@@ -37,6 +37,9 @@ build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.
 	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4
 build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --standby
+# The first read after standby, at the datasheet's CE and A setups for the run's corner
+build/cases/xcase6/first_read.inc: build/cases/xcase6/plan.inc benches/first_read_stimulus.py benches/stimulus.py doc/datasheet/timing.csv timing/characterise.toml
+	$(PYTHON) benches/first_read_stimulus.py $< --timing doc/datasheet/timing.csv --corners timing/characterise.toml --out $@
 # The dummy-heavy X7 image's own reads at 100 MHz, then standby
 build/cases/xcase7/standby.inc: build/cases/xcase7/plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --standby
@@ -52,7 +55,7 @@ build/slice/rom_periphery.sp: netlist/make_slice.py benches/stimulus.py cells/wl
 
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
 	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
-	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc
+	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc build/cases/xcase6/first_read.inc
 
 # Drawn strips, one leaf cell an image, tiled by Magic from the via map
 # Magic exits 0 after a script error, so the rule checks that the cell was written.
@@ -146,7 +149,8 @@ crossings-doc:
 	$(PYTHON) crossings/table.py $(CROSSINGS_DIR) --config $(CROSSINGS_CONFIG) --findings crossings/findings.rst --out doc/crossings.rst
 
 # Pin timing for the datasheet, outside CI: setup and hold on the sequencer with the lines it drives,
-# the shortest clock phases and the power-up wait on the slice, tabulated in doc/datasheet/timing.csv
+# the CE lead for a full-speed first read after standby, the shortest clock phases and cycle and the
+# power-up wait on the slice, tabulated in doc/datasheet/timing.csv
 CHARACTERISE_CONFIG := timing/characterise.toml
 CHARACTERISE_DIR ?= build/signoff/characterise
 CHARACTERISE_CORNERS ?= slow fast tt
@@ -159,7 +163,7 @@ build/timing/sequencer_loaded.sp: timing/sequencer_loads.py netlist/make_slice.p
 	$(PYTHON) timing/sequencer_loads.py $@
 
 characterise: build build/timing/sequencer_loaded.sp
-	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) timing_setup timing_cycle powerup --corner $(subst $(space),$(comma),$(CHARACTERISE_CORNERS)) \
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) timing_setup timing_first timing_cycle powerup --corner $(subst $(space),$(comma),$(CHARACTERISE_CORNERS)) \
 		-j $(CHARACTERISE_JOBS) --out $(CHARACTERISE_DIR)
 	$(PYTHON) timing/table.py $(CHARACTERISE_DIR) --corners $(CHARACTERISE_CORNERS) --csv doc/datasheet/timing.csv
 

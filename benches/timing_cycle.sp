@@ -46,19 +46,23 @@ ra9_src a9_src A9 100
 .ic v(xslice.xstrip.xarray.lbl3_2)=0
 
 .save v(CLK) v(DOUT) v(VDD_LOGIC) v(xslice.sae) v(xslice.sa_in) v(xslice.sa_inn) v(xslice.start)
++ v(xslice.rbl) v(xslice.gbl1) v(xslice.gbl3) v(xslice.xstrip.xarray.lbl1_0)
 
 .control
 * A run passes when all three reads are right at the next rising edge (read 3 at the end of the
-* run), each read strobes SAE before the next edge, and min(SM0, SM1) is at least 60 mV, taken
-* as in the X benches where SAE crosses 10% of VDD. A lost read shows as a missing strobe.
-* Search 1 bisects the clock high phase on a 7 ns cycle, from 0.1 to 1.7 ns in four steps
-* (0.1 ns). Search 2 bisects the low phase after a 6 ns high phase, which the read ends inside
-* of at slow, from 0.2 to 3.4 ns in five steps (0.1 ns). The pass end of each search runs first,
-* as a case with a known answer. A last run checks the cycle that the two figures imply.
+* run), each read strobes SAE before the next edge, min(SM0, SM1) is at least 60 mV, taken as in
+* the X benches where SAE crosses 10% of VDD, and the precharge has restored what the last read
+* swung before the next edge: the replica bitline and the read column's GBL to within 10% of VDD,
+* and the read row's segment to within 10% of VDD of its level before the first edge. A lost read
+* shows as a missing strobe. Search 1 bisects the clock high phase on a 7 ns cycle, from 0.1 to
+* 1.7 ns in four steps (0.1 ns). Search 2 bisects the low phase after a 6 ns high phase, which
+* every read ends inside of, from 0.2 to 3.4 ns in five steps (0.1 ns). Search 3 bisects the
+* cycle with the shortest high phase, from 0.6 to 7 ns in six steps (0.1 ns), so the cycle that it
+* publishes is one that passed. The pass end of each search runs first, as a case with a known
+* answer.
 * A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.
 set bracket_errors = 0
 set release_passed = 0
-set fall_passed = 0
 
 foreach search 1 2 3
   if $search = 1
@@ -72,11 +76,13 @@ foreach search 1 2 3
     set steps = 5
   end
   if $search = 3
-    set steps = 0
+    set lo = 0.6e-9
+    set hi = 7e-9
+    set steps = 6
   end
   set step = -1
   while $step < $steps
-    * step -1 runs the pass end, or the cycle check
+    * step -1 runs the pass end
     let x = ($lo + $hi)/2
     if $step < 0
       let x = $hi
@@ -92,7 +98,7 @@ foreach search 1 2 3
     end
     if $search = 3
       let h = $high_min
-      let l = $cycle_min - $high_min
+      let l = $x - $high_min
     end
     set h = "$&h"
     set l = "$&l"
@@ -111,7 +117,9 @@ foreach search 1 2 3
     let dmax0 = -1
     let d2 = 0
     let release = 0
-    let fall_to_release = 0
+    let restore = 0
+    let mb = time eq vecmin(time + 1*(time lt 2e-9))
+    let segment_one = vecmax(v(xslice.xstrip.xarray.lbl1_0)*mb)
     foreach k 1 2 3
       let edge = 2e-9 + ($k - 1)*($h + $l)
       let next = edge + $h + $l
@@ -149,7 +157,7 @@ foreach search 1 2 3
         end
       end
 
-      * precharge release (START falling once the read has lifted it), reads 1 and 2, since the
+      * precharge start (START falling once the read has lifted it), reads 1 and 2, since the
       * run may end before read 3's
       if $k < 3
         let lift = vecmin(time + 1*(1 - (time ge edge)*(v(xslice.start) gt vd/2)))
@@ -157,9 +165,25 @@ foreach search 1 2 3
         if tr - edge gt release
           let release = tr - edge
         end
-        let fall = edge + $h + 25e-12
-        if tr - fall gt fall_to_release
-          let fall_to_release = tr - fall
+      end
+
+      * restore before the next edge: read 1 swung GBL1 and segment 0 of its column, read 2 (a
+      * 1-read) the replica bitline; restore keeps the largest shortfall below target
+      if $k < 3
+        let gbl = v(xslice.gbl1)*($k eq 1) + v(xslice.gbl3)*($k eq 2)
+        let shortfall = vd - vecmax((v(xslice.rbl) + 2)*mo) + 2
+        let s = vd - vecmax((gbl + 2)*mo) + 2
+        if s gt shortfall
+          let shortfall = s
+        end
+        if $k = 1
+          let s = segment_one - vecmax((v(xslice.xstrip.xarray.lbl1_0) + 2)*mo) + 2
+          if s gt shortfall
+            let shortfall = s
+          end
+        end
+        if shortfall gt restore
+          let restore = shortfall
         end
       end
     end
@@ -169,15 +193,14 @@ foreach search 1 2 3
     if sm1 lt sm0
       let margin = sm1
     end
-    let pass = (errors eq 0)*(lost eq 0)*(margin ge 60)
-    echo "timing_cycle run: search $search high $h low $l errors $&errors lost $&lost sm0 $&sm0 sm1 $&sm1 release $&release fall_to_release $&fall_to_release pass $&pass"
+    let restore_mv = 1000*restore
+    let pass = (errors eq 0)*(lost eq 0)*(margin ge 60)*(restore lt 0.1*vd)
+    echo "timing_cycle run: search $search high $h low $l errors $&errors lost $&lost sm0 $&sm0 sm1 $&sm1 release $&release restore_mv $&restore_mv pass $&pass"
 
     if $step < 0
-      if $search < 3
-        if pass = 0
-          let b = $bracket_errors + 1
-          set bracket_errors = "$&b"
-        end
+      if pass = 0
+        let b = $bracket_errors + 1
+        set bracket_errors = "$&b"
       end
     end
     if $step ge 0
@@ -191,14 +214,12 @@ foreach search 1 2 3
       if $search = 1
         set release_passed = "$&release"
       end
-      if $search = 2
-        set fall_passed = "$&fall_to_release"
+      * the published cycle is the last that passed, so its run gives the check's figures
+      if $search = 3
+        set cycle_margin = "$&margin"
+        set cycle_errors = "$&errors"
+        set cycle_lost = "$&lost"
       end
-    end
-    if $search = 3
-      set cycle_margin = "$&margin"
-      set cycle_errors = "$&errors"
-      set cycle_lost = "$&lost"
     end
     let s = $step + 1
     set step = "$&s"
@@ -208,13 +229,11 @@ foreach search 1 2 3
   if $search = 1
     set high_min = $hi
   end
-  * the implied cycle: the read's release after a short high phase, then the low phase that the
-  * precharge needs after its release, rounded up to 0.1 ns
   if $search = 2
     set low_min = $hi
-    let c = $release_passed + $low_min - $fall_passed
-    let c = 1e-10*ceil(c/1e-10 - 1e-3)
-    set cycle_min = "$&c"
+  end
+  if $search = 3
+    set cycle_min = $hi
   end
 end
 

@@ -36,19 +36,21 @@ ra6 A6 0 100
 ra7 A7 0 100
 ra8 A8 0 100
 
-* DONE and TAKEN stay low, so a read that starts stays in flight and the input latches stay shut
-rdone done 0 100
+* TAKEN stays low, so a read that starts stays in flight and the input latches stay shut; WLP and
+* PCH, which the timing block drives, stay low, as they are during a read
 rtaken taken 0 100
 rwlp wlp 0 100
+rpch pch 0 100
 
-xdut CLK CE RST_N A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 done taken wlp VDD 0 sequencer_loaded
+xdut CLK CE RST_N A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 taken wlp pch sel_en hold_out VDD 0 sequencer_loaded
 
-.save v(CLK) v(A0) v(A9) v(CE) v(xdut.ysel_d1) v(xdut.ra6) v(xdut.clkg) v(VDD)
+.save v(CLK) v(A0) v(A9) v(CE) v(xdut.ysel_d1) v(xdut.ra6) v(sel_en) v(VDD)
 
 .control
 * A run takes the change when the output is at its new level (within 10% of the rail) from 1.5 ns
 * after CLK to the end of the run, and ignores it when the output stays at its old level from CLK
-* to the end. Where CLKG must stay low, its window starts at CLK, so a runt pulse is neither.
+* to the end. For SEL_EN both windows start at CLK, except that of a rising CE taken, which only
+* delays the read: a SEL_EN that dips or rises late while CLK is high would start a read.
 * Setup is the latest change that is taken, hold the earliest that is ignored, each against CLK at
 * the pins' 50% crossings. Each is bisected in seven steps over 1.28 ns (10 ps) after two runs
 * with a known answer: a change 0.64 ns ahead of CLK must be taken and one 0.64 ns after it must
@@ -58,7 +60,7 @@ xdut CLK CE RST_N A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 done taken wlp VDD 0 sequencer_l
 set settle = 1.5e-9
 set bracket_errors = 0
 
-* inputs 0 to 2 are A0, A9 and CE, seen at YSEL1, RA6 and CLKG; A0 feeds the column decode and
+* inputs 0 to 2 are A0, A9 and CE, seen at YSEL1, RA6 and SEL_EN; A0 feeds the column decode and
 * A9 an input of the 3:8 predecoder, the most heavily loaded kind
 foreach signal 0 1 2
   foreach rising 1 0
@@ -114,14 +116,14 @@ foreach signal 0 1 2
         let last = length(time) - 1
         let vd = v(VDD)[last]
         let new = $rising
-        let y = (v(xdut.ysel_d1)*m0 + v(xdut.ra6)*m9 + v(xdut.clkg)*mce) / vd
+        let y = (v(xdut.ysel_d1)*m0 + v(xdut.ra6)*m9 + v(sel_en)*mce) / vd
         let t_clk = vecmin(time + 1*(v(CLK) lt vd/2))
         let pin = v(A0)*m0 + v(A9)*m9 + v(CE)*mce
         let moved = (pin gt vd/2)*new + (pin lt vd/2)*(1 - new)
         let t_pin = vecmin(time + 1*(1 - moved*(time gt 1e-9)))
         let skew = t_pin - t_clk
 
-        * taken: at the new level from CLK + settle, or from CLK for CLKG held low
+        * taken: at the new level from CLK + settle, or from CLK for SEL_EN that must fall
         let start = t_clk + $settle
         if mce
           let start = t_clk + $settle*new
@@ -131,11 +133,8 @@ foreach signal 0 1 2
         let high_end = vecmax(y*inside)
         let taken = (low_end gt 0.9)*new + (high_end lt 0.1)*(1 - new)
 
-        * ignored: at the old level from CLK, or from CLK + settle for CLKG that must rise
+        * ignored: at the old level from CLK
         let start = t_clk
-        if mce
-          let start = t_clk + $settle*(1 - new)
-        end
         let inside = time ge start
         let low_end = vecmin(y + 10*(1 - inside))
         let high_end = vecmax(y*inside)

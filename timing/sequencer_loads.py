@@ -7,11 +7,26 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "netlist"))
 import make_slice  # noqa: E402
 
-PORTS = ("CLK CE RST_N " + " ".join(f"A{i}" for i in range(10)) + " done taken wlp VDD VSS")
+# WLP and PCH come from the timing block, which is outside; SEL_EN and HOLD go to it
+PORTS = ("CLK CE RST_N " + " ".join(f"A{i}" for i in range(10)) + " taken wlp pch sel_en hold VDD VSS")
+TIMING_BLOCK_LOADS = "* precharge line"
+
+
+class LoadError(Exception):
+    pass
+
+
+def sequencer_lines():
+    """The slice's sequencer and its line drivers, without the precharge line that the timing block drives."""
+    lines = make_slice.control_lines()
+    cut = [index for index, line in enumerate(lines) if line.startswith(TIMING_BLOCK_LOADS)]
+    if len(cut) != 1:
+        raise LoadError(f"make_slice.control_lines has {len(cut)} lines starting {TIMING_BLOCK_LOADS!r}, not one")
+    return lines[:cut[0]]
 
 
 def netlist():
-    body = make_slice.control_lines() + make_slice.predecoder_lines()
+    body = sequencer_lines() + make_slice.predecoder_lines()
     # One supply feeds every part here; the slice's separate supplies only split its power figures.
     text = "\n".join(body)
     for supply in ("VDD_LOGIC", "VDD_ROW", "VDD_STRIP", "VDD_BIT"):
@@ -24,8 +39,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=pathlib.Path)
     args = parser.parse_args(argv)
+    try:
+        text = netlist()
+    except LoadError as error:
+        print(f"sequencer_loads: {error}", file=sys.stderr)
+        return 2
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(netlist())
+    args.out.write_text(text)
     return 0
 
 

@@ -1,0 +1,144 @@
+Arisegrom CE setup for a first read after standby that is as fast as an ordinary read
+.include build/cases/xcase6/strip.inc
+.include benches/slice_bench.inc
+.include benches/solver.inc
+
+* A 0-read (address 65, row 8), then 3 us with the clock stopped low and CE low (standby=1) or
+* high (standby=0), then the X6 victim's 1-read (address 323, row 40) with A 1 ns ahead of the
+* edge and CE rising lead ahead of it (source starts, 50 ps edges)
+.param lead=1.6n standby=1
+.param e1=5n high=2.9n e2=3.011u tramp=200p tail=5n stimulus_end={e2 + tail}
+
+vclk clk_src 0 pwl(0 0 {e1} 0 {e1 + 50p} {vdd} {e1 + high} {vdd} {e1 + high + 50p} 0
++ {e2} 0 {e2 + 50p} {vdd} {e2 + high} {vdd} {e2 + high + 50p} 0)
+vce ce_src 0 pwl(0 0 {tramp} {vdd} 11n {vdd} 11.05n {vdd*(1 - standby)} {e2 - lead} {vdd*(1 - standby)}
++ {e2 - lead + 50p} {vdd})
+vrst rst_src 0 pwl(0 0 600p 0 650p {vdd})
+
+va0 a0_src 0 pwl(0 0 {tramp} {vdd})
+va1 a1_src 0 pwl(0 0 {e2 - 1n} 0 {e2 - 1n + 50p} {vdd})
+va2 a2_src 0 pwl(0 0)
+va3 a3_src 0 pwl(0 0)
+va4 a4_src 0 pwl(0 0)
+va5 a5_src 0 pwl(0 0)
+va6 a6_src 0 pwl(0 0 {tramp} {vdd})
+va7 a7_src 0 pwl(0 0)
+va8 a8_src 0 pwl(0 0 {e2 - 1n} 0 {e2 - 1n + 50p} {vdd})
+va9 a9_src 0 pwl(0 0)
+
+* source impedance
+rclk_src clk_src CLK 100
+rce_src ce_src CE 100
+rrst_src rst_src RST_N 100
+ra0_src a0_src A0 100
+ra1_src a1_src A1 100
+ra2_src a2_src A2 100
+ra3_src a3_src A3 100
+ra4_src a4_src A4 100
+ra5_src a5_src A5 100
+ra6_src a6_src A6 100
+ra7_src a7_src A7 100
+ra8_src a8_src A8 100
+ra9_src a9_src A9 100
+
+.save v(DOUT) v(VDD_LOGIC) v(xslice.sae) v(xslice.sa_in) v(xslice.sa_inn)
+
+.control
+* The first run keeps CE high through the 3 us and gives the ordinary read's access, clock edge
+* to DOUT at 50%. A run with CE low through the 3 us passes when the 1-read is right at the end,
+* SAE strobes after the edge, SM1 is at least 60 mV (taken as in the X benches, where SAE
+* crosses 10% of VDD) and its access is at most 10 ps longer than the ordinary one. The lead of
+* CE is bisected from 0 to 1.6 ns in four steps (0.1 ns), after a first run at 1.6 ns, the pass
+* end, as a case with a known answer. Gear, with steps of at most 20 ns, carries the standby.
+* A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.
+option method=gear
+set bracket_errors = 0
+set ordinary = 0
+set lo = 0
+set hi = 1.6e-9
+set first_access = 0
+set step = -2
+while $step < 4
+  let x = ($lo + $hi)/2
+  if $step < 0
+    let x = $hi
+  end
+  set x = "$&x"
+  let s = $step lt -1
+  alterparam standby = $&s
+  alterparam lead = $x
+  reset
+  tran 0.2n 3.016u 0 20n
+
+  let last = length(time) - 1
+  let vd = v(VDD_LOGIC)[last]
+  let thr = 0.1*vd
+  let edge = 3.011e-6
+
+  * SAE's first 10% crossing after the edge, interpolated between the samples around it
+  let crossed = (time ge edge)*(v(xslice.sae) ge thr)
+  let ti = vecmin(time + 1*(1 - crossed))
+  let lost = ti gt time[last]
+  if lost
+    let ti = time[last]
+  end
+  let mi = time eq ti
+  let tp = vecmax(time*(time lt ti))
+  let mp = time eq tp
+  let si = vecmax(v(xslice.sae)*mi)
+  let sp = vecmax(v(xslice.sae)*mp)
+  let f = (thr - sp)/(si - sp + 1e-12)
+  let di = vecmax((v(xslice.sa_in) - v(xslice.sa_inn) + 2)*mi) - 2
+  let dp = vecmax((v(xslice.sa_in) - v(xslice.sa_inn) + 2)*mp) - 2
+  let margin = 1000*(dp + f*(di - dp))
+
+  * DOUT's rise through VDD/2 after the edge, interpolated, against the clock's 50% point
+  let up = (time ge edge)*(v(DOUT) ge vd/2)
+  let tu = vecmin(time + 1*(1 - up))
+  let mu = time eq tu
+  let tq = vecmax(time*(time lt tu))
+  let mq = time eq tq
+  let du = vecmax(v(DOUT)*mu)
+  let dq = vecmax(v(DOUT)*mq)
+  let access = tq + (vd/2 - dq)/(du - dq + 1e-12)*(tu - tq) - edge - 25e-12
+  let level = v(DOUT)[last]
+  let errors = (level lt vd/2) + (tu gt time[last])
+
+  if $step < -1
+    set ordinary = "$&access"
+    let pass = (errors eq 0)*(lost eq 0)*(margin ge 60)
+  else
+    let pass = (errors eq 0)*(lost eq 0)*(margin ge 60)*(access le $ordinary + 10e-12)
+  end
+  echo "timing_first run: standby $&s lead $x errors $&errors lost $&lost sm1 $&margin access $&access pass $&pass"
+
+  if $step < 0
+    if pass = 0
+      let b = $bracket_errors + 1
+      set bracket_errors = "$&b"
+    end
+    if $step = -1
+      set first_access = "$&access"
+    end
+  else
+    if pass = 1
+      set hi = $x
+      set first_access = "$&access"
+    else
+      set lo = $x
+    end
+  end
+  let n = $step + 1
+  set step = "$&n"
+  destroy all
+end
+
+let setup_ps = 1e12*$hi
+let ordinary_ns = 1e9*$ordinary
+let first_ns = 1e9*$first_access
+echo "setup_ce_first_ps = $&setup_ps"
+echo "access_ordinary_ns = $&ordinary_ns"
+echo "access_first_ns = $&first_ns"
+echo "bracket_errors = $bracket_errors"
+.endc
+.end
