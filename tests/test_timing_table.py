@@ -15,6 +15,7 @@ SETUP = {
     "hold_a0_rise_ps": 200, "hold_a0_fall_ps": 260, "hold_a9_rise_ps": 230, "hold_a9_fall_ps": 210,
     "setup_ce_rise_ps": -80, "setup_ce_fall_ps": -40, "hold_ce_rise_ps": 90, "hold_ce_fall_ps": 60,
 }
+FIRST = {"setup_ce_first_ps": 400, "access_ordinary_ns": 1.234, "access_first_ns": 1.24}
 CYCLE = {
     "high_min_ns": 0.3, "low_min_ns": 1.4, "release_ns": 5.55, "cycle_min_ns": 6.7,
     "cycle_check_errors": 0, "cycle_check_lost": 0, "cycle_check_margin_mv": 151.25,
@@ -34,6 +35,7 @@ def write_log(out, bench, corner, figures, extra=""):
 def out(tmp_path):
     for corner in ("slow", "fast"):
         write_log(tmp_path, "timing_setup", corner, {**SETUP, "bracket_errors": 0})
+        write_log(tmp_path, "timing_first", corner, {**FIRST, "bracket_errors": 0})
         write_log(tmp_path, "timing_cycle", corner, {**CYCLE, "bracket_errors": 0})
         write_log(tmp_path, "powerup", corner, {**POWERUP, "bracket_errors": 0})
     return tmp_path
@@ -59,7 +61,10 @@ def test_known_run_gives_its_rows(out):
     assert slow["setup_a"][4] == "timing_setup: signoff sim timing/characterise.toml timing_setup --corner slow"
     assert slow["setup_a"][5] == "schematic"
     assert slow["low_min"][5] == "extracted strip in a schematic slice"
-    assert len(slow) == 4 + 12 + 7 + 3
+    assert slow["setup_ce_first"][2:4] == ["400", "ps"]
+    assert slow["access_first"][2:4] == ["1.24", "ns"]
+    assert slow["setup_ce_first"][5] == "extracted strip in a schematic slice"
+    assert len(slow) == 4 + 12 + 3 + 7 + 3
     assert slow["powerup_wait_one"][2] == "0.4"
 
 

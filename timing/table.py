@@ -15,12 +15,14 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 # The netlist of each bench, and the figures it prints
 BENCHES = {
     "timing_setup": SEQUENCER,
+    "timing_first": SLICE,
     "timing_cycle": SLICE,
     "powerup": SLICE,
 }
 PRINTED = {
     "timing_setup": [f"{check}_{pin}_{edge}_ps" for check in ("setup", "hold") for pin in ("a0", "a9", "ce")
                      for edge in ("rise", "fall")],
+    "timing_first": ["setup_ce_first_ps", "access_ordinary_ns", "access_first_ns"],
     "timing_cycle": ["high_min_ns", "low_min_ns", "release_ns", "cycle_min_ns", "cycle_check_errors",
                      "cycle_check_lost", "cycle_check_margin_mv"],
     "powerup": ["powerup_wait_one_ns", "powerup_wait_zero_ns"],
