@@ -64,7 +64,7 @@ while $step < 4
     let x = $hi
   end
   set x = "$&x"
-  let s = $step lt -1
+  let s = $step ge -1
   alterparam standby = $&s
   alterparam lead = $x
   reset
