@@ -6,7 +6,7 @@ Arisegrom CE setup for a first read after standby that is as fast as an ordinary
 * A 0-read (address 65, row 8), then 3 us with the clock stopped low and CE low (standby=1) or
 * high (standby=0), then the X6 victim's 1-read (address 323, row 40) with A 1 ns ahead of the
 * edge and CE rising lead ahead of it (source starts, 50 ps edges)
-.param lead=1.6n standby=1
+.param lead=6.4n standby=1
 .param e1=5n high=2.9n e2=3.011u tramp=200p tail=5n stimulus_end={e2 + tail}
 
 vclk clk_src 0 pwl(0 0 {e1} 0 {e1 + 50p} {vdd} {e1 + high} {vdd} {e1 + high + 50p} 0
@@ -48,17 +48,17 @@ ra9_src a9_src A9 100
 * to DOUT at 50%. A run with CE low through the 3 us passes when the 1-read is right at the end,
 * SAE strobes after the edge, SM1 is at least 60 mV (taken as in the X benches, where SAE
 * crosses 10% of VDD) and its access is at most 10 ps longer than the ordinary one. The lead of
-* CE is bisected from 0 to 1.6 ns in four steps (0.1 ns), after a first run at 1.6 ns, the pass
+* CE is bisected from 0 to 6.4 ns in six steps (0.1 ns), after a first run at 6.4 ns, the pass
 * end, as a case with a known answer. Gear, with steps of at most 20 ns, carries the standby.
 * A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.
 option method=gear
 set bracket_errors = 0
 set ordinary = 0
 set lo = 0
-set hi = 1.6e-9
+set hi = 6.4e-9
 set first_access = 0
 set step = -2
-while $step < 4
+while $step < 6
   let x = ($lo + $hi)/2
   if $step < 0
     let x = $hi
