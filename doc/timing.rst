@@ -119,24 +119,25 @@ time of the specification is measured with the address 1 ns ahead of CLK, and a 
 reaches the predecoder later.
 
 The CE figures mean different things. ``setup_ce`` is the latest CE change that the enable latch
-takes, and it is set by a falling CE: CE must be low 440 ps before CLK at slow for SEL_EN to be
-low at the edge, since the change has to pass the open latch and the SEL_EN buffer first. A rising
-CE is taken up to 180 ps after CLK, but a late rise only delays the read, because the timing
-block holds the release until READY. ``setup_ce_first`` is the lead that a rising CE needs after
-standby for the first read to be as fast as an ordinary read. With less lead the first read still
-starts, but later, and at fast it can read wrong (First read after standby). At fast a lead of
-1.1 ns kept 80.1 mV of SM1 but was 12 ps slower than the ordinary read (1.006 ns), and 0.8 ns read
-the victim's 1 as 0. At slow the first read was 145 ps slower with 3.2 ns of lead, because READY
-comes about 2.7 ns after SEL_EN there (First read after standby).
+takes, and it is set by a falling CE: CE must be low 440 ps before CLK at slow for SEL_EN to be low
+at the edge, since the change has to pass the open latch and the SEL_EN buffer first. A rising CE
+is taken up to 180 ps after CLK, and a late rise only delays the read, because CLK is still high
+when SEL_EN rises. ``setup_ce_first`` is the lead that a rising CE needs after standby for the
+first read to be as fast as an ordinary read. With less lead the first read still starts, but
+later, and at fast it can read wrong (First read after standby). At fast a lead of 1.1 ns kept 80.1
+mV of SM1 but was 12 ps slower than the ordinary read (1.006 ns), and 0.8 ns read the victim's 1 as
+0. At slow the first read was 145 ps slower with 3.2 ns of lead. READY comes about 2.7 ns after
+SEL_EN there, and until then the release waits for HOLD, which comes later than the gated clock
+(First read after standby).
 
 The shortest high phase tried, 0.2 ns, read every word at every corner. The precharge sets the
 shortest low phase, because it only starts once CLK is low and the read has ended. At the shortest
 low phase that passed at slow (1.6 ns), what the last read had swung was back within 83 mV of its
-target at the next edge, and 1.5 ns read wrong. The shortest cycle is not the read plus that low phase at slow. The read
-ends 4.59 ns after the edge there (START falling), and 6.9 ns lost one of the three reads while
-the lines were restored within 4 mV and the reads that strobed kept 175 mV, so something other
-than the precharge sets the slow cycle. It has not been traced. The search passed 7.0 ns at slow
-(175.6 mV), 2.8 ns at fast (138.5 mV) and 4.0 ns at tt (145.4 mV).
+target at the next edge, and 1.5 ns failed. At slow the shortest cycle is not the read plus that
+low phase. The read ends 4.59 ns after the edge there (START falling), and a 6.9 ns cycle lost one
+of the three reads while the lines were restored within 4 mV and the reads that strobed kept 175
+mV, so something other than the precharge sets the slow cycle. It has not been traced. The search
+passed 7.0 ns at slow (175.6 mV), 2.8 ns at fast (138.5 mV) and 4.0 ns at tt (145.4 mV).
 
 After power-up every segment starts at 0 V, so the first read after power-up meets the case of the
 first read after standby, and it now sets the power-up wait at every corner. A first 1-read
