@@ -30,6 +30,7 @@ TIMING_FIGURES = (
     ("hold_a", "A hold after CLK rising, worst bit and edge"),
     ("setup_ce", "CE setup to CLK rising, worst edge"),
     ("hold_ce", "CE hold after CLK rising, worst edge"),
+    ("setup_ce_first", "CE rising ahead of CLK after standby, for a first read as fast as any other"),
     ("high_min", "Minimum CLK high"),
     ("low_min", "Minimum CLK low"),
     ("cycle_min", "Minimum cycle"),
