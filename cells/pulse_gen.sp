@@ -1,7 +1,7 @@
 * Timing block: clock gate, precharge release, wordline pulse and sense enable from the replica bitline
 .subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG RBL RPL PRE_N PCH WLP SAE VDD VSS
 
-* replica segment: it floats while the enable is low and leaks like every segment, through twice the
+* replica segment: it floats while the enable is low and leaks like every segment, through eight times the
 * cells of the heaviest, so after a long standby it has fallen below the trip before any real segment
 * has leaked that far, and a short gap in CE leaves it charged; READY once it has charged again
 xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip sits just above the NMOS threshold, below where a segment tops out at 0.96 V
@@ -17,15 +17,18 @@ xmn1 clkg_b CLK n1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=
 xmn2 n1 SEL_EN n2 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.4p ps=4.4u $ static during the high phase
 xmn19 n2 ready VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ static except after standby
 
-* release = gated clock, or the sequencer's HOLD until TAKEN comes
+* release = gated clock, or the sequencer's HOLD until TAKEN comes, both held off until READY
 * TAKEN cuts the hold here as well as in the sequencer, which saves the round trip through its gates
-* at the end of every read. HOLD has fallen long before TAKEN falls after the amplifiers reset.
+* at the end of every read. HOLD has fallen long before TAKEN falls after the amplifiers reset. The
+* sequencer sets HOLD from CLK and the enable alone, so READY gates it here too.
 xmp21 taken_b TAKEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ inverts TAKEN
 xmn21 taken_b TAKEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ its fall starts the precharge
-xmp3 hold_b HOLD VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND2 pull-up
+xmp3 hold_b HOLD VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND3 pull-up
 xmp3b hold_b taken_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ its rise ends the hold
-xmn3 hold_b HOLD n3 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.12p ps=1.6u $ HOLD moves well inside the high phase, not timed
-xmn3b n3 taken_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.12p pd=1.6u as=0.204p ps=1.88u $ same
+xmp3c hold_b ready VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
+xmn3 hold_b HOLD n3 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p pd=2.48u as=0.18p ps=2.2u $ HOLD moves well inside the high phase, not timed
+xmn3b n3 taken_b n3c VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.18p pd=2.2u as=0.18p ps=2.2u $ same
+xmn3c n3c ready VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.18p pd=2.2u as=0.306p ps=2.48u $ same
 xmp4 release clkg_b VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ rising release is on the access path twice, to PRE_N and to WLP
 xmp5 release hold_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ HOLD keeps it high after CLK falls
 xmn4 release clkg_b n4 VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ the precharge start is not on the access path

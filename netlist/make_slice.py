@@ -62,10 +62,11 @@ REPLICA_LINE_FF = 46
 # The pulse replica ends WLP: the same line with twice the cells, so the wordline falls before SAE
 PULSE_REPLICA_CELLS = 4
 # Replica segment behind a replica segment select: the select line carries the farthest real select's
-# wire and gates, and the segment twice the cells and wire of the heaviest real one, so a real segment
-# has charged well past the detector's trip, near the NMOS threshold, when the replica reaches it
-REPLICA_SEGMENT_CELLS = 32
-REPLICA_SEGMENT_FF = 8
+# wire and gates, and the segment the cells and wire of all eight segments of the heaviest column, which
+# charge at once from their GBL after standby. A real segment has charged near its top, and its GBL has
+# recovered, when the replica reaches the detector's trip near the NMOS threshold.
+REPLICA_SEGMENT_CELLS = 128
+REPLICA_SEGMENT_FF = 32
 
 
 # The periphery's probe column: a line and a segment wire near the extracted strip's (fF)
@@ -289,7 +290,7 @@ def replica_lines():
 
 def replica_segment_lines():
     """A select line that the enable alone raises, loaded like the farthest real one, and at its far end a
-    switch and a segment twice as heavy as the heaviest, charged from a precharged line like a GBL."""
+    switch and a segment eight times as heavy as the heaviest, charged from a precharged line like a GBL."""
     lines = ["* replica segment select and segment; the timing block holds the release until the segment is charged",
              "xrsel sel_en VDD_ROW VSS rss VDD_ROW VSS select_gate",
              wire("rssr", "rss", site_height(7), "route"),
