@@ -100,22 +100,23 @@ package array;
   endfunction
 
   // Swing of a column at a row: a 0 cell discharges it, selected or not, since the wordline is shared
-  function automatic real column_swing_mv(int row, int column, bit selected, real charged_ns);
+  function automatic real column_swing_mv(int row, int column, bit selected);
     if (column < 0 || column >= COLUMNS || cells[row][column]) return 0.0;
-    return swing_mv(gbl_ff(column, selected), segment_ff(column, row / SEGMENT_ROWS), charged_ns);
+    return swing_mv(gbl_ff(column, selected), segment_ff(column, row / SEGMENT_ROWS));
   endfunction
 
   // Input difference of the selected column's read (mV): the swing of a 0 less the undisturbed level, or
-  // for a 1 the drop that the neighbours and the column's own segment cause
-  function automatic real read_margin_mv(int row, int column, real charged_ns);
+  // for a 1 the drop that the neighbours and the column's own segment cause; its segment has been charged
+  // for charged ns before the release
+  function automatic real read_margin_mv(int row, int column, real charged);
     real left, right, victim, segment;
-    left = column_swing_mv(row, column - 1, 0, charged_ns);
-    right = column_swing_mv(row, column + 1, 0, charged_ns);
+    left = column_swing_mv(row, column - 1, 0);
+    right = column_swing_mv(row, column + 1, 0);
     victim = gbl_ff(column, 1);
     segment = segment_ff(column, row / SEGMENT_ROWS);
     if (!cells[row][column])
-      return sm0_mv(column_swing_mv(row, column, 1, charged_ns) + coupled_drop_mv(left, right, victim + segment));
-    return sm1_mv(coupled_drop_mv(left, right, victim) + refill_drop_mv(segment, charged_ns, victim));
+      return sm0_mv(column_swing_mv(row, column, 1) + coupled_drop_mv(left, right, victim + segment));
+    return sm1_mv(coupled_drop_mv(left, right, victim) + segment_drop_mv(segment, charged, victim));
   endfunction
 
 endpackage

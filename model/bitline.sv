@@ -1,5 +1,5 @@
 // Bitline swing of a 0-read: equation (1) of the crosstalk paper, V0 = I T_WL / C, taken as C dV = I dt with
-// the cell current of each level, and the charge that a selected segment still lacks
+// the cell current of each level, from the GBL's level at the wordline's rise
 package bitline;
   import fit_values::*;
 
@@ -35,26 +35,20 @@ package bitline;
     return spent;
   endfunction
 
-  // What a selected segment lacks of VDD at the release (V): straight lines in its load, measured for a segment
-  // selected from 0 V one lead before the release and for one that an earlier read left charged, and between
-  // them a weight that goes as 1/t, as a switch charging its segment as a source follower does
-  function automatic real segment_deficit(real segment_ff, real charged_ns);
-    real fresh, held, weight;
-    fresh = fresh_deficit_v + fresh_deficit_slope * segment_ff;
-    held = held_deficit_v + held_deficit_slope * segment_ff;
-    weight = (1.0 / select_lead_ns - 1.0 / charged_ns) / (1.0 / select_lead_ns - 1.0 / (select_lead_ns + period_ns));
-    if (weight < 0.0) weight = 0.0;
-    if (weight > 1.0) weight = 1.0;
-    return fresh + weight * (held - fresh);
+  // How far a GBL sits below VDD when the wordline rises (V): the precharge leaves it a little above VDD, and
+  // on a segmented column the unaddressed selects' fall at the release kicks it down
+  function automatic real start_v(real gbl_ff, real segment_ff);
+    real kick;
+    kick = segment_ff > 0.0 ? kick_fc / gbl_ff : 0.0;
+    return kick - (precharge_v - vdd);
   endfunction
 
-  // Swing (mV) of a GBL of gbl_ff with its accessed segment, charged for charged_ns before the release:
-  // equation (1) in its integral form, C dV = I dt over the window. The charge that the segment still lacks
-  // comes from the GBL first, as a drop of C_seg D / C.
-  function automatic real swing_mv(real gbl_ff, real segment_ff, real charged_ns);
+  // Swing (mV, from VDD) of a GBL of gbl_ff with its accessed segment: equation (1) in its integral form,
+  // C dV = I dt over the window, from the GBL's level at the wordline's rise
+  function automatic real swing_mv(real gbl_ff, real segment_ff);
     real load, start, low, high, middle;
     load = gbl_ff + segment_ff;
-    start = segment_ff > 0.0 ? segment_ff * segment_deficit(segment_ff, charged_ns) / load : 0.0;
+    start = start_v(gbl_ff, segment_ff);
     if (fall_time(load, start, vdd) <= window_ns) return 1000.0 * vdd;
     low = start;
     high = vdd;

@@ -57,3 +57,49 @@ def run(deck, name, env, expected, params=None, extra=()):
     if result.returncode != 0 or re.search(r"^\s*Error(?!: measure)", result.stdout + result.stderr, re.MULTILINE):
         raise BlockError(f"{name}: ngspice failed (see {log})")
     return parse_measures(result.stdout, expected)
+
+
+def _slice():
+    import sys
+    for folder in ("netlist", "benches"):
+        if str(ROOT / folder) not in sys.path:
+            sys.path.insert(0, str(ROOT / folder))
+    import make_slice
+    return make_slice
+
+
+def _after(lines, marker):
+    """The lines of a slice part from its comment line on."""
+    for index, line in enumerate(lines):
+        if line.startswith(marker):
+            return lines[index:]
+    raise BlockError(f"the slice generator has no part '{marker}'")
+
+
+def timing_lines(row):
+    """The timing block with its replica row, replica bitline and replica segment, the predecoder with its
+    lines, the row's driver and line with the idle rows' stand-ins, and the precharge line, as the slice
+    has them; the strip's columns are not there."""
+    make_slice = _slice()
+    driven = {row}
+    lines = make_slice.merged_cells(False, driven)
+    lines += make_slice.replica_lines()
+    lines += make_slice.predecoder_lines()
+    lines += make_slice.row_lines(driven)
+    lines += _after(make_slice.control_lines(), "* precharge line")
+    return lines
+
+
+def select_lines(addressed):
+    """Eight segment selects, each through its gate and the slice's line to the strip (far ends ssf0 to ssf7).
+    The gates are enabled by SEL_EN and held by PCH as in the predecoder; only the addressed one stays up
+    once PCH falls."""
+    make_slice = _slice()
+    lines = ["* segment select gates, PCH from a kit buffer on its wire"]
+    lines.append("xbpch pch pch_src VDD_LOGIC VSS sg13g2_buf_2")
+    lines.append(make_slice.wire("pch", "pch", make_slice.WLP_LENGTH, "route"))
+    for segment in range(8):
+        decode = "VDD_ROW" if segment == addressed else "VSS"
+        lines.append(f"xs{segment} sel_en {decode} pch ss{segment} VDD_ROW VSS select_gate")
+    lines += [line for line in _after(make_slice.predecoder_lines(), "* segment selects")]
+    return lines

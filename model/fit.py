@@ -9,26 +9,19 @@ import sys
 
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from blocks import ROOT, BlockError, environment, parse_measures, run  # noqa: E402
+from blocks import ROOT, BlockError, environment, parse_measures, run, select_lines, timing_lines  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "netlist"))
-from make_slice import PROBE_IDLE_CELLS, PROBE_LINE_FF, PROBE_SEGMENT_FF  # noqa: E402
 from romc import model as equations  # noqa: E402
 
 IMAGES = [f"xcase{number}" for number in range(1, 10)]
-# The comparison's extracted strip. X3, X6 and X9 share the victim and differ in their aggressors alone, so
-# their margins tie within a fraction of a millivolt; X6 stands for the worst while it is within TIE_MV of it,
-# and any other worst image cannot be compared in this bench.
-COMPARED_IMAGE = "xcase6"
-TIE_MV = 1.0
+# The compiler's worst column of the default image, moved into the strip as an image of its own
+COLUMN_IMAGE = "worst_column"
 POINTS = 21
 # GBL levels of the multiplexer block, as fractions of VDD
 MUX_LEVELS = [step / (POINTS - 1) for step in range(POINTS)]
-# The periphery's probe column: the precharge drain and switch junctions on its line (fF), and its 0 cells
-PROBE_JUNCTIONS_FF = 0.6
-PROBE_CELLS = PROBE_IDLE_CELLS + 1
 # Dummy riser and vias, extracted from rom_strip_xcase8 (the X6 strip has no dummy)
 DUMMY_WIRE_FF = 0.46
 # Segments selected by the column block: GBL2's holds one 0 cell, GBL3's fifteen
@@ -40,23 +33,28 @@ REFILL_POWER = 2.0
 # The amplifier's offset at nominal: its kick and VREF's share are in the base, and without mismatch its
 # trip lies within about 1 mV of zero at every corner (note: Bit path)
 NOMINAL_OFFSET_MV = 0.0
-# The discharge block's pulse starts this much before the periphery's far wordline rose, for the driver
-DRIVER_DELAY = 0.1e-9
+# A 0-read's GBL goes on falling after the strobe until the wordline has fallen
+FALL_AFTER_STROBE = 0.3e-9
 SOURCES = ["fit_values", "bitline", "coupling", "sense", "array", "margins"]
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
+CLOCK = re.compile(r"^vclk clk_src 0 pwl\(0 0 ([-+0-9.eE]+) 0 ([-+0-9.eE]+) \{vdd\} ([-+0-9.eE]+) \{vdd\}", re.MULTILINE)
 
 
-def stimulus_edges(image):
+def stimulus_timing(image):
+    """The first two read edges and the clock's high time, from the built stimulus."""
     text = (ROOT / f"build/cases/{image}/stimulus.inc").read_text()
     edges = re.search(r"\.param edge1=(\S+) edge2=(\S+)", text)
-    if not edges:
-        raise BlockError(f"no read edges in the stimulus of {image}")
-    return float(edges[1]), float(edges[2])
+    clock = CLOCK.search(text)
+    if not edges or not clock:
+        raise BlockError(f"no read edges or clock in the stimulus of {image}")
+    return float(edges[1]), float(edges[2]), float(clock[3]) - float(clock[2])
 
 
-def couple_ff(netlist):
+def couple_ff(netlist, strip="rom_strip_xcase6"):
     """Capacitance (fF) between the victim's GBL and segment and each aggressor's, averaged over both sides."""
-    caps = [(a, b, float(value)) for a, b, value in CAPACITOR.findall(pathlib.Path(netlist).read_text())]
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(rf"^\.subckt {strip}\b.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    caps = [(a, b, float(value)) for a, b, value in CAPACITOR.findall(match[0] if match else text)]
     victim = {"GBL3", f"lbl3_{SEGMENT}"}
     sides = []
     for aggressor in (2, 4):
@@ -68,10 +66,13 @@ def couple_ff(netlist):
     return sum(sides) / 2
 
 
-def deficit_line(vdd, light_ff, light_level, heavy_ff, heavy_level):
-    """What a segment lacks of VDD, as a straight line through the light and the heavy segment (V, V per fF)."""
-    slope = ((vdd - heavy_level) - (vdd - light_level)) / (heavy_ff - light_ff)
-    return (vdd - light_level) - slope * light_ff, slope
+def split_drop(light_fc, heavy_fc, light_ff, heavy_ff):
+    """The charge that a segmented GBL loses between the release and the strobe, split into the kick of the
+    unaddressed selects' fall, the same on every segmented column, and the refill of the addressed segment,
+    which goes as the square of its load (fC)."""
+    ratio = (light_ff / heavy_ff) ** REFILL_POWER
+    refill = (heavy_fc - light_fc) / (1.0 - ratio)
+    return heavy_fc - refill, refill
 
 
 def fit(env):
@@ -83,101 +84,122 @@ def fit(env):
                 extra=[f".meas dc current{step} find i(vbitline) at={level:.6g}" for step, level in enumerate(levels)])
     current = [1e6 * abs(sweep[f"current{step}"]) for step in range(POINTS)]
 
-    edge1, edge2 = stimulus_edges(COMPARED_IMAGE)
-    periphery = run("model/periphery.sp", "periphery", env,
-                    ["select_lead_ns", "read_ns", "probe_release", "probe_strobe", "base_mv", "line_scale", "width_ns", "wordline_on", "release", "inp"])
     loads = run("model/loads.sp", "loads", env,
                 ["selected_ff", "unselected_ff", "heavy_segment_ff", "light_segment_ff", "dummy_device_ff"])
     zero_cell = (loads["heavy_segment_ff"] - loads["light_segment_ff"]) / (HEAVY_ZEROS - LIGHT_ZEROS)
     segment_wire = loads["light_segment_ff"] - LIGHT_ZEROS * zero_cell
 
-    lead, read = periphery["select_lead_ns"], periphery["read_ns"]
-
-    # The block runs' drivers, so their far ends cross at the periphery's times
-    edges = run("model/edges.sp", "edges", env, ["start_delay", "select_delay", "strobe_delay"])
+    # The read's times from the timing block, and the kit drivers that the other blocks place by them
+    edge1, edge2, high = stimulus_timing("xcase6")
+    timing = run("model/timing.sp", "timing", env,
+                 ["read_ns", "select_ns", "wordline_ns", "width_ns", "window_ns"], {"edge": edge1},
+                 extra=timing_lines(40))
+    edges = run("model/edges.sp", "edges", env, ["start_delay", "select_delay", "strobe_delay", "wordline_delay"],
+                extra=select_lines(SEGMENT))
     delays = {name: edges[name] - 1e-9 for name in edges}
+    read = timing["read_ns"]
+    # A segment is charged through its switch from the end of one read until the next release
+    charged = 1e9 * (edge2 - edge1 - high)
+    common = {"settle": edge2 - edge1, "read_time": read * 1e-9, "select_time": timing["select_ns"] * 1e-9,
+              **delays}
 
-    period = 1e9 * (edge2 - edge1)
-    mux = run("model/mux.sp", "mux", env, [f"sa_in{index}" for index in range(POINTS)],
-              {"read_time": read * 1e-9, "fall_delay": (periphery["wordline_on"] - periphery["release"]),
-               "fall_time": periphery["width_ns"] * 1e-9}, extra=mux_lines(vdd))
-    column = run("model/column.sp", "column", env,
-                 ["light_segment_release", "light_segment_strobe", "heavy_segment_release", "heavy_segment_strobe",
-                  "heavy_gbl_release", "heavy_gbl_strobe", "light_gbl_strobe", "heavy_inp", "light_segment_held",
-                  "heavy_segment_held"],
-                 {"select_lead": lead * 1e-9, "read_time": read * 1e-9, "period": period * 1e-9, **delays})
-    fresh = deficit_line(vdd, loads["light_segment_ff"], column["light_segment_release"],
-                         loads["heavy_segment_ff"], column["heavy_segment_release"])
-    held = deficit_line(vdd, loads["light_segment_ff"], column["light_segment_held"],
-                        loads["heavy_segment_ff"], column["heavy_segment_held"])
-
-    # Refill: the charge that the heavy segment has drawn from its GBL by the strobe, the victim input's fall
-    # below the periphery's undisturbed one. Other segments scale with the square of their load, since a
-    # switch charging C as a source follower still lacks an overdrive near C / (gain t), which C carries.
-    heavy = (periphery["inp"] - column["heavy_inp"]) * loads["selected_ff"]
-    if heavy <= 0:
-        raise BlockError("the column block's victim input did not fall below the undisturbed one, "
-                         "so the refill cannot be fitted")
+    # The undisturbed 1-read, with no segment selected, and the selected segments' drop
+    names = ["light_release", "heavy_release", "light_gbl", "heavy_gbl", "inp", "inn"]
+    still = run("model/column.sp", "undisturbed", env, names, {**common, "enable": 0.0},
+                extra=select_lines(SEGMENT))
+    column = run("model/column.sp", "column", env, names, {**common, "enable": vdd}, extra=select_lines(SEGMENT))
+    light_fc = (still["light_gbl"] - column["light_gbl"]) * loads["unselected_ff"]
+    heavy_fc = (still["heavy_gbl"] - column["heavy_gbl"]) * loads["selected_ff"]
+    kick, refill = split_drop(light_fc, heavy_fc, loads["light_segment_ff"], loads["heavy_segment_ff"])
 
     values = {
-        "vdd": vdd, "window_ns": 1.0, "base_mv": periphery["base_mv"],
+        "vdd": vdd, "window_ns": 1.0, "base_mv": 1000.0 * (still["inp"] - still["inn"]),
         "selected_ff": loads["selected_ff"], "unselected_ff": loads["unselected_ff"],
         "dummy_ff": loads["dummy_device_ff"] + DUMMY_WIRE_FF,
-        "segment_wire_ff": segment_wire, "zero_cell_ff": zero_cell, "couple_ff": couple_ff(env["SIGNOFF_NETLIST"]),
-        "fresh_deficit_v": fresh[0], "fresh_deficit_slope": fresh[1], "held_deficit_v": held[0],
-        "held_deficit_slope": held[1], "select_lead_ns": lead, "read_ns": read,
-        "period_ns": period, "refill_fc": heavy, "refill_ref_ff": loads["heavy_segment_ff"],
-        "refill_power": REFILL_POWER, "precharge_v": periphery["inp"], "offset_mv": NOMINAL_OFFSET_MV,
+        "segment_wire_ff": segment_wire, "zero_cell_ff": zero_cell,
+        "couple_ff": couple_ff(env["SIGNOFF_NETLIST"]), "kick_fc": kick, "charged_ns": charged, "read_ns": read,
+        "refill_fc": refill, "refill_ref_ff": loads["heavy_segment_ff"], "refill_power": REFILL_POWER,
+        "precharge_v": still["inp"], "offset_mv": NOMINAL_OFFSET_MV,
     }
     values.update({f"current_ua_{step}": value for step, value in enumerate(current)})
-    values.update({f"transfer_v_{step}": mux[f"sa_in{step}"] for step in range(POINTS)})
+    values.update({f"transfer_v_{step}": vdd * level for step, level in enumerate(MUX_LEVELS)})
 
-    # The driver's pulse that gives the periphery's far-end wordline width on the same row load
-    pulse = periphery["width_ns"]
+    # The driver's pulse that gives the timing block's far-end wordline width on the same row load
+    pulse = timing["width_ns"]
     for attempt in range(3):
         width = run("model/row.sp", f"row{attempt}", env, ["far_width_ns"], {"pulse_width": pulse * 1e-9})
-        pulse += periphery["width_ns"] - width["far_width_ns"]
+        pulse += timing["width_ns"] - width["far_width_ns"]
 
     # The window: the one that gives the extracted column its swing, by bisection in the model's equation
-    discharge = run("model/discharge.sp", "discharge", env, ["victim_release", "victim_end", "far_width_ns"],
-                    {"select_lead": lead * 1e-9, "read_time": read * 1e-9, "pulse_width": pulse * 1e-9,
-                     "wordline_delay": periphery["wordline_on"] - periphery["release"] - DRIVER_DELAY,
-                     "period": period * 1e-9, **delays})
+    discharge = run("model/discharge.sp", "discharge", env, ["victim_end", "far_width_ns", "wordline_ns"],
+                    {**common, "pulse_width": pulse * 1e-9, "wordline_time": timing["wordline_ns"] * 1e-9},
+                    extra=select_lines(1))
     column_swing = 1000.0 * (vdd - discharge["victim_end"])
     block_segment = segment_wire + DISCHARGE_ZEROS * zero_cell
     trial = equations.Fit(values)
-    low, high = 0.05, 5.0
+    start = equations.start_v(trial, loads["selected_ff"], block_segment)
+    low, high_window = 0.05, 5.0
     for _ in range(50):
-        middle = (low + high) / 2
-        if equations.swing_mv(trial, loads["selected_ff"], block_segment, lead + period, middle) < column_swing:
+        middle = (low + high_window) / 2
+        if equations.swing_mv(trial, loads["selected_ff"], block_segment, middle) < column_swing:
             low = middle
         else:
-            high = middle
-    values["window_ns"] = (low + high) / 2
+            high_window = middle
+    values["window_ns"] = (low + high_window) / 2
 
-    # The periphery's probe column, a schematic cell on the real wordline, as a check of the window
-    probe_line = PROBE_LINE_FF * periphery["line_scale"] + PROBE_JUNCTIONS_FF
-    probe_segment = PROBE_SEGMENT_FF * periphery["line_scale"] + PROBE_CELLS * zero_cell
-    probe_swing = 1000.0 * (periphery["probe_release"] - periphery["probe_strobe"])
-    probe_model = equations.swing_mv(equations.Fit(values), probe_line, probe_segment, lead)
-    checks = {"probe_swing_mv": probe_swing, "probe_model_mv": probe_model, "discharge_block_mv": column_swing,
-              "wordline_width_ns": periphery["width_ns"], "block_wordline_width_ns": discharge["far_width_ns"],
-              "refill_heavy_fc": heavy}
+    # The multiplexer's transfer, on GBLs that fall as the model's 0-read does over the window
+    trial = equations.Fit(values)
+    strobe_at = 1.5e-9 + values["window_ns"] * 1e-9
+    mux = run("model/mux.sp", "mux", env, [f"sa_in{index}" for index in range(POINTS)],
+              {"strobe_at": strobe_at, "strobe_delay": delays["strobe_delay"]},
+              extra=mux_lines(trial, loads["selected_ff"] + block_segment, start, strobe_at))
+    values.update({f"transfer_v_{step}": mux[f"sa_in{step}"] for step in range(POINTS)})
+
+    checks = {"discharge_block_mv": column_swing, "timing_window_ns": timing["window_ns"],
+              "wordline_width_ns": timing["width_ns"], "block_wordline_width_ns": discharge["far_width_ns"],
+              "timing_wordline_ns": timing["wordline_ns"], "block_wordline_ns": discharge["wordline_ns"],
+              "kick_fc": kick, "refill_heavy_fc": refill, "light_fc": light_fc, "heavy_fc": heavy_fc,
+              "light_segment_release": column["light_release"], "heavy_segment_release": column["heavy_release"]}
     return values, checks
 
 
-def mux_lines(vdd):
-    """One multiplexer and amplifier a level, each on its own GBL source."""
+def trajectory(fit, load_ff, start, level, strobe_at):
+    """PWL points of a GBL that falls from its level at the wordline's rise to `level` at the strobe on the
+    model's current, the current scaled so that it takes the window, and on at the same rate after it."""
+    drop = fit.vdd - level
+    wordline_at = strobe_at - fit.window_ns * 1e-9
+    if drop <= start + 1e-4:
+        return [(0.0, level), (strobe_at + FALL_AFTER_STROBE, level)]
+    whole = equations.fall_time_ns(fit, load_ff, start, drop)
+    scale = fit.window_ns / whole
+    points = [(0.0, fit.vdd - start), (wordline_at, fit.vdd - start)]
+    steps = 12
+    for step in range(1, steps + 1):
+        reached = start + (drop - start) * step / steps
+        points.append((wordline_at + 1e-9 * scale * equations.fall_time_ns(fit, load_ff, start, reached),
+                       fit.vdd - reached))
+    rate = (points[-2][1] - points[-1][1]) / max(points[-1][0] - points[-2][0], 1e-13)
+    points.append((strobe_at + FALL_AFTER_STROBE, max(level - rate * FALL_AFTER_STROBE, 0.0)))
+    cleaned = [points[0]]
+    for time, value in points[1:]:
+        cleaned.append((max(time, cleaned[-1][0] + 1e-13), value))
+    return cleaned
+
+
+def mux_lines(fit, load_ff, start, strobe_at):
+    """One multiplexer and amplifier a level, each on its own GBL source and strobe buffer."""
     lines = []
-    for index, level in enumerate(MUX_LEVELS):
-        target = level * vdd
-        lines += [f"vgbl{index} gbl{index} 0 pwl(0 0 {{tramp}} {{vdd}} {{fall_at + fall_delay}} {{vdd}} "
-                  f"{{fall_at + fall_delay + fall_time}} {target:.5g})",
+    for index, fraction in enumerate(MUX_LEVELS):
+        points = " ".join(f"{time:.6g} {value:.6g}" for time, value in trajectory(fit, load_ff, start,
+                                                                                  fraction * fit.vdd, strobe_at))
+        lines += [f"vgbl{index} gbl{index} 0 pwl({points})",
                   f"xmux{index} VDD_BIT VDD_BIT VDD_BIT gbl{index} VDD_BIT VDD_BIT VDD_BIT VDD_BIT 0 0 0 ysel3 0 0 0 0",
                   f"+ VDD_BIT VDD_BIT VDD_BIT 0 VDD_BIT VDD_BIT VDD_BIT VDD_BIT sa{index} VDD_BIT 0 col_mux",
-                  f"xsa{index} sa{index} sainn{index} sae outp{index} outn{index} VREF VDD_BIT 0 sense_amp",
+                  f"xbstrobe{index} sae{index} strobe_src VDD_LOGIC VSS sg13g2_buf_4",
+                  f"xsa{index} sa{index} sainn{index} sae{index} outp{index} outn{index} VREF VDD_BIT 0 sense_amp",
                   f"xwsa{index} sa{index} 0 cparasitic c=1f",
-                  f".meas tran sa_in{index} find v(sa{index}) when v(sae)={{0.1*vdd}} rise=1 td={{fall_at}}"]
+                  f".meas tran sa_in{index} find v(sa{index}) when v(sae{index})={{0.1*vdd}} rise=1 "
+                  f"td={{strobe_at - 0.2n}}"]
     return lines
 
 
@@ -224,39 +246,39 @@ def main():
         fit_path = work / "fit.txt"
         write_fit(values, fit_path)
 
-        model = {image: model_margins(fit_path, image, work) for image in IMAGES}
-        for image in IMAGES:
+        images = IMAGES + [COLUMN_IMAGE]
+        model = {image: model_margins(fit_path, image, work) for image in images}
+        for image in images:
             python = dict(zip(("sm0_mv", "sm1_mv"), python_margins(fit_path, image)))
             for name, value in python.items():
                 if abs(value - model[image][name]) > 0.01:
                     raise BlockError(f"{image}: the compiler's equations give {name} {value:.3f}, the model "
                                      f"{model[image][name]:.3f}")
-        for image in IMAGES:
+        for image in images:
             print(f"{image}_model_mv = {model[image]['margin_mv']:.3f}")
-        least = min(model[image]["margin_mv"] for image in IMAGES)
-        worst = COMPARED_IMAGE
-        if model[worst]["margin_mv"] > least + TIE_MV:
-            lowest = min(IMAGES, key=lambda image: model[image]["margin_mv"])
-            raise BlockError(f"the model's worst image is {lowest}, and this bench has only the extracted strip of "
-                             f"{COMPARED_IMAGE} to compare it with")
 
-        slice_run = run(f"benches/{COMPARED_IMAGE}.sp", "transistors", env, ["sm0_mv", "sm1_mv", "margin_mv"])
+        # The model's worst X image and the default image's worst column, each read in transistors
+        worst = min(IMAGES, key=lambda image: model[image]["margin_mv"])
+        print(f"worst_image = {IMAGES.index(worst) + 1}")
+        slices = {image: run(f"benches/{image}.sp", f"transistors_{image}", env, ["sm0_mv", "sm1_mv", "margin_mv"])
+                  for image in (worst, COLUMN_IMAGE)}
     except BlockError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    errors = {name: model[worst][name] - slice_run[name] for name in ("sm0_mv", "sm1_mv")}
-    print(f"transistor_sm0_mv = {slice_run['sm0_mv']:.3f}")
-    print(f"transistor_sm1_mv = {slice_run['sm1_mv']:.3f}")
-    print(f"model_sm0_mv = {model[worst]['sm0_mv']:.3f}")
-    print(f"model_sm1_mv = {model[worst]['sm1_mv']:.3f}")
+    errors = []
+    for label, image in (("image", worst), ("column", COLUMN_IMAGE)):
+        for name in ("sm0_mv", "sm1_mv"):
+            print(f"{label}_transistor_{name} = {slices[image][name]:.3f}")
+            print(f"{label}_model_{name} = {model[image][name]:.3f}")
+            errors.append(abs(model[image][name] - slices[image][name]))
     for name, value in checks.items():
         print(f"{name} = {value:.4g}", file=sys.stderr)
     for name in ("window_ns", "base_mv", "selected_ff", "unselected_ff", "segment_wire_ff", "zero_cell_ff",
-                 "couple_ff", "fresh_deficit_v", "held_deficit_v"):
+                 "couple_ff", "kick_fc", "refill_fc", "read_ns"):
         print(f"fit_{name} = {values[name]:.4g}")
     print(f"margin_mv = {model[worst]['margin_mv']:.3f}")
-    print(f"error_mv = {max(abs(value) for value in errors.values()):.3f}")
+    print(f"error_mv = {max(errors):.3f}")
     return 0
 
 

@@ -12,13 +12,9 @@ package fit_values;
   real segment_wire_ff;
   real zero_cell_ff;
   real couple_ff;
-  real fresh_deficit_v;
-  real fresh_deficit_slope;
-  real held_deficit_v;
-  real held_deficit_slope;
-  real select_lead_ns;
+  real kick_fc;
+  real charged_ns;
   real read_ns;
-  real period_ns;
   real refill_fc;
   real refill_ref_ff;
   real refill_power;
@@ -33,7 +29,7 @@ package fit_values;
     int file, count, index;
     string name, line;
     real value;
-    bit [20 + 2 * POINTS:0] seen;
+    bit [16 + 2 * POINTS:0] seen;
 
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -57,24 +53,20 @@ package fit_values;
       else if (name == "segment_wire_ff") begin segment_wire_ff = value; seen[6] = 1; end
       else if (name == "zero_cell_ff") begin zero_cell_ff = value; seen[7] = 1; end
       else if (name == "couple_ff") begin couple_ff = value; seen[8] = 1; end
-      else if (name == "fresh_deficit_v") begin fresh_deficit_v = value; seen[9] = 1; end
-      else if (name == "fresh_deficit_slope") begin fresh_deficit_slope = value; seen[10] = 1; end
-      else if (name == "select_lead_ns") begin select_lead_ns = value; seen[11] = 1; end
-      else if (name == "read_ns") begin read_ns = value; seen[12] = 1; end
-      else if (name == "period_ns") begin period_ns = value; seen[13] = 1; end
-      else if (name == "refill_fc") begin refill_fc = value; seen[14] = 1; end
-      else if (name == "refill_ref_ff") begin refill_ref_ff = value; seen[15] = 1; end
-      else if (name == "refill_power") begin refill_power = value; seen[16] = 1; end
-      else if (name == "offset_mv") begin offset_mv = value; seen[17] = 1; end
-      else if (name == "held_deficit_v") begin held_deficit_v = value; seen[18] = 1; end
-      else if (name == "held_deficit_slope") begin held_deficit_slope = value; seen[19] = 1; end
-      else if (name == "precharge_v") begin precharge_v = value; seen[20] = 1; end
+      else if (name == "kick_fc") begin kick_fc = value; seen[9] = 1; end
+      else if (name == "charged_ns") begin charged_ns = value; seen[10] = 1; end
+      else if (name == "read_ns") begin read_ns = value; seen[11] = 1; end
+      else if (name == "refill_fc") begin refill_fc = value; seen[12] = 1; end
+      else if (name == "refill_ref_ff") begin refill_ref_ff = value; seen[13] = 1; end
+      else if (name == "refill_power") begin refill_power = value; seen[14] = 1; end
+      else if (name == "precharge_v") begin precharge_v = value; seen[15] = 1; end
+      else if (name == "offset_mv") begin offset_mv = value; seen[16] = 1; end
       else if ($sscanf(name, "current_ua_%d", index) == 1 && index >= 0 && index < POINTS) begin
         current_ua[index] = value;
-        seen[21 + index] = 1;
+        seen[17 + index] = 1;
       end else if ($sscanf(name, "transfer_v_%d", index) == 1 && index >= 0 && index < POINTS) begin
         transfer_v[index] = value;
-        seen[21 + POINTS + index] = 1;
+        seen[17 + POINTS + index] = 1;
       end else begin
         $display("fit_values: %s: unknown value %s", path, name);
         $fclose(file);

@@ -5,8 +5,7 @@ module margins;
 
   string fit_path, image_path, report_path, plan_path;
   int reads, row [8], column [8], expected [8];
-  bit selected [SEGMENTS];
-  real charged, margin, sm0, sm1;
+  real margin, sm0, sm1;
 
   // The plan's ".param rowN=R colN=C bitN=B" lines; the column is the multiplexer input of bit 15
   function automatic int load_plan(string path);
@@ -34,20 +33,18 @@ module margins;
     if (!load(fit_path) || !load_image(image_path) || !load_report(report_path) || !load_plan(plan_path))
       $fatal(1, "margins: an input could not be read");
 
-    // A segment selected by an earlier read has kept its charge while it floated and has charged at least a
-    // cycle longer; any other starts from 0 V
+    // Every segment is charged through its switch in each precharge phase, so each read finds its segment
+    // charged for the bench's precharge phase
     sm0 = 1.0e9;
     sm1 = 1.0e9;
     for (int read = 1; read <= reads; read++) begin
-      charged = select_lead_ns + (selected[row[read] / SEGMENT_ROWS] ? period_ns : 0.0);
-      margin = read_margin_mv(row[read], MUX * 15 + column[read], charged);
+      margin = read_margin_mv(row[read], MUX * 15 + column[read], charged_ns);
       if (cells[row[read]][MUX * 15 + column[read]] != expected[read])
         $fatal(1, "margins: the plan expects %0d at row %0d, the image holds %0d", expected[read], row[read],
                cells[row[read]][MUX * 15 + column[read]]);
       $display("read%0d_mv = %.3f", read, margin);
       if (expected[read]) sm1 = margin < sm1 ? margin : sm1;
       else sm0 = margin < sm0 ? margin : sm0;
-      selected[row[read] / SEGMENT_ROWS] = 1;
     end
     $display("sm0_mv = %.3f", sm0);
     $display("sm1_mv = %.3f", sm1);

@@ -1,12 +1,15 @@
-"""Generated images: the nine X cases, the mismatch case, all-zero and the default image."""
+"""Generated images: the nine X cases, the mismatch case, all-zero, the default image and its worst column."""
 
 import os
 
 import numpy as np
 
-from .array import COLUMNS, MUX, ROWS, WORD_BITS, WORDS, cells_to_words, segment_rows
+from .array import COLUMNS, MUX, ROWS, WORD_BITS, WORDS, cells_to_words, segment_rows, words_to_cells
 from .image import image_text
+from .model import FITTED, Fit, column_worst_margins
 from .plans import OUTER_LEFT, VICTIM, X_ROW_P, X_ROW_R
+from .segmentation import Array
+from .strip import STRIP_BIT, STRIP_COLUMNS
 
 # Zero counts (aggressors, victim) of the crosstalk paper's Table I, rescaled to 128 rows
 X_CASES = {
@@ -87,18 +90,37 @@ def default_words():
     return words
 
 
-def case_images():
+def worst_column_words(words, fitted):
+    """The default image with its worst column by the model's prediction at slow, and the two columns on each
+    side of it, moved into the strip's five columns, so the victim position holds the worst column.
+
+    Columns beyond the array's edge are taken as all ones, which adds no neighbour swing."""
+    cells = words_to_cells(words)
+    array = Array(cells)
+    predicted = column_worst_margins(Fit.read(fitted), array.cells, [column.continuous for column in array.columns],
+                                     [column.dummies for column in array.columns])
+    worst = min(range(COLUMNS), key=lambda column: predicted[column])
+    moved = cells.copy()
+    first = MUX * STRIP_BIT
+    for k in STRIP_COLUMNS:
+        source = worst + k - VICTIM
+        moved[:, first + k] = cells[:, source] if 0 <= source < COLUMNS else 1
+    return cells_to_words(moved), worst
+
+
+def case_images(fitted=FITTED):
     images = {}
     for number, counts in X_CASES.items():
         images[f"xcase{number}.hex"] = cells_to_words(crosstalk_cells(*counts))
     images["mismatch.hex"] = cells_to_words(crosstalk_cells(*MISMATCH_COUNTS))
     images["allzero.hex"] = [0] * WORDS
     images["default.hex"] = default_words()
+    images["worst_column.hex"], _ = worst_column_words(images["default.hex"], fitted)
     return images
 
 
-def write_cases(folder):
-    images = case_images()
+def write_cases(folder, fitted=FITTED):
+    images = case_images(fitted)
     os.makedirs(folder, exist_ok=True)
     for name, words in images.items():
         with open(os.path.join(folder, name), "w", encoding="ascii", newline="\n") as handle:

@@ -8,15 +8,12 @@ import sys
 from .array import words_to_cells
 from .cases import write_cases
 from .image import ImageError, read_image
-from .model import AGREEMENT_MV, SENSING_MARGIN_MV, Fit, column_worst_margins
+from .model import AGREEMENT_MV, FITTED, SENSING_MARGIN_MV, Fit, column_worst_margins
 from .plans import KINDS, PlanError, make_plan
 from .reports import band_warnings, columns_csv, viamap_text
 from .segmentation import Array
 from .strip import strip_text, wrapper_text
 
-
-# The model's values fitted at the slow corner, written by make element-table
-FITTED = pathlib.Path(__file__).resolve().parent / "fitted_slow.txt"
 
 
 def compile_image(image, out, plan_kind=None, fitted=FITTED):
@@ -81,11 +78,13 @@ def main(argv=None):
 
     cases_parser = commands.add_parser("cases", help="write the generated test images")
     cases_parser.add_argument("--out", required=True)
+    cases_parser.add_argument("--fitted", type=pathlib.Path, default=FITTED,
+                              help="the model's fitted values, which rank the default image's columns")
 
     arguments = parser.parse_args(argv)
     if arguments.command == "compile":
         return compile_image(arguments.image, arguments.out, arguments.plan, arguments.fitted)
 
-    for name in write_cases(arguments.out):
+    for name in write_cases(arguments.out, arguments.fitted):
         print(os.path.join(arguments.out, name))
     return 0

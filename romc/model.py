@@ -1,9 +1,12 @@
 """The real-number model's equations, as model/*.sv has them, for the compiler and the model's fit."""
 
 import math
+import pathlib
 
 from .array import segment_zeros
 
+# The model's values fitted at the slow corner, written by make element-table
+FITTED = pathlib.Path(__file__).resolve().parent / "fitted_slow.txt"
 POINTS = 21
 # A floor for the current, where the table reaches 0 A at 0 V
 MIN_CURRENT_UA = 1e-3
@@ -15,8 +18,7 @@ class Fit:
     """Fitted values of one corner, from the "name value" file of the model's fit."""
 
     SCALARS = ("vdd", "window_ns", "base_mv", "selected_ff", "unselected_ff", "dummy_ff", "segment_wire_ff",
-               "zero_cell_ff", "couple_ff", "fresh_deficit_v", "fresh_deficit_slope", "held_deficit_v",
-               "held_deficit_slope", "select_lead_ns", "read_ns", "period_ns",
+               "zero_cell_ff", "couple_ff", "kick_fc", "charged_ns", "read_ns",
                "refill_fc", "refill_ref_ff", "refill_power", "precharge_v", "offset_mv")
     TABLES = {"current_ua": POINTS, "transfer_v": POINTS}
 
@@ -64,21 +66,19 @@ def fall_time_ns(fit, load_ff, start, end):
                                      MIN_CURRENT_UA) for step in range(steps))
 
 
-def segment_deficit(fit, segment_ff, charged_ns):
-    """What a selected segment lacks of VDD at the release (V), between the fresh and the held measurement."""
-    fresh = fit.fresh_deficit_v + fit.fresh_deficit_slope * segment_ff
-    held = fit.held_deficit_v + fit.held_deficit_slope * segment_ff
-    lead = fit.select_lead_ns
-    weight = (1 / lead - 1 / charged_ns) / (1 / lead - 1 / (lead + fit.period_ns))
-    return fresh + min(max(weight, 0.0), 1.0) * (held - fresh)
+def start_v(fit, gbl_ff, segment_ff):
+    """How far a GBL sits below VDD when the wordline rises (V): the precharge leaves it a little above VDD,
+    and on a segmented column the unaddressed selects' fall at the release kicks it down."""
+    kick = fit.kick_fc / gbl_ff if segment_ff > 0 else 0.0
+    return kick - (fit.precharge_v - fit.vdd)
 
 
-def swing_mv(fit, gbl_ff, segment_ff, charged_ns, window_ns=None):
-    """Equation (1) in its integral form, C dV = I dt over the window, on the GBL and its accessed segment.
-    The charge that the segment still lacks comes from the GBL first, as a drop of C_seg D / C."""
+def swing_mv(fit, gbl_ff, segment_ff, window_ns=None):
+    """Equation (1) in its integral form, C dV = I dt over the window, on the GBL and its accessed segment,
+    from the GBL's level at the wordline's rise; the swing is counted from VDD."""
     window = fit.window_ns if window_ns is None else window_ns
     load = gbl_ff + segment_ff
-    start = segment_ff * segment_deficit(fit, segment_ff, charged_ns) / load if segment_ff > 0 else 0.0
+    start = start_v(fit, gbl_ff, segment_ff)
     if fall_time_ns(fit, load, start, fit.vdd) <= window:
         return 1000.0 * fit.vdd
     low, high = start, fit.vdd
@@ -92,12 +92,20 @@ def swing_mv(fit, gbl_ff, segment_ff, charged_ns, window_ns=None):
 
 
 def refill_fc(fit, segment_ff, charged_ns):
-    """Charge that a segment draws from its GBL by the strobe, scaled from the column block's fresh segments."""
+    """Charge that a segment draws from its GBL between the release and the strobe, scaled from the column
+    block's segments by a power of its load, and for a segment charged longer by a source follower's 1/t tail."""
     if segment_ff <= 0:
         return 0.0
     fresh = fit.refill_fc * (segment_ff / fit.refill_ref_ff) ** fit.refill_power
-    lead, read = fit.select_lead_ns, fit.read_ns
-    return fresh * (1 / charged_ns - 1 / (charged_ns + read)) / (1 / lead - 1 / (lead + read))
+    charged, read = fit.charged_ns, fit.read_ns
+    return fresh * (1 / charged_ns - 1 / (charged_ns + read)) / (1 / charged - 1 / (charged + read))
+
+
+def segment_drop_mv(fit, segment_ff, charged_ns, victim_ff):
+    """A segmented 1-read's own drop: the selects' kick and its segment's refill over its load."""
+    if segment_ff <= 0:
+        return 0.0
+    return 1000.0 * (fit.kick_fc + refill_fc(fit, segment_ff, charged_ns)) / victim_ff
 
 
 def coupled_drop_mv(fit, left_mv, right_mv, victim_ff):
@@ -141,57 +149,48 @@ class ArrayModel:
             return 0.0
         return self.fit.segment_wire_ff + self.zeros[column][segment] * self.fit.zero_cell_ff
 
-    def column_swing_mv(self, row, column, selected, charged_ns):
+    def column_swing_mv(self, row, column, selected):
         if column < 0 or column >= self.columns or self.cells[row, column]:
             return 0.0
-        key = (self.gbl_ff(column, selected), self.segment_ff(column, row // ROWS_PER_SEGMENT), charged_ns)
+        key = (self.gbl_ff(column, selected), self.segment_ff(column, row // ROWS_PER_SEGMENT))
         if key not in self.swings:
             self.swings[key] = swing_mv(self.fit, *key)
         return self.swings[key]
 
     def read_margin_mv(self, row, column, charged_ns):
         """SM0 of a 0 cell or SM1 of a 1 cell, read from the selected column at this row."""
-        left = self.column_swing_mv(row, column - 1, False, charged_ns)
-        right = self.column_swing_mv(row, column + 1, False, charged_ns)
+        left = self.column_swing_mv(row, column - 1, False)
+        right = self.column_swing_mv(row, column + 1, False)
         victim = self.gbl_ff(column, True)
         segment = self.segment_ff(column, row // ROWS_PER_SEGMENT)
         if not self.cells[row, column]:
-            swing = self.column_swing_mv(row, column, True, charged_ns)
+            swing = self.column_swing_mv(row, column, True)
             return sm0_mv(self.fit, swing, coupled_drop_mv(self.fit, left, right, victim + segment))
-        drop = coupled_drop_mv(self.fit, left, right, victim) + 1000.0 * refill_fc(self.fit, segment, charged_ns) / victim
+        drop = coupled_drop_mv(self.fit, left, right, victim) + segment_drop_mv(self.fit, segment, charged_ns, victim)
         return sm1_mv(self.fit, drop)
 
     def plan_margins(self, reads, column_base):
-        """SM0 and SM1 of a read plan's reads. A segment selected by an earlier read has kept its charge while
-        it floated and has charged at least a cycle longer; any other starts from 0 V."""
+        """SM0 and SM1 of a read plan's reads. Every segment is charged through its switch in each precharge
+        phase, so each read finds its segment charged for the bench's precharge phase."""
         sm0 = sm1 = math.inf
-        selected = set()
         for row, mux, _ in reads:
-            segment = row // ROWS_PER_SEGMENT
-            charged = self.fit.select_lead_ns + (self.fit.period_ns if segment in selected else 0.0)
-            margin = self.read_margin_mv(row, column_base + mux, charged)
+            margin = self.read_margin_mv(row, column_base + mux, self.fit.charged_ns)
             if self.cells[row, column_base + mux]:
                 sm1 = min(sm1, margin)
             else:
                 sm0 = min(sm0, margin)
-            selected.add(segment)
         return sm0, sm1
 
 
 # A compiled image must leave the specification's 60 mV sensing margin, plus the model's agreement bound
 SENSING_MARGIN_MV = 60.0
 AGREEMENT_MV = 15.0
-# A segment held selected for this long has reached its switch's threshold, the smallest deficit a 0-read meets
-SETTLED_NS = 1000.0
-
-
 def column_worst_margins(fit, cells, continuous, dummies):
-    """Each column's worst predicted margin over its rows: a 1 with its segment just selected from 0 V and its
-    neighbours' 0 cells on the same row, and a 0 whose segment has long been selected."""
+    """Each column's worst predicted margin over its rows, each read after the fit's precharge phase: a 1 with
+    its neighbours' 0 cells on the same row, and a 0."""
     model = ArrayModel(fit, cells, continuous, dummies)
     worst = []
     for column in range(model.columns):
-        margins = [model.read_margin_mv(row, column, fit.select_lead_ns if cells[row, column] else SETTLED_NS)
-                   for row in range(cells.shape[0])]
+        margins = [model.read_margin_mv(row, column, fit.charged_ns) for row in range(cells.shape[0])]
         worst.append(min(margins))
     return worst
