@@ -19,6 +19,8 @@ build/cases/%/strip.sp build/cases/%/plan.inc build/cases/%/columns.csv build/ca
 	@test -f $@
 
 $(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))
+# The default image's worst column, moved into the strip, is read as the X images are
+PLAN_worst_column := xcase
 PLAN_mismatch := mismatch
 PLAN_default := readback
 
@@ -42,7 +44,7 @@ build/cases/xcase7/standby.inc: build/cases/xcase7/plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --standby
 
 # Every row that a plan reads gets its full wordline driver in the slice; the others are stand-ins
-PLANS := $(foreach c,$(XCASES) mismatch default,build/cases/$(c)/plan.inc) benches/column_plan.inc
+PLANS := $(foreach c,$(XCASES) mismatch default worst_column,build/cases/$(c)/plan.inc) benches/column_plan.inc
 build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp $(PLANS)
 	$(PYTHON) netlist/make_slice.py $@ --plans $(PLANS)
 
@@ -50,14 +52,14 @@ build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_dri
 build/slice/rom_periphery.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp build/cases/xcase6/plan.inc
 	$(PYTHON) netlist/make_slice.py $@ --plans build/cases/xcase6/plan.inc --periphery 40
 
-CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
-	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
+CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero worst_column,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
+	$(foreach c,$(XCASES) mismatch default worst_column,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
 	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc
 
 # Drawn strips, one leaf cell an image, tiled by Magic from the via map
 # Magic exits 0 after a script error, so the rule checks that the cell was written.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-STRIP_IMAGES := $(XCASES) mismatch default allzero
+STRIP_IMAGES := $(XCASES) mismatch default allzero worst_column
 build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildcard layout/*.mag)
 	@mkdir -p build/layout
 	@rm -f $@
