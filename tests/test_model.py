@@ -24,8 +24,8 @@ SOURCES = [ROOT / "model" / f"{name}.sv" for name in model_fit.SOURCES]
 def flat_fit(**changes):
     """A fit whose cell current is 40 uA at every level and whose multiplexer passes the GBL unchanged."""
     values = {name: 0.0 for name in model.Fit.SCALARS}
-    values.update(vdd=1.2, window_ns=0.5, base_mv=200.0, selected_ff=40.0, unselected_ff=30.0, select_lead_ns=0.5,
-                  read_ns=2.0, period_ns=7.0, refill_fc=1.0, refill_ref_ff=8.0, refill_power=2.0, couple_ff=0.2,
+    values.update(vdd=1.2, window_ns=0.5, base_mv=200.0, selected_ff=40.0, unselected_ff=30.0, charged_ns=4.0,
+                  read_ns=2.0, refill_fc=1.0, refill_ref_ff=8.0, refill_power=2.0, couple_ff=0.2,
                   segment_wire_ff=4.0, zero_cell_ff=0.2, precharge_v=1.2)
     values.update({f"current_ua_{index}": 40.0 for index in range(model.POINTS)})
     values.update({f"transfer_v_{index}": 1.2 * index / (model.POINTS - 1) for index in range(model.POINTS)})
@@ -35,21 +35,20 @@ def flat_fit(**changes):
 
 def test_swing_is_charge_over_load():
     fit = flat_fit()
-    assert model.swing_mv(fit, 40.0, 0.0, 0.5) == pytest.approx(500.0, abs=0.01)
-    assert model.swing_mv(fit, 20.0, 0.0, 0.5) == pytest.approx(1000.0, abs=0.01)
+    assert model.swing_mv(fit, 40.0, 0.0) == pytest.approx(500.0, abs=0.01)
+    assert model.swing_mv(fit, 20.0, 0.0) == pytest.approx(1000.0, abs=0.01)
 
 
 def test_swing_stops_at_ground():
-    assert model.swing_mv(flat_fit(), 10.0, 0.0, 0.5) == pytest.approx(1200.0)
+    assert model.swing_mv(flat_fit(), 10.0, 0.0) == pytest.approx(1200.0)
 
 
-def test_segment_deficit_adds_its_charge():
-    fit = flat_fit(fresh_deficit_v=0.5, held_deficit_v=0.2)
-    fresh = model.swing_mv(fit, 32.0, 8.0, fit.select_lead_ns)
-    held = model.swing_mv(fit, 32.0, 8.0, fit.select_lead_ns + fit.period_ns)
-    # 20 fC on 40 fF, after a drop of 8 fF x 0.5 V (or 0.2 V) over 40 fF
-    assert fresh == pytest.approx(500.0 + 100.0, abs=0.01)
-    assert held == pytest.approx(500.0 + 40.0, abs=0.01)
+def test_swing_starts_from_the_kicked_level():
+    fit = flat_fit(kick_fc=2.0, precharge_v=1.21)
+    # 20 fC on 40 fF, from 2 fC on the 32 fF GBL less the precharge's 10 mV above VDD
+    assert model.swing_mv(fit, 32.0, 8.0) == pytest.approx(500.0 + 62.5 - 10.0, abs=0.01)
+    # a continuous column has no switch, so no kick
+    assert model.swing_mv(fit, 40.0, 0.0) == pytest.approx(500.0 - 10.0, abs=0.01)
 
 
 def test_coupled_drop_sums_both_sides():
@@ -60,9 +59,15 @@ def test_coupled_drop_sums_both_sides():
 
 def test_refill_goes_as_the_square_of_the_segment():
     fit = flat_fit()
-    assert model.refill_fc(fit, 8.0, fit.select_lead_ns) == pytest.approx(1.0)
-    assert model.refill_fc(fit, 4.0, fit.select_lead_ns) == pytest.approx(0.25)
-    assert model.refill_fc(fit, 8.0, fit.select_lead_ns + fit.period_ns) < 0.1
+    assert model.refill_fc(fit, 8.0, fit.charged_ns) == pytest.approx(1.0)
+    assert model.refill_fc(fit, 4.0, fit.charged_ns) == pytest.approx(0.25)
+    assert model.refill_fc(fit, 8.0, 4 * fit.charged_ns) < 0.2
+
+
+def test_segmented_one_read_drops_by_kick_and_refill():
+    fit = flat_fit(kick_fc=2.0)
+    assert model.segment_drop_mv(fit, 8.0, fit.charged_ns, 40.0) == pytest.approx(1000.0 * 3.0 / 40.0)
+    assert model.segment_drop_mv(fit, 0.0, fit.charged_ns, 40.0) == 0.0
 
 
 def test_margins_of_a_flat_fit():
@@ -129,11 +134,10 @@ def test_systemverilog_model_refuses_a_garbled_fit(tmp_path):
     assert "unknown value windows_ns" in result.stdout
 
 
-def test_deficit_line_through_two_segments():
-    base, slope = model_fit.deficit_line(1.2, 4.0, 0.8, 8.0, 0.6)
-    assert slope == pytest.approx(0.05)
-    assert base + slope * 4.0 == pytest.approx(0.4)
-    assert base + slope * 8.0 == pytest.approx(0.6)
+def test_drop_splits_into_kick_and_refill():
+    kick, refill = model_fit.split_drop(2.0 + 0.25, 2.0 + 1.0, 4.0, 8.0)
+    assert kick == pytest.approx(2.0)
+    assert refill == pytest.approx(1.0)
 
 
 def test_coupling_averages_both_sides(tmp_path):

@@ -7,9 +7,11 @@ import numpy as np
 import pytest
 
 from romc.array import cells_to_words, words_to_cells
-from romc.cases import X_CASES, case_images, write_cases
+from romc.cases import X_CASES, case_images, worst_column_words, write_cases
 from romc.cli import main
 from romc.image import image_text, read_image
+from romc.model import FITTED, Fit, column_worst_margins
+from romc.segmentation import Array
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -87,6 +89,28 @@ def test_allzero_and_default_images():
         else:
             assert 0 < int(cells[:, column].sum()) < 128
     assert case_images()["default.hex"] == read_image(CASES / "default.hex")
+
+
+def test_worst_column_image_holds_the_default_images_worst_column():
+    default = image_cells("default.hex")
+    array = Array(default)
+    predicted = column_worst_margins(Fit.read(FITTED), array.cells, [column.continuous for column in array.columns],
+                                     [column.dummies for column in array.columns])
+    worst = min(range(128), key=lambda column: predicted[column])
+    _, moved = worst_column_words(read_image(CASES / "default.hex"), FITTED)
+    assert moved == worst
+    cells = image_cells("worst_column.hex")
+    for k in range(1, 6):
+        source = worst + k - 3
+        expected = default[:, source] if 0 <= source < 128 else np.ones(128, dtype=np.uint8)
+        assert (cells[:, GROUP + k] == expected).all()
+    outside = [column for column in range(128) if not GROUP < column < GROUP + 6]
+    assert (cells[:, outside] == default[:, outside]).all()
+
+
+def test_worst_column_plan_reads_the_moved_column(tmp_path):
+    reads, segment = plan_of(CASES / "worst_column.hex", tmp_path, "xcase")
+    check_crosstalk_plan(image_cells("worst_column.hex"), reads, segment)
 
 
 # Crosstalk plans
