@@ -48,10 +48,6 @@ PLANS := $(foreach c,$(XCASES) mismatch default worst_column,build/cases/$(c)/pl
 build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp $(PLANS)
 	$(PYTHON) netlist/make_slice.py $@ --plans $(PLANS)
 
-# The slice's periphery without its strip, for the model's block runs: the X6 plan's rows, a probe cell on row 40
-build/slice/rom_periphery.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp build/cases/xcase6/plan.inc
-	$(PYTHON) netlist/make_slice.py $@ --plans build/cases/xcase6/plan.inc --periphery 40
-
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero worst_column,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
 	$(foreach c,$(XCASES) mismatch default worst_column,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
 	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc
@@ -69,7 +65,7 @@ build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildca
 
 layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
 
-netlists: build/slice/rom_slice.sp build/slice/rom_periphery.sp build/sequencer/sequencer.sp
+netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES) layout
 
 # The built-in default image, read back at the typical corner
@@ -102,8 +98,8 @@ element-table: build
 	rm -rf $(ELEMENT_TABLE_RUN)
 	$(SIGNOFF) sim $(CONFIG) model --corner slow --out $(ELEMENT_TABLE_RUN)
 	{ echo "# The model's values fitted at slow 1.08 V 0 C, written by make element-table from the model bench"; \
-	  echo "# (signoff sim $(CONFIG) model --corner slow), block runs on the schematic periphery and the"; \
-	  echo "# extracted X6 strip; do not edit"; \
+	  echo "# (signoff sim $(CONFIG) model --corner slow), block runs of the schematic timing block, bit path and"; \
+	  echo "# kit drivers and of the extracted X6 strip; do not edit"; \
 	  cat $(ELEMENT_TABLE_RUN)/spec/model/slow/fit.txt; } > romc/fitted_slow.txt
 
 # Regenerate the committed images (tests compare them)

@@ -206,28 +206,39 @@ its other zeros into whole segments from segment 7 down, filling segment 2 last.
 The victim holds 1 at R and packs its zeros the same way. Column 8b+1 also has a
 0 at row 8 for the first read.
 
-=========  ===========  =========  ==============================================
-Image      Aggressors   Victim     Notes
-=========  ===========  =========  ==============================================
-xcase1     128          0
-xcase2     128          64
-xcase3     128          127
-xcase4     64           0          aggressors out of the band
-xcase5     64           64         aggressors out of the band
-xcase6     64           127        aggressors out of the band
-xcase7     1            0          one dummy on each aggressor
-xcase8     1            64         one dummy on each aggressor
-xcase9     1            127        one dummy on each aggressor
-mismatch   1            64         same pattern as xcase8
-allzero    128          128        every word 0000
-default    LFSR                    column 8b+1 forced to ones
-=========  ===========  =========  ==============================================
+============  ===========  =========  ==============================================
+Image         Aggressors   Victim     Notes
+============  ===========  =========  ==============================================
+xcase1        128          0
+xcase2        128          64
+xcase3        128          127
+xcase4        64           0          aggressors out of the band
+xcase5        64           64         aggressors out of the band
+xcase6        64           127        aggressors out of the band
+xcase7        1            0          one dummy on each aggressor
+xcase8        1            64         one dummy on each aggressor
+xcase9        1            127        one dummy on each aggressor
+mismatch      1            64         same pattern as xcase8
+allzero       128          128        every word 0000
+default       LFSR                    column 8b+1 forced to ones
+worst_column  LFSR                    default's worst column in the strip
+============  ===========  =========  ==============================================
 
 The mismatch image needs victim zeros in four full segments, an empty victim
 segment at the aggressors' zero row and a 0-read between neighbours that hold
 1. The X8 counts with this packing already give exactly that, so both files
 hold the same words. The default image comes from a 16-bit Galois LFSR (taps
 0xB400, seed 0xACE1, 16 steps a word).
+
+The worst_column image lets the slice read the default image's weakest column.
+The compiler ranks the default image's columns by the real-number model's
+predicted margin at slow (``romc/fitted_slow.txt``) and moves the worst one,
+with two columns on each side, into the strip's columns 121 to 125, so it sits
+at the victim position 123. A column beyond the array's edge would be taken as
+all ones. With the current fit the worst is column 7 (bit 0, A[2:0] = 7), so
+columns 5 to 9 of the default image fill the strip; column 125 is then the
+continuous column 9. The image is read with an ``xcase`` plan, which reads
+column 121 at row 0, the victim's 1 at row 70 and its 0 at row 2.
 
 Figures of the X images
 -----------------------
