@@ -10,112 +10,191 @@ package a block, and runs in Icarus:
 File                Block
 ==================  ================================================================================
 fit_values.sv       the fitted values of one corner, read from a "name value" file
-bitline.sv          a 0-read's swing: equation (1) as C dV = I dt over the window, with the charge that
-                    the accessed segment still lacks drawn from the GBL
-coupling.sv         a 1-read's coupled drop: equation (2), summed over both neighbours, and the refill of
-                    the victim's own segment
+bitline.sv          a 0-read's swing: equation (1) as C dV = I dt over the window, from the GBL's level
+                    when the wordline rises
+coupling.sv         a 1-read's coupled drop: equation (2), summed over both neighbours, and the drop that
+                    the victim's own segmented column adds (the selects' kick and the refill)
 sense.sv            the multiplexer's transfer onto SA_IN, SM0, SM1 and the decision against the offset
 array.sv            the image's cells, the compiler's decisions and dummies from its column report, and
                     each read's loads
-margins.sv          a read plan's SM0 and SM1, the top that the model bench runs for each X image
-arisegrom_model.sv  the macro as the sequencer sees it: DONE, the sixteen decisions and TAKEN
+margins.sv          a read plan's SM0 and SM1, the top that the model bench runs for each image
+arisegrom_model.sv  the macro as the sequencer sees it
 ==================  ================================================================================
 
 ``romc/model.py`` holds the same equations in Python for the compiler. The model bench compares the
-two on every X image at every corner and fails if they differ by more than 0.01 mV; the tests compare
-them on X2, X6 and X7 with the committed values.
+two on every image it reads at every corner and fails if they differ by more than 0.01 mV; the tests
+compare them on X2, X6 and X7 with the committed values.
+
+The read
+--------
+
+The model follows the re-timed read. The clock edge releases the precharge and launches the wordline
+pulse in parallel. Every segment select is up while the columns precharge, so every segment is charged
+through its switch to about a threshold below the GBL before the release, and the unaddressed selects
+fall just after it. A replica bitline ends the wordline pulse and fires SAE, so SAE comes while the
+wordline is still up and a 0-read's GBL is still falling. The window of equation (1) therefore ends at
+SAE, and SA_IN lags the GBL at that moment.
+
+At slow, the X6 slice shows what matters for the margins (schematic slice with the extracted strip,
+``signoff sim`` of ``xcase6`` at slow 1.08 V on commit 60feb1a, waveforms of read 2). The victim's GBL
+drops by about 40 mV when the seven unaddressed selects fall, through the gate overlap of their
+switches, and the aggressors' by about 50 mV, since their loads are lighter. Their coupled drop on
+the victim is then about 5 mV, and its own segment, charged since the last read, draws almost nothing.
+A continuous column has no switch and sees no kick.
 
 Equations
 ---------
 
-A 0-read of a column whose GBL carries C_GBL and whose accessed segment carries C_seg falls by V0 in
-the window T, where the line's time to fall is the integral of C dV / I(V) from its start, and I(V)
-is the cell and switch current at each GBL level. Before the cell pulls it, the segment still lacks
-D of VDD, and that charge comes from the GBL, so the fall starts at C_seg D / (C_GBL + C_seg). D is a
-straight line in C_seg, one for a segment selected from 0 V a lead before the release and one for a
-segment that an earlier read left charged, with a 1/t weight between them. A selected GBL carries the
-multiplexer's selected input and the amplifier, an unselected one its unselected input, each with its
-dummies. A continuous column carries its eight strapped segments and no switch.
+A 0-read of a column whose GBL carries C_GBL and whose accessed segment carries C_seg falls in the
+window T from its level when the wordline rises, where the line's time to fall is the integral of
+C dV / I(V), C = C_GBL + C_seg, and I(V) is the cell and switch current at each GBL level. That level
+lies below VDD by the kick Q_kick / C_GBL on a segmented column, less the few millivolts that the
+precharge leaves above VDD. The segment is charged at the release, so it adds its load and no charge of
+its own. A selected GBL carries the multiplexer's selected input and the amplifier, an unselected one
+its unselected input, each with its dummies. A continuous column carries its eight strapped segments
+and no switch.
 
 A 1-read's input falls by the coupled drop, the coupling of the victim's GBL and segment to each
 neighbour's (both GBLs and both segments, from the extracted strip's capacitors) times the neighbour's
-swing at the same row, over the victim's load, and by the refill, the charge that the victim's own
-segment draws from its GBL by the strobe over the victim's load. The refill is fitted on the heavy
-segment and goes as the square of C_seg, because a switch charging a segment as a source follower
-still lacks an overdrive near C_seg / (g t).
+swing at the same row, over the victim's load. A segmented victim also loses Q_kick and the refill, the
+charge that its segment still draws between the release and SAE, both over its load. The refill goes as
+the square of C_seg, and for a segment charged for t instead of the bench's precharge phase t0 it scales
+by the source follower's 1/t tail, (1/t - 1/(t + t_read)) / (1/t0 - 1/(t0 + t_read)).
 
 SM1 is the undisturbed 1-read's input difference (the base, which holds VREF's share and the kick left
-after the matched INN) less the drop. SM0 is INN, the undisturbed input less the base, less SA_IN,
-which is the GBL's final level through the multiplexer's transfer. Below about 0.55 V the selected
-input's pass devices stop following the GBL, so SA_IN lags it by up to 60 mV at slow.
+after the matched INN) less the drop. SM0 is INN, the undisturbed input less the base, less SA_IN, which
+is the GBL's level at SAE through the multiplexer's transfer. Because the GBL is still falling at SAE,
+SA_IN lags it. At slow the lag grows from 30 mV at a GBL of 0.81 V to about 260 mV near 0.3 V (mux
+block), and falls again towards 0 V, where the GBL has almost stopped.
 
 Fit
 ---
 
 ``model/fit.py`` is the command of the bench ``model``. At each corner it writes these decks around
-``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` (the extracted X6 strip) and the project's cells, and runs
-them in ngspice on one thread:
+``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` (the extracted strips) and the project's cells, and runs them in
+ngspice on one thread. Every fitted value comes from one of them; none comes from a run of the slice.
 
 ===========  =========================================================================================
-Deck         What it gives
+Deck         What it is
 ===========  =========================================================================================
-cell_iv      the cell and switch current at 21 GBL levels, a DC sweep
-periphery    the slice's periphery without its strip (``rom_periphery``), reading the X6 plan on
-             estimated lines: the select lead, the release-to-strobe time, the far wordline's width, the
-             base and the undisturbed input
-loads        the selected and unselected GBL loads, the segment loads with one and fifteen 0 cells at the
-             levels of a read, and a dummy, by charge
-edges        the delays of the block runs' drivers, so their far ends cross at the periphery's times
-mux          SA_IN at the strobe for a GBL falling to each of 21 levels
-column       the extracted strip with no wordline up: the segments' levels at the release for a fresh and a
-             held segment, and the victim input's fall from the refill
-row          the wordline driver on the slice's row load, to find the pulse that gives the periphery's width
-discharge    a 0-read of the extracted strip's selected column at row 20, in a held segment of sixteen 0
-             cells; the window is the T for which equation (1) gives its swing
+cell_iv      a 0 cell behind its switch, select and wordline at VDD, the GBL swept in a DC run
+loads        the extracted X6 strip with no wordline up, each GBL ramped by 300 mV in turn, the segment
+             select off and on, and a dummy switch, by charge
+timing       the timing block (``pulse_gen``) with its replica row, replica bitline and replica segment,
+             the predecoder and its lines, row 40's driver and line with the idle rows' stand-ins, the
+             precharge line to START and the sixteen amplifiers on SAE, all written by the slice
+             generator's own functions; the clock rises at the stimulus's first edge
+edges        the delays of the kit drivers that the strip blocks use: a buf_16 on START with eight
+             precharge devices, PCH through the eight select gates and the slice's select lines, a
+             wordline driver on the slice's row load, and a buf_4 on one amplifier's SAE
+column       the extracted X6 strip with no wordline up, the selects up from power-up and segment 2 kept
+             selected when PCH falls, the precharge released and SAE fired at the timing block's times;
+             run once with the enable low (no segment ever selected) and once with it high
+row          the wordline driver on the slice's row load, to find the pulse that gives the timing
+             block's far-end width
+discharge    a 0-read of the extracted X6 strip's selected GBL3 at row 20, in a segment of sixteen 0
+             cells, with the wordline, START and the selects at the timing block's times
+mux          the selected multiplexer input and an amplifier at each of 21 GBL levels, each GBL source
+             falling over the window as the model's 0-read falls and on after SAE
 ===========  =========================================================================================
 
-The model then reads the nine X images with their plans, and the bench runs the transistor slice
-(``benches/xcase6.sp``, extracted strip) at the model's worst image. X3, X6 and X9 share their victim and
-differ in their aggressors alone, so the model's margins for them tie within a fraction of a millivolt;
-X6 stands for the worst while it is within 1 mV of it, and any other worst image fails the bench, since
-it has only X6's extracted strip. ``error_mv`` is the larger magnitude of the SM0 and SM1 differences,
-and ``margin_mv`` the model's worst margin.
+==================  =========================================================================================
+Value               Block run and how
+==================  =========================================================================================
+current_ua_0 to 20  cell_iv, the current at VDD k / 20
+selected_ff,        loads, charge over 300 mV on GBL3 (selected input and amplifier) and GBL2 (unselected)
+unselected_ff
+segment_wire_ff,    loads, the segments with one and fifteen 0 cells, selected less unselected, at the levels
+zero_cell_ff        of a 0-read; a straight line in the 0 count
+dummy_ff            loads, the dummy device, plus 0.46 fF of riser and vias extracted from the X8 strip
+couple_ff           the extracted X6 strip's capacitors between GBL3 with its segment 2 and each neighbour's
+read_ns             timing, START at VDD/2 to SAE at 10% of VDD
+charged_ns          the stimulus's cycle less its clock high time, the precharge phase before read 2
+base_mv,            column with the enable low: SA_IN less INN at SAE, and SA_IN
+precharge_v
+kick_fc,            column, both runs: the charge that GBL2 (one 0 cell) and GBL3 (fifteen) lose by SAE
+refill_fc           with the selects, split into a part common to both (the kick) and one that goes as the
+                    square of the segment's load (the refill of the fifteen-cell segment)
+window_ns           discharge, GBL3's swing at SAE's time; the T for which equation (1), with the kick,
+                    gives that swing
+transfer_v_0 to 20  mux, SA_IN at SAE for each level at SAE
+==================  =========================================================================================
 
-The amplifier's offset is 0 in the model. Without mismatch its trip lies within about 1 mV of zero at
-every corner (note: Bit path), and its kick is in the base.
+The block decks place their kit drivers so that START, the unaddressed selects' fall, the far wordline
+and SAE cross at the timing block's times after the release; the discharge block's far wordline rose
+within 4 ps of the timing block's and its width matched within 2 ps at every corner.
+
+The fitted window is shorter than the timing block's time from the far wordline's rise to SAE (0.796
+against 1.004 ns at slow). The table holds the DC current of a schematic cell at full gate drive, while
+the extracted cell in the discharge block sees a rising wordline, its own drawn junctions and wire, and
+a segment that must first fall from its charged level before the switch passes the cell's current. The
+window absorbs these, and it is fitted on the extracted strip, which the comparison reads.
+
+The model then reads the nine X images and the worst-column image with their plans. The bench runs the
+transistor slice at the X image that the model ranks worst and at the worst-column image, whatever the
+ranking, and prints ``error_mv`` as the largest magnitude of the four differences (SM0 and SM1 of both).
+``margin_mv`` is the model's worst margin of the X images. The amplifier's offset is 0 in the model.
+Without mismatch its trip lies within about 1 mV of zero at every corner (note: Bit path), and its kick
+is in the base.
+
+The worst-column image is the default image with its worst column by the compiler's prediction at slow
+(column 7) and two columns on each side moved into the strip, written by ``romc cases`` (ROM compiler,
+Generated images). Its plan reads column 121 at row 0, the victim's 1 at row 70 and its 0 at row 2.
+The slice reaches its extracted strip through the bench's ``cell`` list, which holds the nine X strips
+and this one. signoff's help names a single cell there, but it accepts the list and puts every listed
+strip, extracted, into ``$SIGNOFF_NETLIST``, as a ``signoff sim`` run showed.
 
 Results
 -------
 
-From the bench ``model`` in CI's whole ``signoff run signoff/arisegrom.toml`` on clean clones of commits
-7214e7d and c73e5bd (the same figures), the transistors being the schematic slice with the extracted X6 strip, the model fitted to block
-runs of the schematic periphery and the extracted strip:
+From ``signoff sim signoff/arisegrom.toml model --corner C`` on commit 3f8a5d2 (the next commit adds
+tests only) at tt, fast, sf and fs, and from ``make element-table`` at slow on the same model; the
+transistors are the schematic slice with the extracted strip of each image, the model is fitted to the
+block runs above:
 
-======  ==========  ==========  ==========  ==========  ========  =========  =========
-Corner  SM0 model   SM0 slice   SM1 model   SM1 slice   error     window     base
-======  ==========  ==========  ==========  ==========  ========  =========  =========
-slow    286.6 mV    284.7 mV    160.9 mV    158.8 mV    2.1 mV    0.593 ns   204.8 mV
-tt      440.4 mV    444.8 mV    179.2 mV    180.5 mV    4.4 mV    0.368 ns   206.4 mV
-fast    468.9 mV    474.6 mV    186.0 mV    187.9 mV    5.7 mV    0.276 ns   208.1 mV
-sf      311.6 mV    312.8 mV    178.5 mV    178.9 mV    1.1 mV    0.461 ns   205.9 mV
-fs      526.0 mV    533.4 mV    176.1 mV    177.7 mV    7.4 mV    0.327 ns   206.9 mV
-======  ==========  ==========  ==========  ==========  ========  =========  =========
+======  ======================  ======================  ======================  ======================  =====
+Corner  X6 SM0, model / slice   X6 SM1, model / slice   column SM0              column SM1              error
+======  ======================  ======================  ======================  ======================  =====
+slow    224.9 / 221.4 mV        152.0 / 154.9 mV        232.2 / 228.1 mV        153.2 / 156.5 mV        4.1
+tt      277.6 / 272.0 mV        149.3 / 153.4 mV        293.7 / 284.1 mV        150.3 / 154.3 mV        9.6
+fast    282.4 / 278.0 mV        146.2 / 149.8 mV        302.0 / 294.8 mV        147.0 / 150.7 mV        7.1
+sf      221.8 / 215.9 mV        154.2 / 157.5 mV        231.6 / 222.8 mV        155.3 / 158.5 mV        8.9
+fs      341.9 / 337.2 mV        144.2 / 148.4 mV        367.0 / 359.6 mV        145.3 / 149.7 mV        7.4
+======  ======================  ======================  ======================  ======================  =====
 
-The fourth fit below gave figures within 1 mV of these in ``signoff sim`` runs of each corner before
-the sequencer's sense latch changed (note: Sense latch clear racing its set).
+The model ranked X6 worst at every corner, with X3 and X9 within 0.3 mV of it; they share the victim and
+differ in the aggressors alone. Its fitted values:
 
-A run takes about 2.5 minutes on one thread at slow, most of it the transistor slice and the periphery.
+======  ========  =======  ========  =========  =======  ========  ========  ==========
+Corner  window    read     base      precharge  kick     refill    selected  unselected
+======  ========  =======  ========  =========  =======  ========  ========  ==========
+slow    0.796 ns  1.51 ns  206.2 mV  1.0862 V   1.87 fC  0.235 fC  45.8 fF   35.0 fF
+tt      0.423 ns  0.87 ns  207.3 mV  1.2075 V   2.16 fC  0.092 fC  45.2 fF   34.9 fF
+fast    0.269 ns  0.61 ns  208.5 mV  1.3287 V   2.37 fC  0.072 fC  44.7 fF   34.8 fF
+sf      0.588 ns  1.15 ns  206.6 mV  1.0868 V   1.95 fC  0.103 fC  45.4 fF   35.0 fF
+fs      0.347 ns  0.76 ns  207.9 mV  1.3281 V   2.37 fC  0.110 fC  45.1 fF   34.9 fF
+======  ========  =======  ========  =========  =======  ========  ========  ==========
 
-The periphery's probe column, a schematic cell on the real far wordline, swings about 14% more than
-the model's equation gives it with the window fitted on the extracted strip (683 against 600 mV at
-slow). The extracted cells deliver less charge than the schematic cell on the same wordline; the
-cause has not been traced, and the model follows the extracted strip.
+The model is high on SM0 and low on SM1 at every corner. SM1 is 3 to 4 mV low, about the coupling term
+again, so the coupled drop or the kick is a little too large. SM0 is 3 to 6 mV high on X6, whose 0-read
+segments hold sixteen 0 cells as the discharge block's does, and 4 to 10 mV high on the worst column,
+whose 0-read segment holds eight: the slice swings less on a lighter segment than the model gives it.
+The model adds a segment's load and nothing else, while the charged segment also delays the GBL by the
+time the cell needs to pull it down to where the switch conducts, which the window holds only for a
+sixteen-cell segment. The largest error, 9.6 mV, is the worst column's SM0 at tt.
+
+A run takes about 3 minutes on one thread at slow: the extraction of the ten strips, the block runs
+(about a minute) and the two slice runs.
 
 Attempts
 --------
 
-The bench reached its bound on the fourth fit. Each earlier one is recorded here with what was
-wrong.
+On the re-timed read the bench met its bound with the first fit of this form, at every corner. At
+commit 60feb1a the earlier fit could not run: its edges deck drove START and SAE through kit buffers
+timed to the serial read, its periphery deck measured nodes that the re-timed slice no longer has, and
+the bench stopped with an ngspice error.
+
+The fit of the serial read reached the bound on its fourth attempt. The three that missed were:
 
 1. The window from the charge of a probe cell held at a fixed drain level, the refill from the
    segment's charging after the release only, SA_IN taken as the GBL: 211 mV at slow. SA_IN stops
@@ -129,13 +208,16 @@ wrong.
    within 2.6 mV everywhere, SM0 25 to 29 mV low at tt, fast and fs. The selected, held victim
    delivers relatively more charge than the unselected, fresh aggressor that fixed the window.
 4. The window from a selected 0-read of a held segment, and INN referenced to the undisturbed input,
-   which the precharge leaves 5 to 8 mV above VDD: the results above.
+   which the precharge leaves 5 to 8 mV above VDD: 1.1 to 7.4 mV over the five corners in CI's runs of
+   commits 7214e7d and c73e5bd.
 
 Planted fault
 -------------
 
-The circuit fault ``pulse_timing_cap_large`` draws the pulse generator's timing capacitor at 2.28 um
-square instead of 1.14 um. On a copy of commit 2146305 with the patch, one bench at a time with
+The circuit fault ``pulse_timing_cap_large`` was written for the serial read's pulse generator, whose
+timing capacitor it drew at 2.28 um square instead of 1.14 um. The re-timed timing block has no such
+capacitor, and the patch no longer applies to it, so the figures below are those of the serial read and
+were not measured again. On a copy of commit 2146305 with the patch, one bench at a time with
 ``signoff sim`` (schematic slice with the extracted strip):
 
 =======================================  ==============  ==============
