@@ -92,7 +92,7 @@ def fit(env):
     # The read's times from the timing block, and the kit drivers that the other blocks place by them
     edge1, edge2, high = stimulus_timing("xcase6")
     timing = run("model/timing.sp", "timing", env,
-                 ["read_ns", "select_ns", "wordline_ns", "width_ns", "window_ns"], {"edge": edge1},
+                 ["read_ns", "select_ns", "wordline_ns", "width_ns", "window_ns"], {"edge": edge2},
                  extra=timing_lines(40))
     edges = run("model/edges.sp", "edges", env, ["start_delay", "select_delay", "strobe_delay", "wordline_delay"],
                 extra=select_lines(SEGMENT))

@@ -1,7 +1,8 @@
 Arisegrom model block: the timing block, replica row and bitline, predecoder and one row, for the read's times
-* One read of row 40, the X plans' victim row, after a precharge phase: the clock rises at the stimulus's first edge with the
-* enable up since power-up, and the block's own edges give the precharge release at the far column
-* (START), the unaddressed segment selects' fall, the far wordline's pulse and SAE.
+* One read of row 40, the X plans' victim row: the clock rises at the time of the stimulus's second edge,
+* with the enable up since power-up, so the replica segment is charged as for the X benches' read 2. The
+* block's own edges give the precharge release at the far column (START), the unaddressed segment
+* selects' fall, the far wordline's pulse and SAE.
 .include benches/reference.inc
 .param tramp=2e-10
 
