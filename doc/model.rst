@@ -124,7 +124,7 @@ The block decks place their kit drivers so that START, the unaddressed selects' 
 and SAE cross at the timing block's times after the release; the discharge block's far wordline rose
 within 4 ps of the timing block's and its width matched within 2 ps at every corner.
 
-The fitted window is shorter than the timing block's time from the far wordline's rise to SAE (0.796
+The fitted window is shorter than the timing block's time from the far wordline's rise to SAE (0.797
 against 1.004 ns at slow). The table holds the DC current of a schematic cell at full gate drive, while
 the extracted cell in the discharge block sees a rising wordline, its own drawn junctions and wire, and
 a segment that must first fall from its charged level before the switch passes the cell's current. The
@@ -147,28 +147,27 @@ strip, extracted, into ``$SIGNOFF_NETLIST``, as a ``signoff sim`` run showed.
 Results
 -------
 
-From ``signoff sim signoff/arisegrom.toml model --corner C`` on commit 3f8a5d2 (the next commit adds
-tests only) at tt, fast, sf and fs, and from ``make element-table`` at slow on the same model; the
-transistors are the schematic slice with the extracted strip of each image, the model is fitted to the
-block runs above:
+From ``make element-table`` (slow), ``make logic-fit`` (tt) and ``signoff sim signoff/arisegrom.toml
+model --corner C`` (fast, sf, fs), all on commit da54698. The transistors are the schematic slice with
+the extracted strip of each image, and the model is fitted to the block runs above:
 
 ======  ======================  ======================  ======================  ======================  =====
 Corner  X6 SM0, model / slice   X6 SM1, model / slice   column SM0              column SM1              error
 ======  ======================  ======================  ======================  ======================  =====
-slow    224.9 / 221.4 mV        152.0 / 154.9 mV        232.2 / 228.1 mV        153.2 / 156.5 mV        4.1
-tt      277.6 / 272.0 mV        149.3 / 153.4 mV        293.7 / 284.1 mV        150.3 / 154.3 mV        9.6
-fast    282.4 / 278.0 mV        146.2 / 149.8 mV        302.0 / 294.8 mV        147.0 / 150.7 mV        7.1
-sf      221.8 / 215.9 mV        154.2 / 157.5 mV        231.6 / 222.8 mV        155.3 / 158.5 mV        8.9
-fs      341.9 / 337.2 mV        144.2 / 148.4 mV        367.0 / 359.6 mV        145.3 / 149.7 mV        7.4
+slow    225.3 / 221.4 mV        152.0 / 154.9 mV        232.6 / 228.1 mV        153.2 / 156.5 mV        4.5
+tt      277.7 / 272.0 mV        149.3 / 153.4 mV        293.8 / 284.1 mV        150.3 / 154.3 mV        9.7
+fast    282.7 / 278.0 mV        146.2 / 149.8 mV        302.3 / 294.8 mV        147.0 / 150.7 mV        7.5
+sf      221.8 / 215.9 mV        154.2 / 157.5 mV        231.7 / 222.8 mV        155.3 / 158.5 mV        8.9
+fs      342.3 / 337.2 mV        144.2 / 148.4 mV        367.4 / 359.6 mV        145.3 / 149.7 mV        7.8
 ======  ======================  ======================  ======================  ======================  =====
 
-The model ranked X6 worst at every corner, with X3 and X9 within 0.3 mV of it; they share the victim and
+The model ranked X6 worst at every corner, with X9 and X3 within 0.7 mV of it; they share the victim and
 differ in the aggressors alone. Its fitted values:
 
 ======  ========  =======  ========  =========  =======  ========  ========  ==========
 Corner  window    read     base      precharge  kick     refill    selected  unselected
 ======  ========  =======  ========  =========  =======  ========  ========  ==========
-slow    0.796 ns  1.51 ns  206.2 mV  1.0862 V   1.87 fC  0.235 fC  45.8 fF   35.0 fF
+slow    0.797 ns  1.51 ns  206.2 mV  1.0862 V   1.87 fC  0.235 fC  45.8 fF   35.0 fF
 tt      0.423 ns  0.87 ns  207.3 mV  1.2075 V   2.16 fC  0.092 fC  45.2 fF   34.9 fF
 fast    0.269 ns  0.61 ns  208.5 mV  1.3287 V   2.37 fC  0.072 fC  44.7 fF   34.8 fF
 sf      0.588 ns  1.15 ns  206.6 mV  1.0868 V   1.95 fC  0.103 fC  45.4 fF   35.0 fF
@@ -181,7 +180,7 @@ segments hold sixteen 0 cells as the discharge block's does, and 4 to 10 mV high
 whose 0-read segment holds eight: the slice swings less on a lighter segment than the model gives it.
 The model adds a segment's load and nothing else, while the charged segment also delays the GBL by the
 time the cell needs to pull it down to where the switch conducts, which the window holds only for a
-sixteen-cell segment. The largest error, 9.6 mV, is the worst column's SM0 at tt.
+sixteen-cell segment. The largest error, 9.7 mV, is the worst column's SM0 at tt.
 
 A run takes about 3 minutes on one thread at slow: the extraction of the ten strips, the block runs
 (about a minute) and the two slice runs.
