@@ -19,6 +19,8 @@ build/cases/%/strip.sp build/cases/%/plan.inc build/cases/%/columns.csv build/ca
 	@test -f $@
 
 $(foreach x,$(XCASES),$(eval PLAN_$(x) := xcase))
+# The default image's worst column, moved into the strip, is read as the X images are
+PLAN_worst_column := xcase
 PLAN_mismatch := mismatch
 PLAN_default := readback
 
@@ -46,22 +48,18 @@ build/cases/xcase7/standby.inc: build/cases/xcase7/plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --standby --first-edge 5e-9
 
 # Every row that a plan reads gets its full wordline driver in the slice; the others are stand-ins
-PLANS := $(foreach c,$(XCASES) mismatch default,build/cases/$(c)/plan.inc) benches/column_plan.inc
+PLANS := $(foreach c,$(XCASES) mismatch default worst_column,build/cases/$(c)/plan.inc) benches/column_plan.inc
 build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp $(PLANS)
 	$(PYTHON) netlist/make_slice.py $@ --plans $(PLANS)
 
-# The slice's periphery without its strip, for the model's block runs: the X6 plan's rows, a probe cell on row 40
-build/slice/rom_periphery.sp: netlist/make_slice.py benches/stimulus.py cells/wl_driver.sp cells/sense_amp.sp cells/precharge.sp build/cases/xcase6/plan.inc
-	$(PYTHON) netlist/make_slice.py $@ --plans build/cases/xcase6/plan.inc --periphery 40
-
-CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
-	$(foreach c,$(XCASES) mismatch default,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
+CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero worst_column,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
+	$(foreach c,$(XCASES) mismatch default worst_column,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
 	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc build/cases/xcase6/first_read.inc
 
 # Drawn strips, one leaf cell an image, tiled by Magic from the via map
 # Magic exits 0 after a script error, so the rule checks that the cell was written.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-STRIP_IMAGES := $(XCASES) mismatch default allzero
+STRIP_IMAGES := $(XCASES) mismatch default allzero worst_column
 build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildcard layout/*.mag)
 	@mkdir -p build/layout
 	@rm -f $@
@@ -75,7 +73,7 @@ layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
 # the next make would compile and draw every strip again
 .SECONDARY: $(foreach c,$(STRIP_IMAGES),build/cases/$(c)/viamap.txt)
 
-netlists: build/slice/rom_slice.sp build/slice/rom_periphery.sp build/sequencer/sequencer.sp
+netlists: build/slice/rom_slice.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES) layout
 
 # The built-in default image, read back at the typical corner
@@ -108,8 +106,8 @@ element-table: build
 	rm -rf $(ELEMENT_TABLE_RUN)
 	$(SIGNOFF) sim $(CONFIG) model --corner slow --out $(ELEMENT_TABLE_RUN)
 	{ echo "# The model's values fitted at slow 1.08 V 0 C, written by make element-table from the model bench"; \
-	  echo "# (signoff sim $(CONFIG) model --corner slow), block runs on the schematic periphery and the"; \
-	  echo "# extracted X6 strip; do not edit"; \
+	  echo "# (signoff sim $(CONFIG) model --corner slow), block runs of the schematic timing block, bit path and"; \
+	  echo "# kit drivers and of the extracted X6 strip; do not edit"; \
 	  cat $(ELEMENT_TABLE_RUN)/spec/model/slow/fit.txt; } > romc/fitted_slow.txt
 
 # Regenerate the committed images (tests compare them)
