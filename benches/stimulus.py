@@ -72,6 +72,26 @@ class Time:
         return f"({text})" if spec == "expression" else f"{{{text}}}"
 
 
+CYCLE = re.compile(r"^\.param cycle=\{vdd < ([0-9.]+) \? ([-+0-9.eE]+) : ([-+0-9.eE]+)\}$", re.MULTILINE)
+CYCLE_TIME = re.compile(r"\{([-+0-9.eE]+)\+([0-9.]+)\*cycle\}")
+
+
+def resolve(text, value, vdd):
+    """A time that a stimulus wrote, as a number at the deck's supply: a plain number, or an
+    expression in the deck's cycle, which the stimulus text chooses by the supply."""
+    found = CYCLE_TIME.fullmatch(value)
+    if not found:
+        try:
+            return float(value)
+        except ValueError:
+            raise PlanError(f"the stimulus time {value!r} is neither a number nor a time in cycles") from None
+    cycle = CYCLE.search(text)
+    if not cycle:
+        raise PlanError(f"the stimulus time {value!r} counts cycles, but the stimulus sets no cycle")
+    period = float(cycle[2]) if vdd < float(cycle[1]) else float(cycle[3])
+    return float(found[1]) + float(found[2]) * period
+
+
 class Timing:
     def __init__(self, period, high, first_edge, reset_end, idle_after=None, tail=None, low_supply_period=None):
         self.period, self.high, self.first_edge, self.reset_end = period, high, first_edge, reset_end

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "netlist"))
 from romc import model as equations  # noqa: E402
+from stimulus import PlanError, resolve  # noqa: E402
 
 IMAGES = [f"xcase{number}" for number in range(1, 10)]
 # The compiler's worst column of the default image, moved into the strip as an image of its own
@@ -40,14 +41,18 @@ CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.MULTILIN
 CLOCK = re.compile(r"^vclk clk_src 0 pwl\(0 0 ([-+0-9.eE]+) 0 ([-+0-9.eE]+) \{vdd\} ([-+0-9.eE]+) \{vdd\}", re.MULTILINE)
 
 
-def stimulus_timing(image):
-    """The first two read edges and the clock's high time, from the built stimulus."""
+def stimulus_timing(image, vdd):
+    """The first two read edges and the clock's high time, from the built stimulus, at the run's supply."""
     text = (ROOT / f"build/cases/{image}/stimulus.inc").read_text()
     edges = re.search(r"\.param edge1=(\S+) edge2=(\S+)", text)
     clock = CLOCK.search(text)
     if not edges or not clock:
         raise BlockError(f"no read edges or clock in the stimulus of {image}")
-    return float(edges[1]), float(edges[2]), float(clock[3]) - float(clock[2])
+    try:
+        first, second = (resolve(text, edges[index], vdd) for index in (1, 2))
+    except PlanError as error:
+        raise BlockError(f"{image}: {error}") from None
+    return first, second, float(clock[3]) - float(clock[2])
 
 
 def couple_ff(netlist, strip="rom_strip_xcase6"):
@@ -90,7 +95,7 @@ def fit(env):
     segment_wire = loads["light_segment_ff"] - LIGHT_ZEROS * zero_cell
 
     # The read's times from the timing block, and the kit drivers that the other blocks place by them
-    edge1, edge2, high = stimulus_timing("xcase6")
+    edge1, edge2, high = stimulus_timing("xcase6", float(env["SIGNOFF_VDD"]))
     timing = run("model/timing.sp", "timing", env,
                  ["read_ns", "select_ns", "wordline_ns", "width_ns", "window_ns"], {"edge": edge2},
                  extra=timing_lines(40))

@@ -162,3 +162,18 @@ def test_low_supply_period_shorter_than_the_period_fails(tmp_path):
     plan = write(tmp_path, PLAN)
     assert stimulus.main([str(plan), "--out", str(tmp_path / "out.inc"), "--period", "5e-9",
                           "--high", "2.5e-9", "--tail", "3e-9", "--low-supply-period", "4e-9"]) == 2
+
+
+def test_resolve_reads_times_at_the_supply(tmp_path):
+    plan = write(tmp_path, PLAN)
+    out = tmp_path / "stimulus.inc"
+    assert stimulus.main([str(plan), "--out", str(out), "--period", "5e-9", "--high", "2.5e-9",
+                          "--tail", "3e-9", "--first-edge", "5e-9", "--low-supply-period", "10e-9"]) == 0
+    text = out.read_text()
+    assert stimulus.resolve(text, "{5e-09+2*cycle}", 1.08) == pytest.approx(15e-9)
+    assert stimulus.resolve(text, "{5e-09+2*cycle}", 0.96) == pytest.approx(25e-9)
+    assert stimulus.resolve(text, "5e-09", 0.96) == pytest.approx(5e-9)
+    with pytest.raises(stimulus.PlanError):
+        stimulus.resolve(text, "{5e-09+two*cycle}", 1.08)
+    with pytest.raises(stimulus.PlanError):
+        stimulus.resolve(".param tramp=2e-10\n", "{5e-09+2*cycle}", 1.08)
