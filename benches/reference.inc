@@ -1,5 +1,5 @@
 * VOFF, the reference's fixed offset below VDD, shared by the slice benches and the bit path's trip search
-* It sits below the centre of the extracted slow margins (about 0.30 V), because a higher VREF
-* speeds the 0-read's decision at slow enough to keep access under 4 ns (note: Element table refit and VOFF).
-.param voff=0.225
+* Centred on the extracted slow margins of the nine X benches: at 0.225 V the smallest SM1 was 229.3 mV
+* (X3) and the smallest SM0 86.0 mV (X8), so VOFF moves down by half their difference (note: Faster read).
+.param voff=0.155
 .csparam voff={voff}

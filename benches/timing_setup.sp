@@ -4,7 +4,7 @@ Arisegrom sequencer setup and hold of A and CE against the rising CLK
 
 * One input moves at edge + offset (source start), the others hold. A move_ parameter picks
 * the input, and old_ gives its level before the move.
-.param tramp=200p edge=2n slew=50p
+.param tramp=200p edge=3n slew=50p
 .param offset=-1n
 .param move_a0=1 move_a9=0 move_ce=0
 .param old_a0=0 old_a9=0 old_ce=1
@@ -47,17 +47,17 @@ xdut CLK CE RST_N A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 taken wlp pch sel_en hold_out VD
 .save v(CLK) v(A0) v(A9) v(CE) v(xdut.ysel_d1) v(xdut.ra6) v(sel_en) v(VDD)
 
 .control
-* A run takes the change when the output is at its new level (within 10% of the rail) from 1.5 ns
-* after CLK to the end of the run, and ignores it when the output stays at its old level from CLK
-* to the end. For SEL_EN both windows start at CLK, except that of a rising CE taken, which only
-* delays the read: a SEL_EN that dips or rises late while CLK is high would start a read.
+* A run takes the change when the output is at its new level (within 10% of the rail) from CLK to
+* the end of the run, and ignores it when the output stays at its old level from CLK to the end.
+* The read uses RA and YSEL as they stand at the edge: the row decode is static while CLK is low,
+* and WLP, launched from the edge, picks the row. A SEL_EN that rises late or dips while CLK is
+* high would start a read late or start one that was not asked for.
 * Setup is the latest change that is taken, hold the earliest that is ignored, each against CLK at
-* the pins' 50% crossings. Each is bisected in seven steps over 1.28 ns (10 ps) after two runs
-* with a known answer: a change 0.64 ns ahead of CLK must be taken and one 0.64 ns after it must
+* the pins' 50% crossings. Each is bisected in eight steps over 2.64 ns (10 ps) after two runs
+* with a known answer: a change 2 ns ahead of CLK must be taken and one 0.64 ns after it must
 * be ignored. An end that answers wrongly counts in bracket_errors and voids the case's figures.
 * Every run narrows whichever interval it falls in, so where each change is either taken or
 * ignored the setup runs already fix the hold and its search stops.
-set settle = 1.5e-9
 set bracket_errors = 0
 
 * inputs 0 to 2 are A0, A9 and CE, seen at YSEL1, RA6 and SEL_EN; A0 feeds the column decode and
@@ -78,14 +78,14 @@ foreach signal 0 1 2
     alterparam old_ce = $&oce
 
     * search 0 runs the two ends, search 1 bisects setup and search 2 hold
-    set setup_lo = -0.64e-9
+    set setup_lo = -2.0e-9
     set setup_hi = 0.64e-9
-    set hold_lo = -0.64e-9
+    set hold_lo = -2.0e-9
     set hold_hi = 0.64e-9
     set setup_skew = 0
     set hold_skew = 0
     foreach search 0 1 2
-      set steps = 7
+      set steps = 8
       if $search = 0
         set steps = 2
       end
@@ -103,12 +103,12 @@ foreach signal 0 1 2
           let x = ($hold_lo + $hold_hi)/2
         end
         if $search = 0
-          let x = -0.64e-9 + 1.28e-9*$step
+          let x = -2.0e-9 + 2.64e-9*$step
         end
         set x = "$&x"
         alterparam offset = $x
         reset
-        tran 5p 4e-9 0 5p
+        tran 5p 5e-9 0 5p
 
         let m0 = $signal eq 0
         let m9 = $signal eq 1
@@ -123,11 +123,8 @@ foreach signal 0 1 2
         let t_pin = vecmin(time + 1*(1 - moved*(time gt 1e-9)))
         let skew = t_pin - t_clk
 
-        * taken: at the new level from CLK + settle, or from CLK for SEL_EN that must fall
-        let start = t_clk + $settle
-        if mce
-          let start = t_clk + $settle*new
-        end
+        * taken: at the new level from CLK
+        let start = t_clk
         let inside = time ge start
         let low_end = vecmin(y + 10*(1 - inside))
         let high_end = vecmax(y*inside)

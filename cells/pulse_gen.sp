@@ -2,11 +2,12 @@
 .subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG RBL RPL PRE_N PCH WLP SAE VDD VSS
 
 * replica segment: it floats while the enable is low and leaks like every segment, through eight times the
-* cells of the heaviest, so after a long standby it has fallen below the trip before any real segment
-* has leaked that far, and a short gap in CE leaves it charged; READY once it has charged again
-xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip sits just above the NMOS threshold, below where a segment tops out at 0.96 V
-xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
-xmp18 ready ready_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ high through every read while the enable stays high
+* cells of the heaviest and as much wire, so after a long standby it has fallen through the trip when
+* the real segments have. READY falls, every segment is charged in the next precharge phase (PCH),
+* and the read waits until the replica has charged again through its two switches.
+xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=1.0u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip (0.43 V at ss 1.08 V 0 C, 0.31 V at ff 1.32 V 105 C) sits well below where the segment's slow tail starts
+xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ same
+xmp18 ready ready_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ high through every read while the enable stays high, and drives the PCH gate
 xmn18 ready ready_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
 
 * gated clock, low while CLK, the latched enable and READY are high
@@ -40,10 +41,13 @@ xmn6 pre_b release VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68
 xmp7 PRE_N pre_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p pd=16.08u as=2.72p ps=21.36u $ the release edge, about 60 ps into the line at slow
 xmn7 PRE_N pre_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the precharge start is not timed
 
-* precharge phase for the segment selects: every segment is charged through its switch while the
-* columns precharge, and all but the addressed one are cut off at the release
-xmp20 PCH release VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ eight select gates and 100 um of wire, not on the access path
-xmn20 PCH release VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ its fall cuts the unaddressed segments before the wordline rises
+* wake-up charge: PCH = nor(release, ready) selects every segment while the columns precharge, but
+* only until the replica segment has charged after standby. Between reads the unaddressed segments
+* float, and the addressed one charges through its select, which follows the address while CLK is low.
+xmp20 pch_p release VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ eight select gates and 100 um of wire, not timed
+xmp20b PCH ready pch_p VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ series with xmp20
+xmn20 PCH release VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ the release never comes before READY
+xmn20b PCH ready VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ READY ends the wake-up charge
 
 * replica bitline: precharged with the columns, discharged by replica cells on the replica wordline
 xmp8 RBL PRE_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ the replica's recovery ends SAE and the amplifiers' reset, so four times a column's
@@ -72,14 +76,14 @@ xmp11 SAE sae_x VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.7p pd=13.4u as=2.38
 xmn11 SAE sae_x VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.02p pd=8.04u as=1.36p ps=10.72u $ SAE's fall resets the amplifiers, which ends the read for the next cycle
 
 * wordline pulse: from the release until the pulse replica line falls through the NAND's trip
-* The pulse replica has twice the replica bitline's cells, so the far wordline falls a few hundred
-* picoseconds before SAE: the bitlines stop, SA_IN catches up with its GBL through the mux, and no
-* column swings further than the amplifiers need.
+* The pulse replica has five cells to the replica bitline's three, so WLP starts to fall before the
+* replica bitline trips and the far wordline falls close to SAE: the bitlines stop, SA_IN catches up
+* with its GBL through the mux, and the light columns of an image do not swing to the rail at typical.
 xmp28 RPL PRE_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ as the replica bitline's
 xmp12 wlp_b release VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND2 pull-up
-xmp13 wlp_b RPL VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ the pulse end, as strong as the stack
+xmp13 wlp_b RPL VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the pulse end, twice the stack, so WLP falls as RPL crosses
 xmn12 wlp_b release n12 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ release on top, its edge launches the pulse
 xmn13 n12 RPL VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ on until the pulse replica has swung
 xmp14 WLP wlp_b VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=4 ad=1.36p pd=10.72u as=1.7p ps=13.4u $ nine NAND2 inputs and the wire, about 45 fF
-xmn14 WLP wlp_b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ ends the window
+xmn14 WLP wlp_b VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4 ad=1.36p pd=10.72u as=1.7p ps=13.4u $ ends the window, and every picosecond of the fall chain is bitline swing at typical
 .ends pulse_gen

@@ -46,7 +46,7 @@ xc7 WLP DEC7 PCW7 VDD VSS pulse_and2
 * replica PCW, the same gate with its decode input tied high
 xcr WLP VDD RPCW VDD VSS pulse_and2
 
-* SS, segment select held by SEL_EN, and every segment selected in the precharge phase (PCH)
+* SS, segment select held by SEL_EN, and every segment selected by the wake-up charge (PCH)
 xs0 SEL_EN DEC0 PCH SS0 VDD VSS select_gate
 xs1 SEL_EN DEC1 PCH SS1 VDD VSS select_gate
 xs2 SEL_EN DEC2 PCH SS2 VDD VSS select_gate
@@ -85,7 +85,7 @@ xmn4 Y yb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68
 .subckt pulse_and2 A B Y VDD VSS
 xmn1 yb A n1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ A is WLP, on top for speed
 xmn2 n1 B VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ the decode, settled before the edge
-xmp1 yb A VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p pd=3.88u as=0.544p ps=3.88u $ its rise ends the pulse
+xmp1 yb A VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ its rise ends the pulse, so wide: the fall chain's time is bitline swing at typical
 xmp2 yb B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static input
 xmp3 Y yb VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=4 ad=1.36p pd=10.72u as=1.7p ps=13.4u $ 16 NAND3 inputs and wire, about 75 fF, the launch edge of the row
 xmn3 Y yb VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the falling PCW ends the window
@@ -95,10 +95,10 @@ xmn3 Y yb VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps
 * Y = EN and (DEC or PCH)
 xmn1 yb EN n1 VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ the enable, static during reads
 xmn2 n1 DEC VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ the addressed segment
-xmn3 n1 PCH VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ every segment while the columns precharge
+xmn3 n1 PCH VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ every segment during the wake-up charge after standby
 xmp1 yb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ cuts every segment when CE falls
 xmp2 p2 DEC VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.24p ps=2.8u $ two in series
-xmp3 yb PCH p2 VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.24p pd=2.8u as=0.408p ps=3.08u $ PCH next to the output, its fall cuts the other segments at the release
+xmp3 yb PCH p2 VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.24p pd=2.8u as=0.408p ps=3.08u $ PCH next to the output, its fall cuts the other segments once READY rises
 xmp5 y1 yb VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ taper stage
 xmn5 y1 yb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ taper stage
 xmp6 ybb y1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.38p pd=2.76u as=0.68p ps=4.68u $ taper stage

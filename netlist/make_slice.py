@@ -57,14 +57,15 @@ HOLD_LENGTH = 50
 # Replica bitline: replica cells, each behind its own switch like a segmented column's 0-read, on a line
 # loaded like the heaviest selected column (GBL, mux and sense input), so the line trips after the
 # heaviest real 0-read has swung REPLICA_CELLS times less than the trip's own swing of about VDD/2
-REPLICA_CELLS = 2
+REPLICA_CELLS = 3
 REPLICA_LINE_FF = 46
-# The pulse replica ends WLP: the same line with twice the cells, so the wordline falls before SAE
-PULSE_REPLICA_CELLS = 4
+# The pulse replica ends WLP: the same line with more cells, so the wordline falls near SAE (Faster read)
+PULSE_REPLICA_CELLS = 5
 # Replica segment behind a replica segment select: the select line carries the farthest real select's
 # wire and gates, and the segment the cells and wire of all eight segments of the heaviest column, which
-# charge at once from their GBL after standby. A real segment has charged near its top, and its GBL has
-# recovered, when the replica reaches the detector's trip near the NMOS threshold.
+# charge at once from their GBL after standby, behind the two devices of one switch pair where the real
+# column has eight. A real segment has charged near its top, and its GBL has recovered, when the
+# replica reaches the detector's trip below the NMOS threshold.
 REPLICA_SEGMENT_CELLS = 128
 REPLICA_SEGMENT_FF = 32
 
@@ -272,7 +273,7 @@ def replica_lines():
         *[line for cell in range(REPLICA_CELLS) for line in (
             f"xrcell{cell} rwlf rlbl{cell} VSS rom_cell0",
             f"xrswitch{cell} rbl rlbl{cell} rlbli{cell} VDD_ROW VSS VSS seg_switch")],
-        "* pulse replica line, the same on twice the cells",
+        "* pulse replica line, the same on more cells",
         f"xwrpl rpl VSS cparasitic c={REPLICA_LINE_FF}f",
         *[line for cell in range(PULSE_REPLICA_CELLS) for line in (
             f"xpcell{cell} rwlf plbl{cell} VSS rom_cell0",
@@ -290,7 +291,8 @@ def replica_lines():
 
 def replica_segment_lines():
     """A select line that the enable alone raises, loaded like the farthest real one, and at its far end a
-    switch and a segment eight times as heavy as the heaviest, charged from a precharged line like a GBL."""
+    switch pair, both devices on one segment eight times as heavy as the heaviest, charged from a
+    precharged line like a GBL."""
     lines = ["* replica segment select and segment; the timing block holds the release until the segment is charged",
              "xrsel sel_en VDD_ROW VSS rss VDD_ROW VSS select_gate",
              wire("rssr", "rss", site_height(7), "route"),
@@ -299,7 +301,7 @@ def replica_segment_lines():
              f"rrss rss rssf {HALF_ROW_OHMS}",
              wire("rssf", "rssf", ARRAY_WIDTH / 2, "row"),
              gate_load("rssf", "rssf", "n", COLUMNS // 2 - 1, SWITCH_WIDTH, "VSS"),
-             "xrsswitch rgbl rseg rsegi rssf VSS VSS seg_switch",
+             "xrsswitch rgbl rseg rseg rssf rssf VSS seg_switch",
              "xprgbl rgbl pre_n VDD_ROW precharge",
              f"xwrgbl rgbl VSS cparasitic c={REPLICA_LINE_FF}f",
              f"xwrseg rseg VSS cparasitic c={REPLICA_SEGMENT_FF}f"]
