@@ -67,6 +67,10 @@ build/layout/rom_strip_%.mag: build/cases/%/viamap.txt layout/strip.tcl $(wildca
 
 layout: $(foreach c,$(STRIP_IMAGES),build/layout/rom_strip_$(c).mag)
 
+# The via maps are intermediate files of the pattern rules, which make would delete after a build, so
+# the next make would compile and draw every strip again
+.SECONDARY: $(foreach c,$(STRIP_IMAGES),build/cases/$(c)/viamap.txt)
+
 netlists: build/slice/rom_slice.sp build/slice/rom_periphery.sp build/sequencer/sequencer.sp
 build: netlists $(CASE_FILES) layout
 

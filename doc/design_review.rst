@@ -7,7 +7,9 @@ and which bench, test or run now covers each fault. A second reading of the plan
 R11 to R13. No circuit was simulated for either review, so the numbers in the failing cases are
 estimates that the first transistor cut replaced. R14 to R18 came from a review of the first
 circuit, by reading its netlists and benches and re-running xcase4 and xcase6 at slow. R19 came from
-the logic bench around the real-number model.
+the logic bench around the real-number model. R20 to R23 came from a review of the design with its
+strip drawn and extracted; they are open, and each is on the pending list. A first cut of the faster
+read that answers them met access and the X margins but not read power (note: Faster read, first cut).
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +91,8 @@ the logic bench around the real-number model.
        trapezoidal integration at reltol 2e-4 and a truncation factor of 10 for the read benches,
        circuit faults aimed at single-run rows, and the tests and the strip's sign-off run beside
        the macro's.
-     - CI wall time printed by the CI script; ``make reference`` against the full slice
+     - CI wall time and the summed ngspice analysis time of the sign-off, both printed by the CI
+       script; ``make reference`` against the full slice
    * - R11
      - A victim segment left floating by standby leaks to 0 V. Selected 1 ns before the edge it
        recharges through its switch and steals about 30 mV from the victim's GBL, while the X
@@ -173,3 +176,36 @@ the logic bench around the real-number model.
      - The latch is cleared only while DONE and TAKEN are both low (note: Sense latch clear
        racing its set). Found by the logic bench around the model, where DONE falls with PRE_N.
      - ``logic_bench``; ``tests/test_logic.py`` keeps the old clear as a case that must fail
+   * - R20
+     - Fast, 1.32 V, 105 C: the first read after CE has been low for microseconds, with CE and A
+       at the published setup. Every segment has leaked to 0 V, its select rises after the
+       precharge release, and the segment charges from the floating bitline during the read
+       (SM1 -19 mV in the power-up runs at fast).
+     - Wrong data at the published timing
+     - Open. The first cut charged every segment in every precharge phase and held the first read
+       after standby for a replica segment, at 148 uA of read current at typical, and its bench
+       still failed at fast on a stale address setup.
+     - None in the macro as built (``signoff/pending``, R20_first_read)
+   * - R21
+     - Access and pin timing come from the 47-cell synthesis netlist of the sequencer with no
+       wire, while the routed block has port buffers, a clock tree and hold-delay cells.
+     - Access and pin timing optimistic
+     - Open. The first cut took the access path out of the sequencer and simulated it as routed,
+       with each net's extracted capacitance; the address then takes about 1.06 ns from its pin to
+       RA at slow.
+     - None in the macro as built (``signoff/pending``, R21_routed_sequencer)
+   * - R22
+     - The model's SM1 base and SM0 window are fitted to slice runs of the X6 plan and compared
+       with the slice at X6, so the agreement tests only about 9 mV of coupling and refill.
+     - Model weaker than reported
+     - Open in the macro as built. On an earlier state of the first cut the model was fitted from
+       block runs alone and compared on X6 and on the compiler's worst column of the default image,
+       within 9.7 mV at every corner; it was not run again on the cut's last state.
+     - ``signoff/pending``, R22_model_fit
+   * - R23
+     - Slow, 1.08 V: access 3.936 ns against 4.0 and read power 1.186 mW against 1.2, each inside
+       its own accounting error, because the read is serial.
+     - No margin on two rows
+     - Open. The first cut's parallel read gave 2.39 ns and 180 mV at slow, but 1.43 mW at typical
+       (note: Faster read, first cut).
+     - ``readback`` access and ``column`` read power; ``signoff/pending``, R23_serial_read

@@ -41,7 +41,7 @@ The five-column strip is drawn in Magic and extracted (capacitance only); every 
 | x1_low_supply to x9_low_supply (stretch goal) | slow 0.96 V | not measured: the second read is lost on the 7 ns cycle | 0 |
 | X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 275.9 mV, 202.1 mV, 678.6 mV, 0.879 ns, 1.35 ns | |
 
-The smaller margin at slow is SM1, because VOFF is 0.20 V, below the centre of the extracted margins, so that the 0-read decides fast enough for the access limit (note in `doc/`: Element table refit and VOFF). The read ends by itself once the output latch has taken the decision (note: Read ended by the clock), so the X benches read on a 7 ns cycle at every corner. The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all twelve strips, the coupling ratio 0.004 a side of the victim's GBL against 0.10, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, the 200-sample mismatch record (`make mismatch-long`: every sample read correctly, mean margin 183.6 mV, sigma 10.8 mV, worst 151.9 mV) in `doc/mismatch_long.csv` and its summary, and bench run times against the full-slice reference in `doc/run_time.rst`. The model, its fit and its four attempts are in `doc/model.rst`, the sequencer's bench, reset test and flow in `doc/sequencer.rst`, and the pin timing (`make characterise`) in `doc/timing.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
+The smaller margin at slow is SM1, because VOFF is 0.20 V, below the centre of the extracted margins, so that the 0-read decides fast enough for the access limit (note in `doc/`: Element table refit and VOFF). The read ends by itself once the output latch has taken the decision (note: Read ended by the clock), so the X benches read on a 7 ns cycle at every corner. The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all twelve strips, the coupling ratio 0.004 a side of the victim's GBL against 0.10, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) are in `doc/crossings.rst`, the 200-sample mismatch record (`make mismatch-long`: every sample read correctly, mean margin 183.6 mV, sigma 10.8 mV, worst 151.9 mV) in `doc/mismatch_long.csv` and its summary, and bench run times against the full-slice reference in `doc/run_time.rst`. A first cut of a parallel read, which met access and the X margins with room but not read power, is recorded in `doc/faster_read.rst`. The model, its fit and its four attempts are in `doc/model.rst`, the sequencer's bench, reset test and flow in `doc/sequencer.rst`, and the pin timing (`make characterise`) in `doc/timing.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
 
 The datasheet for integrators is `doc/datasheet.rst`, written by `make datasheet` from the figures that `make datasheet-data RUN=build/signoff/arisegrom` takes from a whole signoff run; the committed one is still from the CI run of c73e5bd, before the strap, and has not been rebuilt from the run above.
 
@@ -54,7 +54,7 @@ Two commands do all the set-up on a machine with the tools below:
 | `make` | compiles the built-in default image (`tests/cases/default.hex`) and the test images, draws their strips in Magic, builds the slice and sequencer netlists, and reads the default image back at the typical corner |
 | `make test` | builds the same, installs the Python packages that the tests import when they are missing, and runs the tests (compiler, stimulus, slice generator, layout script, measurements, sequencer against its transistor netlist) |
 
-The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. `make crossings`, outside CI, runs the shortest bench of each block at the crossings of the specified ranges (`crossings/crossings.toml`) and writes their figures into `doc/crossings.rst`. `make reference`, outside CI, runs xcase4, xcase6, mismatch and readback at slow on the full slice with gear integration, the reference for the slice's stand-ins and the read benches' solver. `make element-table`, outside CI, runs the model bench at slow and writes the fitted values that the compiler reads (`romc/fitted_slow.txt`); `make logic-fit` does the same at the typical corner for the logic bench (`tests/cases/model_fit_tt.txt`). `make characterise`, outside CI, runs the pin timing searches and writes `doc/datasheet/timing.csv`. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow, which signoff runs as the benches `logic` and `flow`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
+The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Icarus Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/arisegrom.toml`. `make crossings`, outside CI, runs the shortest bench of each block at the crossings of the specified ranges (`crossings/crossings.toml`) and writes their figures into `doc/crossings.rst`. `make reference`, outside CI, runs xcase4, xcase6, mismatch and readback at slow on the full slice with gear integration, the reference for the slice's stand-ins and the read benches' solver. `make element-table`, outside CI, runs the model bench at slow and writes the fitted values that the compiler reads (`romc/fitted_slow.txt`); `make logic-fit` does the same at the typical corner for the logic bench (`tests/cases/model_fit_tt.txt`). `make characterise`, outside CI, runs the pin timing searches and writes `doc/datasheet/timing.csv`. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow, which signoff runs as the benches `logic` and `flow`. `.ci/run` prints its wall time and the ngspice analysis time summed over every run of the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
