@@ -18,7 +18,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. Every wordline and segment select runs on a drawn Metal4 strap, tapped into its poly in the strip's edge column (note: Drawn strip). The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 4ecb74c (`.ci/run` with an empty HOME, 266 tests passed), which ended SIGNOFF PASS with every row met and all three of its planted faults caught, in a CI wall time of 3713 s on 8 cores, twice the 30-minute aim (`signoff/pending`, R10_run_budget).
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. Every wordline and segment select runs on a drawn Metal4 strap, tapped into its poly in the strip's edge column (note: Drawn strip). The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 7189d08 (`.ci/run` with an empty HOME, 266 tests passed), which ended SIGNOFF PASS with every row met and all three of its planted faults caught, in a CI wall time of 1801 s on 8 cores, one second over the 30-minute aim (`signoff/pending`, R10_run_budget), with 10444 s of ngspice analysis time summed over its 208 runs. The figures are the same as those of the CI runs of 4ecb74c and 14f56ec, which took 3713 and 3971 s.
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
