@@ -36,10 +36,11 @@ The parallel read
 What it gave
 ------------
 
-At slow 1.08 V, on a 5 ns X cycle with VOFF re-centred at 0.225 V:
+At slow 1.08 V, on a 5 ns X cycle with VOFF re-centred at 0.225 V. The serial read's access, margin
+and power come from CI's sign-off of 7189d08, its chain times from the note on the wordline strap:
 
 =================================  ====================  ========================
-Figure                             Serial read (CI)      Parallel read, first cut
+Figure                             Serial read           Parallel read, first cut
 =================================  ====================  ========================
 readback access                    3.936 ns              2.39 ns
 X margins, smallest                156.2 mV (X6, SM1)    180 mV (X8, SM0)
