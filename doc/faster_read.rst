@@ -36,7 +36,7 @@ The parallel read
 What it gave
 ------------
 
-At slow 1.08 V, on a 5 ns X cycle with VOFF re-centred at 0.225 V. The serial read's access, margin
+At slow 1.08 V, on a 5 ns X cycle (10 ns at 0.96 V) with VOFF re-centred at 0.225 V. The serial read's access, margin
 and power come from CI's sign-off of 7189d08, its chain times from the note on the wordline strap:
 
 =================================  ====================  ========================
@@ -46,7 +46,7 @@ readback access                    3.936 ns              2.39 ns
 X margins, smallest                156.2 mV (X6, SM1)    180 mV (X8, SM0)
 clock to far wordline              1.53 ns               0.84 ns
 clock to SAE                       3.25 ns               1.89 ns
-X6 at 0.96 V, 10 ns cycle          lost                  0 wrong reads, 145 mV
+X6 at 0.96 V                       second read lost      0 wrong reads, 145 mV
 read power at typical (column)     1.186 mW              1.43 mW
 =================================  ====================  ========================
 
