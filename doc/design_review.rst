@@ -182,11 +182,11 @@ running xcase6 at slow; they led to the faster read (note: Faster read).
        precharge release, and the segment charges from the floating bitline during the read
        (SM1 -19 mV in the power-up runs at fast).
      - Wrong data at the published timing
-     - Every segment is charged through its switch while the columns precharge (all selects
-       high while PCH is high), so no read in a run of reads meets a leaked segment. After CE
-       rises, the timing block holds the release until a replica segment, twice the heaviest
-       and behind a replica select line loaded like the farthest one, has charged past a trip
-       near the NMOS threshold (READY).
+     - A replica segment, eight times the heaviest and behind a replica select line loaded like
+       the farthest one, leaks in standby with the real segments. Once it has fallen through its
+       trip (READY low), every select is raised in the precharge phase (PCH) and the timing block
+       holds the release until the replica has charged again. Between reads only the addressed
+       segment is selected, and its select follows the address while CLK is low.
      - ``first_read`` bench (row ``first_read_margin`` at fast and tt); the X benches, whose
        victim segment starts at 0 V
    * - R21
