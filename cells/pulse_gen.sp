@@ -1,5 +1,5 @@
 * Timing block: clock gate, precharge release, wordline pulse and sense enable from the replica bitline
-.subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG RBL RPL PRE_N PCH WLP SAE VDD VSS
+.subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG PSF RBL RPL PRE_N PCH WLP SAE VDD VSS
 
 * replica segment: it floats while the enable is low and leaks like every segment, through eight times the
 * cells of the heaviest and as much wire, so after a long standby it has fallen through the trip when
@@ -10,26 +10,34 @@ xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68
 xmp18 ready ready_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ high through every read while the enable stays high, and drives the PCH gate
 xmn18 ready ready_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
 
-* gated clock, low while CLK, the latched enable and READY are high
+* go = nor(ready_b, PSF): after a wake-up charge the read also waits until the replica of the selects
+* that PCH raised (PSF, at the far end of its line) has fallen, because an unaddressed segment still on
+* its GBL at the release takes charge from the floating GBL during the read
+xmp29 go_p ready_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ series pull-up
+xmp30 go PSF go_p VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ same
+xmn29 go ready_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ not timed
+xmn30 go PSF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ same
+
+* gated clock, low while CLK, the latched enable and go are high
 xmp1 clkg_b CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND3 pull-up
 xmp2 clkg_b SEL_EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
-xmp19 clkg_b ready VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
+xmp19 clkg_b go VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
 xmn1 clkg_b CLK n1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ CLK on top, its edge starts the read
 xmn2 n1 SEL_EN n2 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.4p ps=4.4u $ static during the high phase
-xmn19 n2 ready VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ static except after standby
+xmn19 n2 go VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ static except after standby
 
-* release = gated clock, or the sequencer's HOLD until TAKEN comes, both held off until READY
+* release = gated clock, or the sequencer's HOLD until TAKEN comes, both held off until go
 * TAKEN cuts the hold here as well as in the sequencer, which saves the round trip through its gates
 * at the end of every read. HOLD has fallen long before TAKEN falls after the amplifiers reset. The
-* sequencer sets HOLD from CLK and the enable alone, so READY gates it here too.
+* sequencer sets HOLD from CLK and the enable alone, so go gates it here too.
 xmp21 taken_b TAKEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ inverts TAKEN
 xmn21 taken_b TAKEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ its fall starts the precharge
 xmp3 hold_b HOLD VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND3 pull-up
 xmp3b hold_b taken_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ its rise ends the hold
-xmp3c hold_b ready VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
+xmp3c hold_b go VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
 xmn3 hold_b HOLD n3 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p pd=2.48u as=0.18p ps=2.2u $ HOLD moves well inside the high phase, not timed
 xmn3b n3 taken_b n3c VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.18p pd=2.2u as=0.18p ps=2.2u $ same
-xmn3c n3c ready VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.18p pd=2.2u as=0.306p ps=2.48u $ same
+xmn3c n3c go VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.18p pd=2.2u as=0.306p ps=2.48u $ same
 xmp4 release clkg_b VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ rising release is on the access path twice, to PRE_N and to WLP
 xmp5 release hold_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ HOLD keeps it high after CLK falls
 xmn4 release clkg_b n4 VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ the precharge start is not on the access path
