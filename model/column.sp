@@ -6,8 +6,9 @@ Arisegrom model block: the extracted X6 strip with no wordline up, through one r
 .include build/cases/xcase6/strip.inc
 .include benches/reference.inc
 .param tramp=2e-10
-* Each source steps its driver's delay ahead of the time its far end must cross (edges block)
-.param release_at={settle - start_delay} pch_at={settle + select_time - select_delay}
+* Each source steps its driver's delay ahead of the time its far end must cross (edges block). The
+* wake-up charge's selects fall a cycle or more ahead of the release, so no earlier than 1 ns here.
+.param release_at={settle - start_delay} pch_at={max(settle + select_time - select_delay, 1n)}
 .param strobe_at={settle + read_time - strobe_delay}
 
 vground VSS 0 0

@@ -4,8 +4,9 @@ Arisegrom model block: a 0-read of the extracted X6 strip's selected column, for
 * from power-up and segment 1 stays selected after PCH falls; GBL3 is the multiplexer's selected input.
 .include build/cases/xcase6/strip.inc
 .param tramp=2e-10
-* Each source steps its driver's delay ahead of the time its far end must cross (edges block)
-.param release_at={settle - start_delay} pch_at={settle + select_time - select_delay}
+* Each source steps its driver's delay ahead of the time its far end must cross (edges block). The
+* wake-up charge's selects fall a cycle or more ahead of the release, so no earlier than 1 ns here.
+.param release_at={settle - start_delay} pch_at={max(settle + select_time - select_delay, 1n)}
 .param pulse_at={settle + wordline_time - wordline_delay} measure_at={settle + read_time}
 
 vground VSS 0 0

@@ -1,8 +1,8 @@
 Arisegrom model block: the timing block, replica row and bitline, predecoder and one row, for the read's times
 * One read of row 40, the X plans' victim row: the clock rises at the time of the stimulus's second edge,
 * with the enable up since power-up, so the replica segment is charged as for the X benches' read 2. The
-* block's own edges give the precharge release at the far column (START), the unaddressed segment
-* selects' fall, the far wordline's pulse and SAE.
+* block's own edges give the precharge release at the far column (START), the end of the wake-up
+* charge's selects, the far wordline's pulse and SAE.
 .include benches/reference.inc
 .param tramp=2e-10
 
@@ -14,12 +14,15 @@ vlogic VDD_LOGIC 0 pwl(0 0 {tramp} {vdd})
 vvref vref_src 0 pwl(0 0 {tramp} {vdd - voff})
 rvref vref_src VREF 200
 
-* clock and enable through kit buffers, HOLD low, the row address static
+* clock and enable through kit buffers, HOLD and TAKEN low, the row address static
+* TAKEN must be driven: left floating it sits near mid-rail, holds the timing block's SAE cut
+* half set, and the strobe comes late and slow.
 vclock clock_src 0 pwl(0 0 {edge} 0 {edge + 50p} {vdd})
 xbclock CLK clock_src VDD_LOGIC VSS sg13g2_buf_4
 venable enable_src 0 pwl(0 0 {tramp} {vdd})
 xbenable sel_en enable_src VDD_LOGIC VSS sg13g2_buf_2
 vhold hold 0 0
+vtaken taken 0 0
 vra0 ra0 0 0
 vra1 ra1 0 0
 vra2 ra2 0 0
@@ -67,7 +70,8 @@ xsa15 VDD_BIT VDD_BIT sae outp15 outn15 VREF VDD_BIT VSS sense_amp
 .save v(start) v(wlf40) v(sae) v(ssf0) v(ssf7) v(CLK)
 .tran 0.02n {edge + 3n}
 .meas tran release when v(start)={vdd/2} rise=1 td={edge}
-.meas tran select_off when v(ssf0)={vdd/2} fall=1 td={edge}
+* the unaddressed selects fall once, at the end of the wake-up charge after power-up
+.meas tran select_off when v(ssf0)={vdd/2} fall=1
 .meas tran wordline_on when v(wlf40)={vdd/2} rise=1 td={edge}
 .meas tran wordline_off when v(wlf40)={vdd/2} fall=1 td={edge}
 .meas tran strobe when v(sae)={0.1*vdd} rise=1 td={edge}

@@ -12,9 +12,9 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
    v     v                                 v                  |
  pulse_gen (timing block) --PRE_N--> precharge (128)          |
    |  |  \--PCH, WLP--> row_predecoder --PA/PB/PCW--> wl_driver x128 --WL--> array 128 x 128
-   |  |                       |  \--RPCW--> replica wl_driver --RWL--> replica cells --RBL--+
+   |  |                       |  \--RPCW--> replica wl_driver --RWL--> replica cells --RPL, RBL--+
    |  |                       +--SS[7:0]--> seg_switch / strap --> GBL x128 --col_mux 8:1--+--> sense_amp x16 --> out_latch --> DOUT[15:0]
-   |  +--<-- RBL (ends WLP)                                                                 ^ VREF    ^ SAE            | TAKEN
+   |  +--<-- RPL (ends WLP), RBL (fires SAE), replica segment (READY)                         ^ VREF    ^ SAE            | TAKEN
    +--SAE (local driver) -------------------------------------------------------------------------------+                |
    +--<-- TAKEN (cuts HOLD and SAE) <-------------------------------------------------------------------------------------+
 ```
