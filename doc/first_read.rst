@@ -1,26 +1,38 @@
 First read after standby
 ========================
 
-While CE is high and the clock is low, the precharge is on and PCH is high, so every segment
-select is high and each segment charges through its switch from its precharged GBL. At the
-release PCH falls and only the addressed segment stays on its GBL. When CE has been low for a
-few microseconds, SEL_EN is low, every select is off and each segment floats. Leakage through its
-0 cells then takes it to 0 V, in about 2 us at fast, 1.32 V and 105 C. The first read after CE
-rises would then find its segment empty and fill it from the bitline during the read, which
-costs SM1 (design review R20).
+Between reads only the addressed segment of each column is selected, through a select that follows
+the address while CLK is low, so it charges from its precharged GBL in the precharge phase. The other
+segments float. When CE has been low for a few microseconds, SEL_EN is low, every select is off and
+each segment floats. Leakage through its 0 cells then takes it to 0 V, in about 2 us at fast, 1.32 V
+and 105 C. A first read after CE rises would find its segment empty and fill it from the floating
+bitline during the read, which costs SM1 (design review R20).
 
-The timing block answers this with a replica segment. A replica select line (``rss``), raised
-by SEL_EN alone and loaded like the farthest real select, drives a replica switch onto a replica
-segment (``rseg``) as heavy as the heaviest real one, charged from its own precharged line
-(``rgbl``). While SEL_EN is low the segment is held at 0 V. READY, an inverter that trips near
-0.4 V on ``rseg``, gates the clock in the timing block, so after CE rises the precharge release
-should wait until a leaked segment would have charged.
+The timing block answers this with a replica segment and a wake-up charge.
+
+- A replica select line (``rss``), raised by SEL_EN alone and loaded like the farthest real one,
+  drives both devices of a switch pair onto a replica segment (``rseg``) with eight times the cells
+  and wire of the heaviest real segment, charged from its own precharged line (``rgbl``). While
+  SEL_EN is low the replica leaks with the real segments.
+- READY is an inverter on ``rseg`` with a weak, long pull-up, whose trip is 0.43 V at ss 1.08 V 0 C
+  and 0.31 V at ff 1.32 V 105 C. While READY is low the clock gate and the hold path of the timing
+  block stay shut, and PCH, the NOR of the release and READY, raises every segment select, so every
+  segment charges in that precharge phase.
+- When READY rises, PCH falls. A replica of the selects that PCH raised (``pss``, with its far end
+  ``pssf`` back in the timing block) must also have fallen before the release, because an unaddressed
+  segment still on its GBL when the precharge lets go takes charge from the floating GBL during the
+  read.
+
+In a run of reads READY stays high and PCH low, so the wake-up charge costs nothing. A gap in CE
+short enough that the replica stays above its trip leaves the real segments above that level too,
+since they leak no faster, and the addressed one then charges through its select in the precharge
+phase.
 
 The bench
 ---------
 
-``first_read`` runs the slice with the extracted X6 strip, whose victim column 123 holds 127
-zeros. Its plan reads the victim's 1 at row 40, column 3, in segment 2.
+``first_read`` runs the slice with the extracted X6 strip, whose victim column 123 holds 127 zeros.
+Its plan reads the victim's 1 at row 40, column 3, in segment 2.
 
 ======================== ==========================================================================
 Step                     Inputs
@@ -45,60 +57,46 @@ with steps of at most 20 ns, and a run takes about a minute at fast.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/arisegrom.toml first_read --corner fast`` and
-``--corner tt`` on commit 34f9ead, whose pin timing table gives CE 220 ps and A -30 ps at fast
-and CE 290 ps and A -50 ps at tt (Pin timing). The slice is the schematic with the extracted
-strip, and the sequencer its synthesis netlist.
+@RESULTS@
 
-=========================================== ============ ============
-Figure                                      fast         tt
-=========================================== ============ ============
-``first_read_margin_mv`` (SM1)              -343.5 mV    158.3 mV
-``errors``                                  1            0
-``first_read_access_ns``                    no DOUT rise 1.867 ns
-Victim segment at the end of standby        12.4 mV      733.2 mV
-Victim segment at the precharge release     738.4 mV     770.5 mV
-=========================================== ============ ============
+Attempts
+--------
 
-At fast the row misses and the first read returns 0, so it is in the pending list. At tt the
-segment has hardly leaked in 3 us at 25 C, and the read keeps its margin. An earlier run at fast
-on the previous table (CE 90 ps, A -50 ps) gave -419.3 mV with the same segment level at the end
-of standby.
+On the first cut of the parallel read every select was raised in every precharge phase and READY
+held the clock gate, but the first read still failed at fast (-306 mV) and at tt (-228 mV). The pin
+timing then published came from the synthesis netlist of the sequencer and took an address that
+reached RA 1.5 ns after CLK, while on the routed sequencer the address needs about 1.06 ns at slow
+from its pin to RA, so the first read decoded the previous row. The address and enable setups are
+now taken at the clock edge (Pin timing).
 
-What fails
-----------
+With PCH only after standby, the following runs of ``first_read`` at fast used a provisional setup
+table (CE 500 ps and A 800 ps at fast, CE 700 ps and A 1100 ps at tt) while the searches ran.
 
-A copy of the fast run deck that saves the timing block's nodes shows the order of events, each
-time from CLK at 50%. SEL_EN rises at the edge, and the segment selects reach 50% at 171 ps. The
-precharge is still on and PCH is high, so every segment of every column now connects to its GBL,
-and all eight segments of the victim column have leaked. GBL3 falls to 0.72 V at 0.34 ns, since
-the 0.5 um precharge device cannot keep up with that charge. The replica segment crosses 0.4 V at
-267 ps and READY reaches 50% at 395 ps, but HOLD has already risen at 266 ps and the release at
-371 ps. START rises at 467 ps with GBL3 at 0.87 V, and the addressed segment, at 0.74 V, goes on
-taking charge from the floating GBL during the read. At SAE (1.07 ns) SA_IN is 0.776 V against
-1.120 V on INN, which reads as 0.
+============================================================  =========  ==================
+Circuit                                                       SM1 fast   Segment at release
+============================================================  =========  ==================
+VOFF 0.155 V, replica on both switch devices                  22.0 mV    846 mV
+Replica on one switch device                                  56.1 mV    866 mV
+Replica segment wire 96 fF instead of 32 fF                   53.3 mV    864 mV
+VOFF 0.18 V, replica on both switch devices                   47.0 mV    846 mV
+Release also waits for ``pssf`` (the circuit above), VOFF     154.0 mV   898 mV
+0.155 V
+============================================================  =========  ==================
 
-Two things in the timing block fail.
+A copy of the first of these decks that saves the timing block's nodes showed why. READY rose 0.7 ns
+after SEL_EN, PCH fell with it, and the release followed 0.1 ns later, while the unaddressed selects
+were still at VDD and fell only 0.1 to 0.2 ns after the release. The victim's GBL, still 40 mV short
+of VDD from charging eight segments, then gave charge to the segments that were still on, and stood
+at 1.22 V at SAE against 1.165 V on INN. Waiting for the segments to charge longer did not help, since
+the segment was already near the level to which its NMOS switch can take it. Waiting for the raised
+selects to fall did.
 
-1. HOLD bypasses READY. The release is the gated clock or HOLD, and the sequencer sets its read
-   latch from CLK and its latched enable, without READY, so HOLD releases the precharge whatever
-   READY does. It rose 0.27 ns after CLK at fast. At slow it rose after 0.60 ns with READY still
-   low (a copy of a ``timing_first`` run at slow with 1.6 ns of CE lead).
-2. READY does not wait for what the first read needs. Every real GBL charges eight leaked
-   segments at once in the precharge phase, while the replica line charges one, and READY trips
-   when that one passes about 0.4 V. In a copy of the fast run deck on the previous table with
-   HOLD gated by READY inside the timing block (HOLD and READY into the release), the release came
-   at 0.65 ns, GBL3 had only recovered to about 1.0 V, and SM1 was still -222 mV. At slow the
-   trip sits near the level at which the replica segment levels off (about 0.53 V), so READY came
-   2.7 ns after SEL_EN, which the long CE lead of the pin timing shows (``setup_ce_first``, 3.5 ns
-   at slow).
+The clock stopped with CE high
+------------------------------
 
-What would mend it: HOLD must act only once READY is high (HOLD and READY into the release in
-the timing block, or READY into the sequencer's read latch), and READY must follow the GBLs'
-recovery. The replica line would then carry eight replica segments as a column does, and READY
-would wait until that line is back near VDD with its segments charged, with a trip that stays
-below the segments' final level at slow. Charging the segments from VDD through their own
-devices in the precharge phase would take the charge off the GBLs altogether. With CE early
-enough the circuit reads the first word correctly: ``timing_first`` at fast passed with 1.2 ns
-of CE lead (SM1 97.0 mV, 1.015 ns against 1.006 ns for an ordinary read), and 0.8 ns read the
-victim's 1 as 0 (SM1 -51.7 mV). The circuit has not been changed.
+With CE high the replica segment stays on ``rgbl`` and READY stays high, so a segment that is not
+addressed while the clock is stopped leaks without a wake-up charge, and a read of it charges it
+through its select only in the time that the address setup leaves. A copy of the ``first_read`` deck
+at fast with CE held high through the 3 us, on the provisional table above (A 800 ps), read the
+victim's 1 correctly with 60.8 mV of SM1, against about 181 mV for an ordinary read at fast; the
+segment was at 579 mV at the release. No row covers this case, and it is on the pending list.

@@ -87,8 +87,9 @@ timing       the timing block (``pulse_gen``) with its replica row, replica bitl
 edges        the delays of the kit drivers that the strip blocks use: a buf_16 on START with eight
              precharge devices, PCH through the eight select gates and the slice's select lines, a
              wordline driver on the slice's row load, and a buf_4 on one amplifier's SAE
-column       the extracted X6 strip with no wordline up, the selects up from power-up and segment 2 kept
-             selected when PCH falls, the precharge released and SAE fired at the timing block's times;
+column       the extracted X6 strip with no wordline up, the selects up from power-up as in the wake-up
+             charge and segment 2 kept selected when PCH falls, the precharge released and SAE fired at
+             the timing block's times;
              run once with the enable low (no segment ever selected) and once with it high
 row          the wordline driver on the slice's row load, to find the pulse that gives the timing
              block's far-end width
@@ -120,12 +121,15 @@ window_ns           discharge, GBL3's swing at SAE's time; the T for which equat
 transfer_v_0 to 20  mux, SA_IN at SAE for each level at SAE
 ==================  =========================================================================================
 
-The block decks place their kit drivers so that START, the unaddressed selects' fall, the far wordline
-and SAE cross at the timing block's times after the release; the discharge block's far wordline rose
+The block decks place their kit drivers so that START, the far wordline and SAE cross at the timing
+block's times after the release, and the unaddressed selects fall where the wake-up charge after
+power-up ends, which the block decks put no earlier than 1 ns after power-up because it comes a cycle
+or more before the release; the discharge block's far wordline rose
 within 4 ps of the timing block's and its width matched within 2 ps at every corner.
 
-The fitted window is shorter than the timing block's time from the far wordline's rise to SAE (0.797
-against 1.004 ns at slow). The table holds the DC current of a schematic cell at full gate drive, while
+The fitted window is shorter than the timing block's time from the far wordline's rise to SAE (0.560
+against 0.788 ns at slow, ``signoff sim signoff/arisegrom.toml model --corner slow`` on the tree
+of commit 20525d6). The table holds the DC current of a schematic cell at full gate drive, while
 the extracted cell in the discharge block sees a rising wordline, its own drawn junctions and wire, and
 a segment that must first fall from its charged level before the switch passes the cell's current. The
 window absorbs these, and it is fitted on the extracted strip, which the comparison reads.
@@ -213,37 +217,22 @@ The fit of the serial read reached the bound on its fourth attempt. The three th
 Planted fault
 -------------
 
-The circuit fault ``pulse_timing_cap_large`` was written for the serial read's pulse generator, whose
-timing capacitor it drew at 2.28 um square instead of 1.14 um. The re-timed timing block has no such
-capacitor, and the patch no longer applies to it, so the figures below are those of the serial read and
-were not measured again. On a copy of commit 2146305 with the patch, one bench at a time with
-``signoff sim`` (schematic slice with the extracted strip):
+The circuit fault ``replica_line_heavy`` writes the replica lines' load four times too large (184 fF
+in place of 46 fF), so the pulse replica and the replica bitline trip about four times later. Its row
+is ``read_power``. On a copy of the tree with the patch, one bench at a time with ``signoff sim``
+(schematic slice with the extracted strip), against the same benches on the design:
 
 =======================================  ==============  ==============
 Figure                                   Design          With the fault
 =======================================  ==============  ==============
-readback access, slow                    3.939 ns        4.081 ns
-read power, tt (the fault's row)         1.163 mW        1.235 mW
-X6 SM0 and SM1, slow, transistors        283.8, 158.8    445.7, 157.8
-model window, slow                       0.594 ns        0.706 ns
-model SM0 and SM1, slow                  286.4, 161.2    430.3, 159.9
+readback access, slow                    2.218 ns        3.272 ns
+read power, tt (the fault's row)         1.124 mW        1.425 mW
+model's fitted window, slow              0.560 ns        1.13 ns
+model's X6 SM0, slow                     163.8 mV        566.3 mV
+slice's X6 SM1, slow                     150.8 mV        -686.8 mV (read as 0)
 =======================================  ==============  ==============
 
-The model's window and its SM0 follow the transistors', and its worst margin, SM1, moves by 1.3 mV
-where the transistors' moves by 1.0 mV. Its agreement with the faulted slice is 15.4 mV, just over
-the bound, on a window 19% longer than the design's.
-
-Five other slips were tried first, each on the same copy, and rejected because no row catches
-them. The model followed each one that it could read:
-
-=============================================  ================================================
-Slip                                           Result at slow
-=============================================  ================================================
-timing node's always-on device 3 um, not 0.3   window 0.46 ns, SM0 247.7 (model 248.5) mV
-the same device 0.15 um                        access 3.981 ns, read power 1.188 mW at tt
-segment select's output PMOS 0.6 um, not 6     SM1 103.1 (model 102.5) mV
-timing device's gate on START's buffer         SM0 192.6 mV
-wordline driver's pull-up 0.4 um, not 4        one wrong read in X6, access 4.90 ns; the
-                                               model's worst image moved to X7, which the
-                                               bench cannot compare
-=============================================  ================================================
+The model's window follows the timing block, so the model's SM0 moves with the fault. At slow the
+slice also lost the victim's 1-read, so the fault fails ``model_agreement`` (847.6 mV) and the X reads
+there as well. The earlier circuit fault, ``pulse_timing_cap_large``, was written for the serial read's
+pulse generator, whose timing capacitor the parallel read no longer has.

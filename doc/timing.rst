@@ -8,10 +8,9 @@ outside ``signoff/`` so that CI never runs it, and ``timing/table.py`` writes th
 ``doc/datasheet/timing.csv``. Every source drives its pin through 100 ohm with 50 ps edges, as in
 the slice benches, and every time is taken at 50% of VDD.
 
-The sequencer in every search is whichever netlist ``build/sequencer/sequencer.sp`` held when the
-searches ran. For the committed CSV that was the synthesis netlist of the sequencer (41 kit
-cells, written by ``flow/netlist_to_spice.py``), with no port buffers, clock tree, hold cells or
-routed wire. The routed netlist will take its place, and the searches must then be run again.
+The sequencer in every search is the one that the slice simulates: the final netlist of the stock
+flow's routed block, with its port buffers, clock tree and hold-delay cells, and each routed net's
+extracted capacitance as a lumped capacitor (``flow/routed_to_spice.py``, note: Sequencer).
 
 ======== ============================= ========
 Corner   Process, supply, temperature  Passives
@@ -27,9 +26,9 @@ Benches
 ================ ============================================== ===========================================
 Bench            Circuit                                        Search
 ================ ============================================== ===========================================
-``timing_setup`` The sequencer as kit standard cells, with the  One input moves at a swept offset from the
-                 buffers, lines and predecoder that it drives   only rising CLK edge, from -0.64 to 0.64 ns
-                 in the slice                                   in seven steps (10 ps), for A0, A9 and CE,
+``timing_setup`` The routed sequencer, with the buffers,       One input moves at a swept offset from the
+                 lines and predecoder that it drives in the     only rising CLK edge, from -2.0 to 0.64 ns
+                 slice                                          in eight steps (10 ps), for A0, A9 and CE,
                                                                 rising and falling
 ``timing_first`` The slice with the X6 image's extracted        CE's lead ahead of CLK after 3 us of standby,
                  strip: a 0-read, 3 us with the clock stopped   0 to 6.4 ns in six steps (0.1 ns), for the
@@ -58,12 +57,14 @@ Criteria
 --------
 
 A setup run counts the change as taken when the output is at its new level, within 10% of the
-rail, from 1.5 ns after CLK to the end of the run. A hold run counts it as ignored when the output
-stays at its old level from CLK onwards. A falling CE is only taken when SEL_EN is already low at
-CLK, because the timing block gates CLK with SEL_EN and the sequencer sets its read latch from
-CLK and the latched enable, so a SEL_EN that is still high at CLK starts a read. Setup is the
-latest change that is taken and hold the earliest that is ignored, each between the pins' 50%
-crossings, so a negative setup means that the change may come after CLK.
+rail, from CLK to the end of the run. The read uses RA and YSEL as they stand at the edge, since
+the row decode is static while CLK is low and WLP, launched from the edge, picks the row, and a
+SEL_EN that is still high at CLK starts a read. A hold run counts the change as ignored when the
+output stays at its old level from CLK onwards. Setup is the latest change that is taken and hold
+the earliest that is ignored, each between the pins' 50% crossings, so a negative hold means that
+the input may change before CLK. The first cut of this search took a change that arrived 1.5 ns
+after CLK, which is a latch capture and not a read, and its address setup was late by the whole
+path from the pin to RA.
 
 A ``timing_cycle`` or ``powerup`` run passes when every read is right at the next rising edge (at
 the end of the run for the last), each read strobes SAE before the next edge, and the read's

@@ -5,7 +5,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2, built from sg1
 1.08 to 1.32 V and 0 to 105 C. It holds 1024 words of 16 bits in a 128 x 128 array of one-transistor
 cells and reads one word per clock. Each output bit has its own group of eight columns, selected by an
 8:1 transmission-gate mux, and a StrongARM sense amplifier that compares the selected bitline with a
-reference VREF from outside the macro, set at VDD - VOFF with VOFF = 0.20 V.
+reference VREF from outside the macro, set at VDD - VOFF with VOFF = 0.155 V.
 
 The contents are set by vias, and the ROM compiler ``romc`` writes them from a ``$readmemh`` image. The
 compiler also chooses how each column is built. A column that holds no 0 is one continuous line, and
@@ -33,7 +33,9 @@ Pins
    * - CE
      - input
      - Chip enable, active high, latched like the address. With CE low a rising edge starts no read,
-       DOUT holds, every segment is cut off its global bitline and the bitlines stay precharged.
+       DOUT holds, every segment is cut off its global bitline and the bitlines stay precharged. After
+       CE has been low for microseconds the first read waits until the segments are charged again (see
+       the first read's CE setup below).
    * - RST_N
      - input
      - Asynchronous reset, active low. It clears every latch of the sequencer and sets DOUT to 0.
@@ -47,7 +49,7 @@ Pins
        Bit b reads columns 8b to 8b+7.
    * - VREF
      - analog input
-     - Sense reference, VDD - 0.20 V. It is sampled by the sixteen amplifiers at each read and decoupled
+     - Sense reference, VDD - 0.155 V. It is sampled by the sixteen amplifiers at each read and decoupled
        on the macro by a 25 um by 25 um kit MIM capacitor.
    * - VDD, VSS
      - supply
@@ -70,21 +72,26 @@ Source: @source pin_loads.csv@.
 Read cycle
 ----------
 
-While CLK is low the address and enable latches are transparent, the row predecoders follow the
-address, and every global bitline is precharged, together with the addressed segment of every
-segmented column. At the rising edge the latches close and the gated clock ends the precharge. Once
-the far end of the precharge line has risen, the pulse generator raises the wordline for a window timed
-from a replica wordline, so the window follows the cell current over the corners. When the replica has
-fallen, SAE fires the sixteen amplifiers, and the output latches take the decision onto DOUT. DOUT
-changes only where the new word differs from the last one.
+While CLK is low the address and enable latches are transparent, the row and segment decode follow
+the address, and every global bitline is precharged, together with the addressed segment of every
+segmented column. At the rising edge the latches close, and the timing block beside the decoder ends
+the precharge and starts the wordline pulse in parallel. A pulse replica line on the replica row ends
+the pulse, and a replica bitline fires SAE to the sixteen amplifiers, so the window follows the cell
+current over the corners (Faster read). The output latches drive DOUT as soon as they take the
+decision. DOUT changes only where the new word differs from the last one.
 
 The read ends by itself. Once SAE has fired, the precharge stays off and the input latches stay shut
 until every output latch has taken its decision, whatever CLK does meanwhile. A short clock high phase
 or a low supply therefore delays the read instead of losing it (Read ended by the clock). The address
 and CE may change while CLK is high.
 
-The waveforms below are X6, the case with the smallest margin, at slow and 1.08 V on a 7 ns cycle with
-2.9 ns of clock high. The first read is an aggressor's 0-read, the second the victim's 1-read on row 40,
+The segments that are not addressed float between reads. While CE is low every segment leaks, and a
+replica segment leaks with them. After a standby long enough for the replica to fall through its trip,
+the first precharge phase charges every segment and the first read starts once the replica has charged
+again, so it comes later than an ordinary read unless CE rises earlier (First read after standby).
+
+The waveforms below are X6, the case with the smallest margin, at slow and 1.08 V on a 5 ns cycle with
+2.5 ns of clock high. The first read is an aggressor's 0-read, the second the victim's 1-read on row 40,
 whose far wordline is shown, and the third a 0-read of the victim. The differences at the sense inputs
 are read where SAE crosses 10% of VDD.
 
@@ -95,10 +102,12 @@ Pin timing
 
 The setup and hold of A and CE, the shortest clock phases and the power-up wait are measured on
 transistors by their own benches into ``doc/datasheet/timing.csv`` (Pin timing), on the circuit of this
-datasheet. Where that file lacks a figure, the table says so. The address and
-CE change 1 ns before the rising edge, the clock is high for 2.9 ns and low for 4.1 ns in the X benches
-and 5 ns each at 100 MHz in readback (1.8 ns high in the short-clock bench at slow), and the first edge
-comes 1.35 ns after RST_N rises and 1.8 ns after the supplies, which rise in 200 ps.
+datasheet, with the sequencer as the stock flow routes it. A setup counts an input as taken when the
+decoded address or the latched enable has reached its new level at the rising edge, which is the level
+the read uses. Where that file lacks a figure, the table says so. The address and CE change 2 ns
+before the rising edge in the X benches, the clock is high for 2.5 ns and low for 2.5 ns there and 5 ns
+each at 100 MHz in readback (1.8 ns high in the short-clock bench at slow; 10 ns cycles below 1.08 V),
+and the first edge comes 5 ns after the supplies, which rise in 200 ps.
 
 @timing timing.csv@
 
@@ -167,18 +176,19 @@ is the time the far wordline was on before SAE.
 
 Source: @source xcase_runs.csv@.
 
-The figures of the plot at every corner are in ``doc/datasheet/xcase_runs.csv``, one line a run. At 0.96 V the read and
-the precharge after it outlast the 7 ns cycle of the X benches, so the second read is lost and those runs
-give no margin. The datasheet gives no figure below 1.08 V.
+The figures of the plot at every corner are in ``doc/datasheet/xcase_runs.csv``, one line a run. At
+0.96 V the X benches read on a 10 ns cycle, and those runs are the ``x1_low_supply`` to
+``x9_low_supply`` rows above.
 
-The worst case over mismatch is taken from a longer record than sign-off's 40 samples: 200 fixed-seed
-samples of the mismatch image at slow and 1.08 V (``make mismatch-long``), with the amplifier's own
-offset from a trip search on each sample.
+Sign-off's mismatch rows come from 40 fixed-seed samples of the mismatch image at slow and 1.08 V,
+on this read. A longer record of 200 samples (``make mismatch-long``), with the amplifier's own offset
+from a trip search on each sample, was taken on the earlier serial read, with VOFF at 0.20 V, and has
+not been run again on this read. It is shown for the spread that mismatch gives, not for the margin.
 
 @image mismatch.png Margin of 200 mismatch samples at slow, 1.08 V, 0 C, from doc/mismatch_long.csv (make mismatch-long). Schematic sense path with the extracted strip.@
 
-Every sample read correctly. The mean margin is 183.6 mV and sigma 10.8 mV, so the mean lies 17 sigma
-above zero, and the worst sample gave 151.9 mV.
+On that earlier read every sample read correctly, the mean margin was 183.6 mV and sigma 10.8 mV, and
+the worst sample gave 151.9 mV.
 
 Layout and area
 ---------------
@@ -215,5 +225,7 @@ Source: @source area.csv@.
 Not yet characterised
 ---------------------
 
-Reads below 1.08 V, the pin timing at the sf and fs corners and under mismatch, and the
-address bits A1 to A8 are not characterised yet.
+The pin timing below 1.08 V, at the sf and fs corners and under mismatch, and for the address bits A1
+to A8, is not characterised yet. A read after the clock has stopped for microseconds with CE high, so
+that the addressed segment has leaked without a wake-up charge, was run once at fast with the address
+at its setup and read correctly with 61 mV of SM1 (First read after standby); it has no row.
