@@ -6,7 +6,9 @@ Arisegrom X6 reads at the shortest clock high and low phases
 * Three reads of the X6 image: a 0-read, the victim's 1-read and a 0-read, as in the X benches,
 * with the clock's high and low phases as parameters (edges start at e1 + n*(high + low), 50 ps)
 .param high=1.7n low=5.3n
-.param e1=2n period={high + low} e2={e1 + period} e3={e1 + 2*period}
+* The first edge comes 5 ns after power-up, as in the X benches: at slow READY holds the first read
+* until the replica segment has charged, about 4 ns after power-up.
+.param e1=5n period={high + low} e2={e1 + period} e3={e1 + 2*period}
 .param tramp=200p tail=5n stimulus_end={e3 + tail}
 
 vclk clk_src 0 pwl(0 0 {e1} 0 {e1 + 50p} {vdd} {e1 + high} {vdd} {e1 + high + 50p} 0
@@ -15,16 +17,17 @@ vclk clk_src 0 pwl(0 0 {e1} 0 {e1 + 50p} {vdd} {e1 + high} {vdd} {e1 + high + 50
 vce ce_src 0 pwl(0 0 {tramp} {vdd})
 vrst rst_src 0 pwl(0 0 600p 0 650p {vdd})
 
-* addresses 65, 323 and 3 (rows 8, 40 and 0), each changed 1 ns ahead of its edge
+* addresses 65, 323 and 3 (rows 8, 40 and 0), each changed 2 ns ahead of its edge, past the address
+* setup at slow (1.65 ns), as in the X benches
 va0 a0_src 0 pwl(0 0 {tramp} {vdd})
-va1 a1_src 0 pwl(0 0 {e2 - 1n} 0 {e2 - 1n + 50p} {vdd})
+va1 a1_src 0 pwl(0 0 {e2 - 2n} 0 {e2 - 2n + 50p} {vdd})
 va2 a2_src 0 pwl(0 0)
 va3 a3_src 0 pwl(0 0)
 va4 a4_src 0 pwl(0 0)
 va5 a5_src 0 pwl(0 0)
-va6 a6_src 0 pwl(0 0 {tramp} {vdd} {e3 - 1n} {vdd} {e3 - 1n + 50p} 0)
+va6 a6_src 0 pwl(0 0 {tramp} {vdd} {e3 - 2n} {vdd} {e3 - 2n + 50p} 0)
 va7 a7_src 0 pwl(0 0)
-va8 a8_src 0 pwl(0 0 {e2 - 1n} 0 {e2 - 1n + 50p} {vdd} {e3 - 1n} {vdd} {e3 - 1n + 50p} 0)
+va8 a8_src 0 pwl(0 0 {e2 - 2n} 0 {e2 - 2n + 50p} {vdd} {e3 - 2n} {vdd} {e3 - 2n + 50p} 0)
 va9 a9_src 0 pwl(0 0)
 
 * source impedance

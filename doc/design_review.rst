@@ -185,8 +185,9 @@ running xcase6 at slow; they led to the faster read (note: Faster read).
      - A replica segment, eight times the heaviest and behind a replica select line loaded like
        the farthest one, leaks in standby with the real segments. Once it has fallen through its
        trip (READY low), every select is raised in the precharge phase (PCH) and the timing block
-       holds the release until the replica has charged again. Between reads only the addressed
-       segment is selected, and its select follows the address while CLK is low.
+       holds the release until the replica has charged again and a replica of the raised selects
+       has fallen. Between reads only the addressed segment is selected, and its select follows
+       the address while CLK is low. The address and enable setups are taken at the clock edge.
      - ``first_read`` bench (row ``first_read_margin`` at fast and tt); the X benches, whose
        victim segment starts at 0 V
    * - R21
@@ -196,7 +197,8 @@ running xcase6 at slow; they led to the faster read (note: Faster read).
      - The access path leaves the sequencer: the timing block gates the clock and drives PRE_N,
        WLP and SAE itself. The slice simulates the routed sequencer, with each routed net's
        capacitance from the flow's extraction (note: Sequencer). HOLD is bounded in the flow's
-       constraints.
+       constraints. The pin timing searches run on the routed sequencer and take an input at the
+       edge, where the read uses it (note: Pin timing).
      - ``readback`` and X access on the routed sequencer; ``make characterise``
    * - R22
      - The model's SM1 base and SM0 window were fitted to slice runs of the X6 plan and compared

@@ -24,7 +24,9 @@ clear).
 
 The replica row's far end drives two replica lines, each loaded like the heaviest selected column
 and each cell behind its own switch like a segmented column's 0-read (``netlist/make_slice.py``).
-The pulse replica line has five cells, and its fall through the WLP gate's trip ends the pulse.
+The pulse replica line has five cells, and its fall through the WLP gate's trip ends the pulse, so
+the pulse generator is current-starved by cell-sized devices: its delay is a line that only five
+cells discharge.
 The replica bitline has three, and one inverter trip after it fires SAE through a local driver to
 the sixteen amplifiers. Both follow the cell current over corners, as in Amrutur and Horowitz, "A
 Replica Technique for Wordline and Sense Control in Low-Power SRAM's", Section III. WLP starts to
@@ -147,3 +149,17 @@ ended the pulse before the far wordline had risen at slow, and every read failed
 At power-up SAE is high for about 1.2 ns, until the replica bitline has charged, and the
 amplifiers' reference samples then need several nanoseconds at slow, so every read bench's first
 edge comes 5 ns after power-up.
+
+After standby the first read at fast kept only 22 mV of SM1, because the release followed READY
+while the selects that the wake-up charge had raised were still falling, and those segments drew
+charge from the floating GBL during the read. The release now also waits for a replica of those
+selects to fall (note: First read after standby).
+
+The model's timing block run left TAKEN floating. It sat near mid-rail, held the SAE cut half set,
+and the block's strobe came 0.7 ns late, so the model's SM0 at slow was 45 mV high. TAKEN is now
+driven low in that run (note: Real-number model).
+
+The shortest-cycle search at slow changed its addresses 1 ns ahead of each edge, inside the 1.65 ns
+address setup, and its first edge came 2 ns after power-up, before READY. Every run at slow then
+read a wrong word, and the search's known-answer ends failed. The search now moves the address 2 ns
+ahead and starts 5 ns after power-up, as the X benches do.

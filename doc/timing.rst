@@ -88,64 +88,51 @@ and ``cycle_check_margin`` come from that run.
 Results
 -------
 
-The committed CSV comes from ``make characterise CHARACTERISE_JOBS=3`` on commit f6c023f,
-except the ``timing_first`` rows, which come from ``signoff sim timing/characterise.toml
-timing_first --corner slow,fast,tt -j 3`` on commit 32c1007. In the first run the deck's
-reference read took the standby and the searched runs kept CE high, so its figures were thrown
-away. Setup and hold come from the schematic sequencer, and the other figures from the schematic
-slice with the extracted strip. The table gives the datasheet's figures, each the worst of its
-bench's cases, and the CSV also holds every case and the runs' commands.
+The committed CSV comes from the four searches of ``make characterise`` on the tree of commit
+e250cd0, run as ``signoff sim timing/characterise.toml timing_setup --corner slow,fast,tt -j 3``,
+``signoff sim timing/characterise.toml timing_first timing_cycle powerup --corner slow,fast,tt -j 3``
+and, after the first edge of ``timing_cycle`` moved from 2 to 5 ns after power-up, ``signoff sim
+timing/characterise.toml timing_cycle --corner slow``; the fast and tt rows of ``timing_cycle`` come
+from the deck with its first edge at 2 ns, which READY did not delay there. Setup and hold come from
+the routed sequencer with the slice's loads, and the other figures from the schematic slice with the
+extracted strip. The table gives the datasheet's figures, each the worst of its bench's cases, and the
+CSV also holds every case and the runs' commands.
 
 ============================================= ====== ======= ======= =======
 Figure                                        Unit   slow    fast    tt
 ============================================= ====== ======= ======= =======
-A setup (``setup_a``)                         ps     -80     -30     -50
-A hold (``hold_a``)                           ps     190     80      120
-CE setup (``setup_ce``)                       ps     440     220     290
-CE hold (``hold_ce``)                         ps     190     80      110
-CE setup for a full-speed first read          ps     3500    1200    1100
+A setup (``setup_a``)                         ps     1649    824     1082
+A hold (``hold_a``)                           ps     -61     -123    -92
+CE setup (``setup_ce``)                       ps     1175    639     804
+CE hold (``hold_ce``)                         ps     -53     -123    -92
+CE setup for a full-speed first read          ps     1300    1500    900
 (``setup_ce_first``)
-Clock high, shortest passed (``high_min``)    ns     0.2     0.2     0.2
-Clock low, shortest (``low_min``)             ns     1.6     0.8     1.0
-Cycle, shortest (``cycle_min``)               ns     7.0     2.8     4.0
-Power-up wait (``powerup_wait``)              ns     0.8     1.0     1.2
+Clock high, shortest passed (``high_min``)    ns     @SH@    0.2     0.2
+Clock low, shortest (``low_min``)             ns     @SL@    0.5     0.7
+Cycle, shortest (``cycle_min``)               ns     @SC@    2.6     3.7
+Power-up wait (``powerup_wait``)              ns     2.7     0.2     0.1
 ============================================= ====== ======= ======= =======
 
-The input latches are open while CLK is low and close at its rising edge, through the gate that
-also holds them shut while a read is in flight. A rising A or CE is still taken up to 180 ps
-after CLK at slow and a falling A up to 80 ps, and the hold is the same time plus one step of
-the search. A0 and A9 gave the same figures at every corner, so the latch and not the decode
-load sets them. A negative setup does not mean that the address may come late in use. The access
-time of the specification is measured with the address 1 ns ahead of CLK, and a late address
-reaches the predecoder later.
+The address setup is the path from the pin through the flow's port buffer and hold-delay cells and
+the open latch to RA or YSEL at the edge, so it is long: 1.65 ns at slow for A0, which reaches the
+column select through the decode and the YSEL buffers, and 1.15 ns for A9, which reaches RA6. The
+holds are negative at every corner, because that path is longer than the clock's way to the latches'
+gate: an address may change up to 61 ps before the edge at slow and still not be taken.
 
-The CE figures mean different things. ``setup_ce`` is the latest CE change that the enable latch
-takes, and it is set by a falling CE: CE must be low 440 ps before CLK at slow for SEL_EN to be low
-at the edge, since the change has to pass the open latch and the SEL_EN buffer first. A rising CE
-is taken up to 180 ps after CLK, and a late rise only delays the read, because CLK is still high
-when SEL_EN rises. ``setup_ce_first`` is the lead that a rising CE needs after standby for the
-first read to be as fast as an ordinary read. With less lead the first read still starts, but
-later, and at fast it can read wrong (First read after standby). At fast a lead of 1.1 ns kept 80.1
-mV of SM1 but was 12 ps slower than the ordinary read (1.006 ns), and 0.8 ns read the victim's 1 as
-0. At slow the first read was 145 ps slower with 3.2 ns of lead. READY comes about 2.7 ns after
-SEL_EN there, and until then the release waits for HOLD, which comes later than the gated clock
-(First read after standby).
+``setup_ce`` is the latest CE change that reaches SEL_EN by the edge. ``setup_ce_first`` is the lead
+that a rising CE needs after 3 us of standby for the first read to be as fast as an ordinary one. At
+fast the replica segment has leaked through its trip, so the wake-up charge runs first and needs
+1.5 ns of lead (First read after standby). At slow and tt the segments hardly leak in 3 us, so the
+first read is an ordinary one and its lead is CE's setup and a little more. With less lead the first
+read still reads correctly, but later.
 
-The shortest high phase tried, 0.2 ns, read every word at every corner. The precharge sets the
-shortest low phase, because it only starts once CLK is low and the read has ended. At the shortest
-low phase that passed at slow (1.6 ns), what the last read had swung was back within 83 mV of its
-target at the next edge, and 1.5 ns failed. At slow the shortest cycle is not the read plus that
-low phase. The read ends 4.59 ns after the edge there (START falling), and a 6.9 ns cycle lost one
-of the three reads while the lines were restored within 4 mV and the reads that strobed kept 175
-mV, so something other than the precharge sets the slow cycle. It has not been traced. The search
-passed 7.0 ns at slow (175.6 mV), 2.8 ns at fast (138.5 mV) and 4.0 ns at tt (145.4 mV).
+At fast and tt the shortest high phase tried, 0.2 ns, read every word, and the shortest low phases
+were 0.5 and 0.7 ns. @SLOWTEXT@
 
-After power-up every segment starts at 0 V, so the first read after power-up meets the case of the
-first read after standby, and it now sets the power-up wait at every corner. A first 1-read
-needed 1.0 ns at fast (SM1 73.2 mV, 42.2 mV with 0.9 ns), 0.8 ns at slow (61.4 mV, 34.4 mV with
-0.7 ns) and 1.2 ns at tt (72.3 mV, 46.0 mV with 1.1 ns). Before the re-timed read the waits were
-0.4, 0.1 and 0.3 ns (note: First read after power-up). The first 0-read passed at 0.1 ns, the
-shortest wait tried, at every corner.
+The power-up wait is the time from the supplies reaching their level, with RST_N released, to the
+first rising edge. At slow the first read waits for READY after power-up, because every segment and
+the replica segment start at 0 V, so a first 1-read needed 2.7 ns and a first 0-read 2.2 ns. At fast
+and tt 0.1 and 0.2 ns were enough.
 
 What was not measured
 ---------------------

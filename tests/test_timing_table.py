@@ -59,7 +59,7 @@ def test_known_run_gives_its_rows(out):
     assert slow["cycle_check_errors"][2:4] == ["0", "reads"]
     assert slow["powerup_wait"][2:4] == ["0.9", "ns"]
     assert slow["setup_a"][4] == "timing_setup: signoff sim timing/characterise.toml timing_setup --corner slow"
-    assert slow["setup_a"][5] == "schematic"
+    assert slow["setup_a"][5] == "routed sequencer with extracted net capacitance"
     assert slow["low_min"][5] == "extracted strip in a schematic slice"
     assert slow["setup_ce_first"][2:4] == ["400", "ps"]
     assert slow["access_first"][2:4] == ["1.24", "ns"]

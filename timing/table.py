@@ -8,7 +8,7 @@ import re
 import sys
 
 CONFIG = "timing/characterise.toml"
-SEQUENCER = "schematic"
+SEQUENCER = "routed sequencer with extracted net capacitance"
 SLICE = "extracted strip in a schematic slice"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
