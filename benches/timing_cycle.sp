@@ -108,7 +108,7 @@ foreach search 1 2 3
     alterparam high = $h
     alterparam low = $l
     reset
-    let tend = 2e-9 + 2*($h + $l) + 5e-9
+    let tend = 5e-9 + 2*($h + $l) + 5e-9
     set tend = "$&tend"
     tran 0.2n $tend
 
@@ -121,10 +121,10 @@ foreach search 1 2 3
     let d2 = 0
     let release = 0
     let restore = 0
-    let mb = time eq vecmin(time + 1*(time lt 2e-9))
+    let mb = time eq vecmin(time + 1*(time lt 5e-9))
     let segment_one = vecmax(v(xslice.xstrip.xarray.lbl1_0)*mb)
     foreach k 1 2 3
-      let edge = 2e-9 + ($k - 1)*($h + $l)
+      let edge = 5e-9 + ($k - 1)*($h + $l)
       let next = edge + $h + $l
       if $k = 3
         let next = time[last] - 1e-12
