@@ -5,8 +5,8 @@
 * cells of the heaviest and as much wire, so after a long standby it has fallen through the trip when
 * the real segments have. READY falls, every segment is charged in the next precharge phase (PCH),
 * and the read waits until the replica has charged again through its two switches.
-xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=1.0u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip (0.43 V at ss 1.08 V 0 C, 0.31 V at ff 1.32 V 105 C) sits well below where the segment's slow tail starts
-xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ same
+xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=2.0u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip (0.40 V at ss 1.08 V 0 C, 0.25 V at ff 1.32 V 105 C) sits below the segment's slow tail at slow, also under mismatch
+xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 ad=0.57p pd=3.76u as=1.02p ps=7.36u $ same
 xmp18 ready ready_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ high through every read while the enable stays high, and drives the PCH gate
 xmn18 ready ready_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
 

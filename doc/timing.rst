@@ -91,9 +91,9 @@ Results
 The committed CSV comes from the four searches of ``make characterise`` on the tree of commit
 e250cd0, run as ``signoff sim timing/characterise.toml timing_setup --corner slow,fast,tt -j 3``,
 ``signoff sim timing/characterise.toml timing_first timing_cycle powerup --corner slow,fast,tt -j 3``
-and, after the first edge of ``timing_cycle`` moved from 2 to 5 ns after power-up, ``signoff sim
-timing/characterise.toml timing_cycle --corner slow``; the fast and tt rows of ``timing_cycle`` come
-from the deck with its first edge at 2 ns, which READY did not delay there. Setup and hold come from
+and, after ``timing_cycle`` moved its first edge to 5 ns after power-up and its address to 2 ns ahead
+of each edge, ``signoff sim timing/characterise.toml timing_cycle --corner slow,fast,tt -j 3`` on the
+tree of commit ea559e9. Setup and hold come from
 the routed sequencer with the slice's loads, and the other figures from the schematic slice with the
 extracted strip. The table gives the datasheet's figures, each the worst of its bench's cases, and the
 CSV also holds every case and the runs' commands.
@@ -107,9 +107,9 @@ CE setup (``setup_ce``)                       ps     1175    639     804
 CE hold (``hold_ce``)                         ps     -53     -123    -92
 CE setup for a full-speed first read          ps     1300    1500    900
 (``setup_ce_first``)
-Clock high, shortest passed (``high_min``)    ns     @SH@    0.2     0.2
-Clock low, shortest (``low_min``)             ns     @SL@    0.5     0.7
-Cycle, shortest (``cycle_min``)               ns     @SC@    2.6     3.7
+Clock high, shortest passed (``high_min``)    ns     0.2     0.2     0.2
+Clock low, shortest (``low_min``)             ns     1.0     2.3     0.7
+Cycle, shortest (``cycle_min``)               ns     6.0     4.1     3.7
 Power-up wait (``powerup_wait``)              ns     2.7     0.2     0.1
 ============================================= ====== ======= ======= =======
 
@@ -126,8 +126,13 @@ fast the replica segment has leaked through its trip, so the wake-up charge runs
 first read is an ordinary one and its lead is CE's setup and a little more. With less lead the first
 read still reads correctly, but later.
 
-At fast and tt the shortest high phase tried, 0.2 ns, read every word, and the shortest low phases
-were 0.5 and 0.7 ns. @SLOWTEXT@
+The shortest high phase tried, 0.2 ns, read every word at every corner, because the read ends by
+itself. The low-phase search runs after a 6 ns high phase with the address 2 ns ahead of each edge,
+so a low phase under 2 ns moves the address while CLK is still high. At fast that failed below
+2.3 ns, while the same search with the address 1 ns ahead (first run of the searches, with the first
+edge 2 ns after power-up) passed 0.5 ns; the difference has not been traced, so the table keeps the
+2.3 ns. The shortest cycle passed at 6.0 ns at slow (SM 161.6 mV in its check run), 4.1 ns at fast
+(162.1 mV) and 3.7 ns at tt (161.0 mV), with no read lost.
 
 The power-up wait is the time from the supplies reaching their level, with RST_N released, to the
 first rising edge. At slow the first read waits for READY after power-up, because every segment and

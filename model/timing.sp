@@ -67,11 +67,12 @@ xsa13 VDD_BIT VDD_BIT sae outp13 outn13 VREF VDD_BIT VSS sense_amp
 xsa14 VDD_BIT VDD_BIT sae outp14 outn14 VREF VDD_BIT VSS sense_amp
 xsa15 VDD_BIT VDD_BIT sae outp15 outn15 VREF VDD_BIT VSS sense_amp
 
-.save v(start) v(wlf40) v(sae) v(ssf0) v(ssf7) v(CLK)
+.save v(start) v(wlf40) v(sae) v(ssf0) v(ssf7) v(CLK) v(xpulse.ready)
 .tran 0.02n {edge + 3n}
 .meas tran release when v(start)={vdd/2} rise=1 td={edge}
-* the unaddressed selects fall once, at the end of the wake-up charge after power-up
-.meas tran select_off when v(ssf0)={vdd/2} fall=1
+* the unaddressed selects fall once, when READY ends the wake-up charge after power-up; at fast it can
+* end before the far select has reached VDD/2, so READY's rise marks it
+.meas tran select_off when v(xpulse.ready)={vdd/2} rise=1
 .meas tran wordline_on when v(wlf40)={vdd/2} rise=1 td={edge}
 .meas tran wordline_off when v(wlf40)={vdd/2} fall=1 td={edge}
 .meas tran strobe when v(sae)={0.1*vdd} rise=1 td={edge}
