@@ -219,8 +219,9 @@ Planted fault
 
 The circuit fault ``replica_line_heavy`` writes the replica lines' load four times too large (184 fF
 in place of 46 fF), so the pulse replica and the replica bitline trip about four times later. Its row
-is ``read_power``. On a copy of the tree with the patch, one bench at a time with ``signoff sim``
-(schematic slice with the extracted strip), against the same benches on the design:
+is ``read_power``. One bench at a time with ``signoff sim`` (schematic slice with the extracted strip),
+the design column on the trees of commits 97f03f9 (readback, column) and 20525d6 (model), and the
+fault column on copies of them with the patch applied:
 
 =======================================  ==============  ==============
 Figure                                   Design          With the fault
