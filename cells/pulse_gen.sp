@@ -2,11 +2,17 @@
 .subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG PSF RBL RPL PRE_N PCH WLP SAE VDD VSS
 
 * replica segment: it floats while the enable is low and leaks like every segment, through eight times the
-* cells of the heaviest and as much wire, so after a long standby it has fallen through the trip when
-* the real segments have. READY falls, every segment is charged in the next precharge phase (PCH),
-* and the read waits until the replica has charged again through its two switches.
-xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=0.15u l=2.0u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ weak and long, so the trip (0.40 V at ss 1.08 V 0 C, 0.25 V at ff 1.32 V 105 C) sits below the segment's slow tail at slow, also under mismatch
-xmn17 ready_b RSEG VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 ad=0.57p pd=3.76u as=1.02p ps=7.36u $ same
+* cells of the heaviest and as much wire, so after a long standby it has fallen when the real segments
+* have. READY falls, every segment is charged in the next precharge phase (PCH), and the read waits
+* until the replica has charged again through its two switches.
+* The segment charges through an NMOS to VDD - Vtn, slowly at the end, so the detector's input is a
+* PMOS: its trips follow VDD - Vt, well below that top at every corner. With the enable high, a load
+* NMOS sets the wake trip at about half the top (0.30 V at ss 1.08 V 0 C, 0.58 V at ff 1.32 V 105 C, DC);
+* with the enable low, only the weak keeper holds READY, so in standby READY falls once the replica has
+* leaked about an eighth below its top (0.50 V at ss, 0.87 V at ff), and nothing draws current after.
+xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=2.0u l=0.25u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ input; W/L 8 against the load's 0.5 sets the wake trip, short so that its gate adds only about 4 fF to the replica
+xmn17 ready_b SEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.6u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ load, on only with the enable, so the standby supply sees no path; READY about 0.5 ns after the enable at ss
+xmn16 ready_b ready VSS VSS sg13_lv_nmos w=0.15u l=2.0u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ keeper, about a seventh of the load in W/L, so the standby trip sits near the top; it lets go once READY has fallen
 xmp18 ready ready_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ high through every read while the enable stays high, and drives the PCH gate
 xmn18 ready ready_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
 

@@ -140,8 +140,8 @@ With PCH gone from ordinary cycles, the X benches' first read waited for READY a
 3 ns after its edge, because the replica segment, behind one switch device, climbed through a trip
 of 0.47 V in the slow tail below its top. That read ran into the next edge, and the X6 victim's
 1-read, whose segment starts at 0 V, read 0. The replica now charges through both devices of its
-switch pair, and the detector (0.15/1.0 um PMOS on a 2 um NMOS) trips at 0.43 V at ss 1.08 V 0 C
-and 0.31 V at ff 1.32 V 105 C.
+switch pair. A detector with an NMOS input still tripped in that tail under mismatch, so it now has
+a PMOS input whose trip follows VDD - Vt (note: First read after standby).
 
 Ending the pulse on six or eight replica cells with the replica bitline on two, in the first cut,
 ended the pulse before the far wordline had risen at slow, and every read failed.

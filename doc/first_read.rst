@@ -14,17 +14,20 @@ The timing block answers this with a replica segment and a wake-up charge.
   drives both devices of a switch pair onto a replica segment (``rseg``) with eight times the cells
   and wire of the heaviest real segment, charged from its own precharged line (``rgbl``). While
   SEL_EN is low the replica leaks with the real segments.
-- READY is an inverter on ``rseg`` with a weak, long pull-up, whose trip is 0.43 V at ss 1.08 V 0 C
-  and 0.31 V at ff 1.32 V 105 C. While READY is low the clock gate and the hold path of the timing
-  block stay shut, and PCH, the NOR of the release and READY, raises every segment select, so every
-  segment charges in that precharge phase.
+- READY comes from ``rseg`` through a detector with a PMOS input, so its trips follow VDD - Vt like
+  the replica's top. With SEL_EN high a load NMOS sets the wake trip at about half that top (0.30 V at
+  ss 1.08 V 0 C, 0.58 V at ff 1.32 V 105 C). With SEL_EN low only a weak keeper holds READY, so in
+  standby READY falls once the replica has leaked about an eighth below its top (0.50 V at ss, 0.87 V
+  at ff), and then nothing in the detector draws current. While READY is low the clock gate and the
+  hold path of the timing block stay shut, and PCH, the NOR of the release and READY, raises every
+  segment select, so every segment charges in that precharge phase.
 - When READY rises, PCH falls. A replica of the selects that PCH raised (``pss``, with its far end
   ``pssf`` back in the timing block) must also have fallen before the release, because an unaddressed
   segment still on its GBL when the precharge lets go takes charge from the floating GBL during the
   read.
 
 In a run of reads READY stays high and PCH low, so the wake-up charge costs nothing. A gap in CE
-short enough that the replica stays above its trip leaves the real segments above that level too,
+short enough that the replica stays above its standby trip leaves the real segments above that level too,
 since they leak no faster, and the addressed one then charges through its select in the precharge
 phase.
 
@@ -90,6 +93,25 @@ of VDD from charging eight segments, then gave charge to the segments that were 
 at 1.22 V at SAE against 1.165 V on INN. Waiting for the segments to charge longer did not help, since
 the segment was already near the level to which its NMOS switch can take it. Waiting for the raised
 selects to fall did.
+
+The READY detector under mismatch
+---------------------------------
+
+The detector was first an inverter on ``rseg`` with a weak, long PMOS pull-up, tripping at 0.43 V at
+ss and 0.31 V at ff in DC. In CI on a clean clone of 1ed49ee, two of the forty mismatch samples at
+slow (4 and 16) lost their second read, so signoff had no value for the mismatch rows. A copy of
+sample 4's deck that saves the timing block's nodes showed READY rising only at 6.0 ns, 4 ns after
+SEL_EN, with ``rseg`` at 0.49 V. The replica charges through an NMOS toward VDD - Vtn, about 0.6 V
+at ss 0 C, and spends nanoseconds in its last 100 mV. An NMOS-input trip sits near Vtn, in that tail,
+and under mismatch and a slow ramp it came later still. The first read of the sample then ended
+after the second clock edge, and the second read was merged into it.
+
+The input is now a PMOS, whose trip is set by the ratio against its load and moves with VDD - Vt.
+The trips above come from DC sweeps of the detector alone at ss, tt and ff with six mismatch samples
+each (spread within 6 mV), run while sizing it. With it, the forty samples of ``signoff sim
+signoff/arisegrom.toml mismatch --corner slow`` (schematic slice with the extracted strip) made no
+errors, took the first read's TAKEN at 7.07 to 7.18 ns and gave an access of 2.18 to 2.28 ns, and
+``first_read`` gave 157.6 mV at fast and 163.4 mV at tt.
 
 The clock stopped with CE high
 ------------------------------
