@@ -24,7 +24,7 @@ PLAN_worst_column := xcase
 PLAN_mismatch := mismatch
 PLAN_default := readback
 
-# Stimulus: the crosstalk and mismatch benches read three times on a 5 ns cycle, readback at 100 MHz
+# Stimulus: the crosstalk and mismatch benches read three times on a 5 ns cycle, and readback eight times on it
 # The read ends by itself once the output latch has taken the decision, about 2.4 ns after the clock
 # edge at slow 1.08 V, and the precharge of the bitlines, the replica bitline and the segments follows
 # in the low phase. Below the specified supply (the 0.96 V rows) the deck's cycle is 10 ns. The first
@@ -36,8 +36,8 @@ build/cases/%/stimulus.inc: build/cases/%/plan.inc benches/stimulus.py Makefile
 # The short-high X bench: the read outlasts the clock's high phase at slow
 build/cases/xcase6/stimulus_short.inc: build/cases/xcase6/plan.inc benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $< --out $@ --period 5e-9 --high 1.8e-9 --tail 3e-9 --first-edge 5e-9 --columns build/cases/xcase6/columns.csv
-build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.py
-	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4 --first-edge 5e-9
+build/cases/default/stimulus.inc: build/cases/default/plan.inc benches/stimulus.py Makefile
+	$(PYTHON) benches/stimulus.py $< --out $@ --idle-after 4 --period 5e-9 --high 2.5e-9 --first-edge 5e-9
 build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $< --out $@ --standby --first-edge 5e-9
 # The first read after standby, at the datasheet's CE and A setups for the run's corner

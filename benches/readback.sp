@@ -1,4 +1,4 @@
-Arisegrom readback of the default image at 100 MHz
+Arisegrom readback of the default image on a 5 ns cycle
 .include build/cases/default/strip.inc
 .include build/cases/default/stimulus.inc
 .include benches/slice_bench.inc

@@ -106,7 +106,7 @@ datasheet, with the sequencer as the stock flow routes it. A setup counts an inp
 decoded address or the latched enable has reached its new level at the rising edge, which is the level
 the read uses. Where that file lacks a figure, the table says so. The address and CE change 2 ns
 before the rising edge in the X benches, the clock is high for 2.5 ns and low for 2.5 ns there and 5 ns
-each at 100 MHz in readback (1.8 ns high in the short-clock bench at slow; 10 ns cycles below 1.08 V),
+each in readback too, which idles one cycle with CE low (1.8 ns high in the short-clock bench at slow; 10 ns cycles below 1.08 V),
 and the first edge comes 5 ns after the supplies, which rise in 200 ps.
 
 @timing timing.csv@
