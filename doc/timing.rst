@@ -88,12 +88,12 @@ and ``cycle_check_margin`` come from that run.
 Results
 -------
 
-The committed CSV comes from the four searches of ``make characterise`` on the tree of commit
-e250cd0, run as ``signoff sim timing/characterise.toml timing_setup --corner slow,fast,tt -j 3``,
-``signoff sim timing/characterise.toml timing_first timing_cycle powerup --corner slow,fast,tt -j 3``
-and, after ``timing_cycle`` moved its first edge to 5 ns after power-up and its address to 2 ns ahead
-of each edge, ``signoff sim timing/characterise.toml timing_cycle --corner slow,fast,tt -j 3`` on the
-tree of commit ea559e9. Setup and hold come from
+The committed CSV comes from the four searches of ``make characterise``. ``setup_a``, ``setup_ce``
+and their holds come from ``signoff sim timing/characterise.toml timing_setup --corner slow,fast,tt
+-j 3`` on the tree of commit e250cd0 (the sequencer and its loads have not changed since), and the
+other figures from ``signoff sim timing/characterise.toml timing_first timing_cycle powerup --corner
+slow,fast,tt -j 4`` on the tree of commit 48c784b, with the READY detector of the final read. Setup
+and hold come from
 the routed sequencer with the slice's loads, and the other figures from the schematic slice with the
 extracted strip. The table gives the datasheet's figures, each the worst of its bench's cases, and the
 CSV also holds every case and the runs' commands.
@@ -105,12 +105,12 @@ A setup (``setup_a``)                         ps     1649    824     1082
 A hold (``hold_a``)                           ps     -61     -123    -92
 CE setup (``setup_ce``)                       ps     1175    639     804
 CE hold (``hold_ce``)                         ps     -53     -123    -92
-CE setup for a full-speed first read          ps     1300    1500    900
+CE setup for a full-speed first read          ps     1300    1800    900
 (``setup_ce_first``)
 Clock high, shortest passed (``high_min``)    ns     0.2     0.2     0.2
 Clock low, shortest (``low_min``)             ns     1.0     2.3     0.7
 Cycle, shortest (``cycle_min``)               ns     6.0     4.1     3.7
-Power-up wait (``powerup_wait``)              ns     2.7     0.2     0.1
+Power-up wait (``powerup_wait``)              ns     0.4     0.2     0.1
 ============================================= ====== ======= ======= =======
 
 The address setup is the path from the pin through the flow's port buffer and hold-delay cells and
@@ -122,7 +122,7 @@ gate: an address may change up to 61 ps before the edge at slow and still not be
 ``setup_ce`` is the latest CE change that reaches SEL_EN by the edge. ``setup_ce_first`` is the lead
 that a rising CE needs after 3 us of standby for the first read to be as fast as an ordinary one. At
 fast the replica segment has leaked through its trip, so the wake-up charge runs first and needs
-1.5 ns of lead (First read after standby). At slow and tt the segments hardly leak in 3 us, so the
+1.8 ns of lead (First read after standby). At slow and tt the segments hardly leak in 3 us, so the
 first read is an ordinary one and its lead is CE's setup and a little more. With less lead the first
 read still reads correctly, but later.
 
@@ -131,13 +131,16 @@ itself. The low-phase search runs after a 6 ns high phase with the address 2 ns 
 so a low phase under 2 ns moves the address while CLK is still high. At fast that failed below
 2.3 ns, while the same search with the address 1 ns ahead (first run of the searches, with the first
 edge 2 ns after power-up) passed 0.5 ns; the difference has not been traced, so the table keeps the
-2.3 ns. The shortest cycle passed at 6.0 ns at slow (SM 161.6 mV in its check run), 4.1 ns at fast
-(162.1 mV) and 3.7 ns at tt (161.0 mV), with no read lost.
+2.3 ns. The shortest cycle passed at 6.0 ns at slow (SM 160.1 mV in its check run), 4.1 ns at fast
+(162.3 mV) and 3.7 ns at tt (160.8 mV), with no read lost. This cycle holds for a clock high phase as
+short as 0.2 ns, where the whole read and its precharge fall in the low phase. With the clock high
+for half the cycle, as in the X benches and readback, a 5 ns cycle reads correctly at slow.
 
 The power-up wait is the time from the supplies reaching their level, with RST_N released, to the
-first rising edge. At slow the first read waits for READY after power-up, because every segment and
-the replica segment start at 0 V, so a first 1-read needed 2.7 ns and a first 0-read 2.2 ns. At fast
-and tt 0.1 and 0.2 ns were enough.
+first rising edge. After power-up every segment and the replica segment start at 0 V, so the first
+read waits for READY. At slow a first 1-read needed 0.4 ns and a first 0-read 0.1 ns, and at fast and
+tt 0.1 and 0.2 ns were enough. With the earlier READY detector, whose NMOS input tripped in the
+replica's slow tail, the wait at slow was 2.7 ns.
 
 What was not measured
 ---------------------
