@@ -36,7 +36,7 @@ package bitline;
   endfunction
 
   // How far a GBL sits below VDD when the wordline rises (V): the precharge leaves it a little above VDD, and
-  // on a segmented column the unaddressed selects' fall at the release kicks it down
+  // on a segmented column the part of the segment's drop that does not grow with its load pulls it down
   function automatic real start_v(real gbl_ff, real segment_ff);
     real kick;
     kick = segment_ff > 0.0 ? kick_fc / gbl_ff : 0.0;

@@ -90,6 +90,16 @@ def timing_lines(row):
     return lines
 
 
+def sequencer_lines():
+    """The sequencer, which latches the enable and the address while CLK is low, and its enable buffer and
+    HOLD wire, as the slice has them; its column selects are left open."""
+    lines = _slice().control_lines()
+    for index, line in enumerate(lines):
+        if line.startswith("xbys0"):
+            return lines[:index]
+    raise BlockError("the slice generator's control lines have no column select buffers")
+
+
 def select_lines(addressed):
     """Eight segment selects, each through its gate and the slice's line to the strip (far ends ssf0 to ssf7).
     The gates are enabled by SEL_EN and held by PCH as in the predecoder; only the addressed one stays up

@@ -8,7 +8,8 @@ package coupling;
   endfunction
 
   // Charge (fC) that a selected segment draws from its GBL between the release and the strobe, scaled from the
-  // column block's segments by a power of its load, and for a segment charged longer by a source follower's 1/t tail
+  // column block's segments by a power of its load, and for a segment whose select rose earlier by a source
+  // follower's 1/t tail
   function automatic real refill_charge_fc(real segment_ff, real charged);
     real fresh;
     if (segment_ff <= 0.0) return 0.0;
@@ -17,7 +18,7 @@ package coupling;
                  / (1.0 / charged_ns - 1.0 / (charged_ns + read_ns));
   endfunction
 
-  // A segmented 1-read's own drop: the selects' kick and its segment's refill over its load
+  // A segmented 1-read's own drop: the common part (kick) and its segment's refill over its load
   function automatic real segment_drop_mv(real segment_ff, real charged, real victim_ff);
     if (segment_ff <= 0.0) return 0.0;
     return 1000.0 * (kick_fc + refill_charge_fc(segment_ff, charged)) / victim_ff;

@@ -9,7 +9,8 @@ import sys
 
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from blocks import ROOT, BlockError, environment, parse_measures, run, select_lines, timing_lines  # noqa: E402
+from blocks import (ROOT, BlockError, environment, parse_measures, run, select_lines, sequencer_lines,  # noqa: E402
+                    timing_lines)
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -39,6 +40,9 @@ FALL_AFTER_STROBE = 0.3e-9
 SOURCES = ["fit_values", "bitline", "coupling", "sense", "array", "margins"]
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
 CLOCK = re.compile(r"^vclk clk_src 0 pwl\(0 0 ([-+0-9.eE]+) 0 ([-+0-9.eE]+) \{vdd\} ([-+0-9.eE]+) \{vdd\}", re.MULTILINE)
+RESET = re.compile(r"^vrst rst_src 0 pwl\(0 0 ([-+0-9.eE]+) 0 ", re.MULTILINE)
+ADDRESS = re.compile(r"^va\d+ a\d+_src 0 pwl\((.*)\)$", re.MULTILINE)
+STEP = re.compile(r"\{[^}]*cycle\}")
 
 
 def stimulus_timing(image, vdd):
@@ -53,6 +57,30 @@ def stimulus_timing(image, vdd):
     except PlanError as error:
         raise BlockError(f"{image}: {error}") from None
     return first, second, float(clock[3]) - float(clock[2])
+
+
+def stimulus_address(image, vdd, edge):
+    """The lead of the address ahead of the second read's edge, and the end of reset, from the built stimulus."""
+    text = (ROOT / f"build/cases/{image}/stimulus.inc").read_text()
+    reset = RESET.search(text)
+    times = []
+    try:
+        for points in ADDRESS.findall(text):
+            times += [resolve(text, step, vdd) for step in STEP.findall(points)]
+    except PlanError as error:
+        raise BlockError(f"{image}: {error}") from None
+    ahead = [edge - time for time in times if 0.0 < edge - time < edge]
+    if not reset or not ahead:
+        raise BlockError(f"no reset or no address change ahead of the second edge in the stimulus of {image}")
+    return max(ahead), float(reset[1])
+
+
+def column_lines(selected):
+    """The column block's periphery and the X6 strip, on the slice's segment selects or with them tied low."""
+    selects = " ".join(f"ssf{segment}" if selected else "0" for segment in range(8))
+    strip = ["* the strip, no wordline up",
+             "xstrip " + " ".join(["0"] * 128) + f" {selects} gbl1 gbl2 gbl3 gbl4 gbl5 0 rom_strip"]
+    return timing_lines(40) + sequencer_lines() + strip
 
 
 def couple_ff(netlist, strip="rom_strip_xcase6"):
@@ -72,9 +100,9 @@ def couple_ff(netlist, strip="rom_strip_xcase6"):
 
 
 def split_drop(light_fc, heavy_fc, light_ff, heavy_ff):
-    """The charge that a segmented GBL loses between the release and the strobe, split into the kick of the
-    unaddressed selects' fall, the same on every segmented column, and the refill of the addressed segment,
-    which goes as the square of its load (fC)."""
+    """The charge that a segmented GBL loses between the release and the strobe, split into a part that is
+    the same on every segmented column (the kick) and the refill of the addressed segment, which goes as the
+    square of its load (fC)."""
     ratio = (light_ff / heavy_ff) ** REFILL_POWER
     refill = (heavy_fc - light_fc) / (1.0 - ratio)
     return heavy_fc - refill, refill
@@ -103,16 +131,17 @@ def fit(env):
                 extra=select_lines(SEGMENT))
     delays = {name: edges[name] - 1e-9 for name in edges}
     read = timing["read_ns"]
-    # A segment is charged through its switch from the end of one read until the next release
-    charged = 1e9 * (edge2 - edge1 - high)
     common = {"settle": edge2 - edge1, "read_time": read * 1e-9, "select_time": timing["select_ns"] * 1e-9,
               **delays}
 
-    # The undisturbed 1-read, with no segment selected, and the selected segments' drop
-    names = ["light_release", "heavy_release", "light_gbl", "heavy_gbl", "inp", "inn"]
-    still = run("model/column.sp", "undisturbed", env, names, {**common, "enable": 0.0},
-                extra=select_lines(SEGMENT))
-    column = run("model/column.sp", "column", env, names, {**common, "enable": vdd}, extra=select_lines(SEGMENT))
+    # The undisturbed 1-read, with no segment on its GBL, and the selected segments' drop. The column block runs
+    # the read as the slice does, so segment 2 is charged from its select's rise, the lead ahead of the release.
+    lead, reset_end = stimulus_address("xcase6", vdd, edge2)
+    names = ["light_release", "heavy_release", "light_gbl", "heavy_gbl", "inp", "inn", "lead_ns", "heavy_float"]
+    timed = {"edge": edge2, "lead": lead, "reset_end": reset_end}
+    still = run("model/column.sp", "undisturbed", env, names, timed, extra=column_lines(False))
+    column = run("model/column.sp", "column", env, names, timed, extra=column_lines(True))
+    charged = column["lead_ns"]
     light_fc = (still["light_gbl"] - column["light_gbl"]) * loads["unselected_ff"]
     heavy_fc = (still["heavy_gbl"] - column["heavy_gbl"]) * loads["selected_ff"]
     kick, refill = split_drop(light_fc, heavy_fc, loads["light_segment_ff"], loads["heavy_segment_ff"])
@@ -164,7 +193,8 @@ def fit(env):
               "wordline_width_ns": timing["width_ns"], "block_wordline_width_ns": discharge["far_width_ns"],
               "timing_wordline_ns": timing["wordline_ns"], "block_wordline_ns": discharge["wordline_ns"],
               "kick_fc": kick, "refill_heavy_fc": refill, "light_fc": light_fc, "heavy_fc": heavy_fc,
-              "light_segment_release": column["light_release"], "heavy_segment_release": column["heavy_release"]}
+              "light_segment_release": column["light_release"], "heavy_segment_release": column["heavy_release"],
+              "heavy_segment_float": column["heavy_float"], "select_lead_ns": charged}
     return values, checks
 
 

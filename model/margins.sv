@@ -33,8 +33,8 @@ module margins;
     if (!load(fit_path) || !load_image(image_path) || !load_report(report_path) || !load_plan(plan_path))
       $fatal(1, "margins: an input could not be read");
 
-    // Every segment is charged through its switch in each precharge phase, so each read finds its segment
-    // charged for the bench's precharge phase
+    // A segment floats between reads at the level that the wake-up charge left, and its select follows the
+    // address while CLK is low, so a read finds its segment charged for the lead of its select
     sm0 = 1.0e9;
     sm1 = 1.0e9;
     for (int read = 1; read <= reads; read++) begin

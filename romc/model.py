@@ -68,7 +68,7 @@ def fall_time_ns(fit, load_ff, start, end):
 
 def start_v(fit, gbl_ff, segment_ff):
     """How far a GBL sits below VDD when the wordline rises (V): the precharge leaves it a little above VDD,
-    and on a segmented column the unaddressed selects' fall at the release kicks it down."""
+    and on a segmented column the part of the segment's drop that does not grow with its load pulls it down."""
     kick = fit.kick_fc / gbl_ff if segment_ff > 0 else 0.0
     return kick - (fit.precharge_v - fit.vdd)
 
@@ -93,7 +93,8 @@ def swing_mv(fit, gbl_ff, segment_ff, window_ns=None):
 
 def refill_fc(fit, segment_ff, charged_ns):
     """Charge that a segment draws from its GBL between the release and the strobe, scaled from the column
-    block's segments by a power of its load, and for a segment charged longer by a source follower's 1/t tail."""
+    block's segments by a power of its load, and for a segment whose select rose earlier by a source
+    follower's 1/t tail."""
     if segment_ff <= 0:
         return 0.0
     fresh = fit.refill_fc * (segment_ff / fit.refill_ref_ff) ** fit.refill_power
@@ -102,7 +103,7 @@ def refill_fc(fit, segment_ff, charged_ns):
 
 
 def segment_drop_mv(fit, segment_ff, charged_ns, victim_ff):
-    """A segmented 1-read's own drop: the selects' kick and its segment's refill over its load."""
+    """A segmented 1-read's own drop: the common part (kick) and its segment's refill over its load."""
     if segment_ff <= 0:
         return 0.0
     return 1000.0 * (fit.kick_fc + refill_fc(fit, segment_ff, charged_ns)) / victim_ff
@@ -170,8 +171,9 @@ class ArrayModel:
         return sm1_mv(self.fit, drop)
 
     def plan_margins(self, reads, column_base):
-        """SM0 and SM1 of a read plan's reads. Every segment is charged through its switch in each precharge
-        phase, so each read finds its segment charged for the bench's precharge phase."""
+        """SM0 and SM1 of a read plan's reads. A segment floats between reads at the level that the wake-up
+        charge left, and its select follows the address while CLK is low, so each read finds its segment
+        charged for the lead of its select ahead of the release."""
         sm0 = sm1 = math.inf
         for row, mux, _ in reads:
             margin = self.read_margin_mv(row, column_base + mux, self.fit.charged_ns)
@@ -186,7 +188,7 @@ class ArrayModel:
 SENSING_MARGIN_MV = 60.0
 AGREEMENT_MV = 15.0
 def column_worst_margins(fit, cells, continuous, dummies):
-    """Each column's worst predicted margin over its rows, each read after the fit's precharge phase: a 1 with
+    """Each column's worst predicted margin over its rows, each read with its segment charged for the fit's lead: a 1 with
     its neighbours' 0 cells on the same row, and a 0."""
     model = ArrayModel(fit, cells, continuous, dummies)
     worst = []
