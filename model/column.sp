@@ -77,7 +77,7 @@ xsa14 VDD_BIT quiet_inn14 sae outp14 outn14 VREF VDD_BIT VSS sense_amp
 xsa15 VDD_BIT quiet_inn15 sae outp15 outn15 VREF VDD_BIT VSS sense_amp
 
 .save v(gbl2) v(gbl3) v(xstrip.xarray.lbl2_2) v(xstrip.xarray.lbl3_2) v(sae) v(start) v(sa_in) v(sa_inn) v(ssf2)
-.tran 0.05n {edge + 1.5n}
+.tran 0.05n {edge + 3n}
 .meas tran release when v(start)={vdd/2} rise=1 td={edge}
 .meas tran strobe when v(sae)={0.1*vdd} rise=1 td={edge}
 .meas tran select_on when v(ssf2)={vdd/2} rise=1 td={edge - lead}
