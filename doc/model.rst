@@ -13,7 +13,7 @@ fit_values.sv       the fitted values of one corner, read from a "name value" fi
 bitline.sv          a 0-read's swing: equation (1) as C dV = I dt over the window, from the GBL's level
                     when the wordline rises
 coupling.sv         a 1-read's coupled drop: equation (2), summed over both neighbours, and the drop that
-                    the victim's own segmented column adds (the selects' kick and the refill)
+                    the victim's own segmented column adds (the refill of its segment and a common part)
 sense.sv            the multiplexer's transfer onto SA_IN, SM0, SM1 and the decision against the offset
 array.sv            the image's cells, the compiler's decisions and dummies from its column report, and
                     each read's loads
@@ -29,37 +29,55 @@ The read
 --------
 
 The model follows the re-timed read. The clock edge releases the precharge and launches the wordline
-pulse in parallel. Every segment select is up while the columns precharge, so every segment is charged
-through its switch to about a threshold below the GBL before the release, and the unaddressed selects
-fall just after it. A replica bitline ends the wordline pulse and fires SAE, so SAE comes while the
+pulse in parallel. A replica bitline ends the wordline pulse and fires SAE, so SAE comes while the
 wordline is still up and a 0-read's GBL is still falling. The window of equation (1) therefore ends at
 SAE, and SA_IN lags the GBL at that moment.
 
-At slow, the X6 slice shows what matters for the margins (schematic slice with the extracted strip,
-``signoff sim`` of ``xcase6`` at slow 1.08 V on commit 60feb1a, waveforms of read 2). The victim's GBL
-drops by about 40 mV when the seven unaddressed selects fall, through the gate overlap of their
-switches, and the aggressors' by about 50 mV, since their loads are lighter. Their coupled drop on
-the victim is then about 5 mV, and its own segment, charged since the last read, draws almost nothing.
-A continuous column has no switch and sees no kick.
+Between reads only the addressed segment is selected. Its select follows the latched address while CLK
+is low, and the other segments float. Every select is raised together only by the wake-up charge after
+standby or power-up (PCH, while READY is low), which ends as soon as the replica segment has charged
+through its trip (note: First read after standby). At fast that is before the real segments are
+full, so they float from then on at about 0.6 V. A read of another segment than the last one finds its
+segment at that level, and the segment starts to charge through its switch only when its select
+follows the new address. The X benches change the address 1 ns ahead of the edge, and the sequencer's
+latch, the predecoder and the select line take most of that, so the select reaches VDD/2 about 0.3 ns
+before the release. The segment is still charging as a source follower when the precharge lets go,
+and from then on it draws its charge from the floating GBL. The model's refill is fitted on a segment
+at the level that the wake-up charge leaves, which is what every 1-read of the X benches finds. A
+segment left unaddressed for microseconds while reads go on elsewhere leaks further, towards 0 V at
+fast and 105 C, and no bench reads that case (note: First read after standby).
+
+At fast, the X6 slice shows the size of this (schematic slice with the extracted strip: the model
+bench's ``transistors_xcase6`` deck from CI's run on a clean clone of commit 1ed49ee, run again in
+ngspice with the victim's nodes saved). The victim's segment 2 was left at 0.62 V by the wake-up charge
+after power-up, its select crossed VDD/2 at 9.89 ns and the precharge let go at 10.19 ns, with the
+segment at 0.80 V. It reached 0.90 V at SAE (10.74 ns), and the victim's GBL stood at 1.307 V, against
+1.335 V in the column block's undisturbed run. The column block gives 24 mV of that to the segment, and
+the rest is the aggressors' coupling. The unaddressed select that falls at the address change (segment
+0's) falls about 0.2 ns before the release, while the precharge still holds every GBL, so it no longer
+kicks the read. A continuous column has no switch and sees neither.
 
 Equations
 ---------
 
 A 0-read of a column whose GBL carries C_GBL and whose accessed segment carries C_seg falls in the
-window T from its level when the wordline rises, where the line's time to fall is the integral of
-C dV / I(V), C = C_GBL + C_seg, and I(V) is the cell and switch current at each GBL level. That level
-lies below VDD by the kick Q_kick / C_GBL on a segmented column, less the few millivolts that the
-precharge leaves above VDD. The segment is charged at the release, so it adds its load and no charge of
-its own. A selected GBL carries the multiplexer's selected input and the amplifier, an unselected one
-its unselected input, each with its dummies. A continuous column carries its eight strapped segments
-and no switch.
+window T from its level when the wordline rises, where the line's time to fall is the integral of C dV /
+I(V), C = C_GBL + C_seg, and I(V) is the cell and switch current at each GBL level. That level lies
+below VDD by the kick Q_kick / C_GBL on a segmented column, less the few millivolts that the precharge
+leaves above VDD. The segment adds its load and no charge of its own. A selected GBL carries the
+multiplexer's selected input and the amplifier, an unselected one its unselected input, each with its
+dummies. A continuous column carries its eight strapped segments and no switch.
 
 A 1-read's input falls by the coupled drop, the coupling of the victim's GBL and segment to each
 neighbour's (both GBLs and both segments, from the extracted strip's capacitors) times the neighbour's
-swing at the same row, over the victim's load. A segmented victim also loses Q_kick and the refill, the
-charge that its segment still draws between the release and SAE, both over its load. The refill goes as
-the square of C_seg, and for a segment charged for t instead of the bench's precharge phase t0 it scales
-by the source follower's 1/t tail, (1/t - 1/(t + t_read)) / (1/t0 - 1/(t0 + t_read)).
+swing at the same row, over the victim's load. A segmented victim also loses the refill, the charge
+that its segment still draws between the release and SAE, and Q_kick, the part of its drop that does
+not grow with the segment's load, both over its load. The refill goes as the square of C_seg, as a
+source follower's charge in its 1/t tail does. For a segment whose select rose t before the release
+instead of the column block's t0, it scales by that tail, (1/t - 1/(t + t_read)) / (1/t0 - 1/(t0 +
+t_read)). The model takes every read with t = t0, the case of a read whose segment was not the last
+one addressed. Every 1-read of the X plans is such a read, and it is the worse case for the compiler's
+column search.
 
 SM1 is the undisturbed 1-read's input difference (the base, which holds VREF's share and the kick left
 after the matched INN) less the drop. SM0 is INN, the undisturbed input less the base, less SA_IN, which
@@ -71,8 +89,8 @@ Fit
 ---
 
 ``model/fit.py`` is the command of the bench ``model``. At each corner it writes these decks around
-``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` (the extracted strips) and the project's cells, and runs them in
-ngspice on one thread. Every fitted value comes from one of them; none comes from a run of the slice.
+``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` (the extracted strips) and the project's cells, and runs them
+in ngspice on one thread. Every fitted value comes from one of them; none comes from a run of the slice.
 
 ===========  =========================================================================================
 Deck         What it is
@@ -83,14 +101,17 @@ loads        the extracted X6 strip with no wordline up, each GBL ramped by 300 
 timing       the timing block (``pulse_gen``) with its replica row, replica bitline and replica segment,
              the predecoder and its lines, row 40's driver and line with the idle rows' stand-ins, the
              precharge line to START and the sixteen amplifiers on SAE, all written by the slice
-             generator's own functions; the clock rises at the stimulus's first edge
+             generator's own functions; the clock rises at the stimulus's second edge
 edges        the delays of the kit drivers that the strip blocks use: a buf_16 on START with eight
              precharge devices, PCH through the eight select gates and the slice's select lines, a
              wordline driver on the slice's row load, and a buf_4 on one amplifier's SAE
-column       the extracted X6 strip with no wordline up, the selects up from power-up as in the wake-up
-             charge and segment 2 kept selected when PCH falls, the precharge released and SAE fired at
-             the timing block's times;
-             run once with the enable low (no segment ever selected) and once with it high
+column       the extracted X6 strip with no wordline up, on the timing block's parts (as in ``timing``)
+             and the sequencer with its enable buffer, all written by the slice generator's functions;
+             the pins driven as in the X6 stimulus but with its second clock edge alone, row 8
+             addressed from power-up and row 40 from the stimulus's address change 1 ns ahead of that
+             edge, so the wake-up charge, segment 2's select and the release come from the circuit
+             itself; run once with the strip's selects tied low (no segment ever on its GBL) and once
+             on the select lines
 row          the wordline driver on the slice's row load, to find the pulse that gives the timing
              block's far-end width
 discharge    a 0-read of the extracted X6 strip's selected GBL3 at row 20, in a segment of sixteen 0
@@ -110,22 +131,22 @@ zero_cell_ff        of a 0-read; a straight line in the 0 count
 dummy_ff            loads, the dummy device, plus 0.46 fF of riser and vias extracted from the X8 strip
 couple_ff           the extracted X6 strip's capacitors between GBL3 with its segment 2 and each neighbour's
 read_ns             timing, START at VDD/2 to SAE at 10% of VDD
-charged_ns          the stimulus's cycle less its clock high time, the precharge phase before read 2
-base_mv,            column with the enable low: SA_IN less INN at SAE, and SA_IN
+charged_ns          column, segment 2's far select at VDD/2 to START at VDD/2 (t0)
+base_mv,            column with the selects tied low: SA_IN less INN at SAE, and SA_IN
 precharge_v
 kick_fc,            column, both runs: the charge that GBL2 (one 0 cell) and GBL3 (fifteen) lose by SAE
-refill_fc           with the selects, split into a part common to both (the kick) and one that goes as the
+refill_fc           on the selects, split into a part common to both (the kick) and one that goes as the
                     square of the segment's load (the refill of the fifteen-cell segment)
 window_ns           discharge, GBL3's swing at SAE's time; the T for which equation (1), with the kick,
                     gives that swing
 transfer_v_0 to 20  mux, SA_IN at SAE for each level at SAE
 ==================  =========================================================================================
 
-The block decks place their kit drivers so that START, the far wordline and SAE cross at the timing
-block's times after the release, and the unaddressed selects fall where the wake-up charge after
-power-up ends, which the block decks put no earlier than 1 ns after power-up because it comes a cycle
-or more before the release; the discharge block's far wordline rose
-within 4 ps of the timing block's and its width matched within 2 ps at every corner.
+The discharge and mux blocks place their kit drivers so that START, the far wordline and SAE cross at
+the timing block's times after the release, and the unaddressed selects fall where the wake-up charge
+after power-up ends, which the block decks put no earlier than 1 ns after power-up because it comes a
+cycle or more before the release; the discharge block's far wordline rose within 4 ps of the timing
+block's and its width matched within 2 ps at every corner.
 
 The fitted window is shorter than the timing block's time from the far wordline's rise to SAE (0.560
 against 0.788 ns at slow, ``signoff sim signoff/arisegrom.toml model --corner slow`` on the tree
@@ -151,48 +172,67 @@ strip, extracted, into ``$SIGNOFF_NETLIST``, as a ``signoff sim`` run showed.
 Results
 -------
 
-From ``make element-table`` (slow), ``make logic-fit`` (tt) and ``signoff sim signoff/arisegrom.toml
-model --corner C`` (fast, sf, fs), all on commit da54698. The transistors are the schematic slice with
-the extracted strip of each image, and the model is fitted to the block runs above:
+From ``signoff sim signoff/arisegrom.toml model --corner C``, one corner at a time, on the tree of
+commit de9ca02. The transistors are the schematic slice with the extracted strip of each image, and the
+model is fitted to the block runs above:
 
-======  ======================  ======================  ======================  ======================  =====
+======  ======================  ======================  ======================  ======================  ======
 Corner  X6 SM0, model / slice   X6 SM1, model / slice   column SM0              column SM1              error
-======  ======================  ======================  ======================  ======================  =====
-slow    225.3 / 221.4 mV        152.0 / 154.9 mV        232.6 / 228.1 mV        153.2 / 156.5 mV        4.5
-tt      277.7 / 272.0 mV        149.3 / 153.4 mV        293.8 / 284.1 mV        150.3 / 154.3 mV        9.7
-fast    282.7 / 278.0 mV        146.2 / 149.8 mV        302.3 / 294.8 mV        147.0 / 150.7 mV        7.5
-sf      221.8 / 215.9 mV        154.2 / 157.5 mV        231.7 / 222.8 mV        155.3 / 158.5 mV        8.9
-fs      342.3 / 337.2 mV        144.2 / 148.4 mV        367.4 / 359.6 mV        145.3 / 149.7 mV        7.8
-======  ======================  ======================  ======================  ======================  =====
+======  ======================  ======================  ======================  ======================  ======
+slow    164.0 / 163.5 mV        158.9 / 158.3 mV        167.8 / 167.6 mV        159.4 / 161.3 mV        1.9 mV
+tt      176.8 / 178.5 mV        152.2 / 152.2 mV        189.0 / 189.4 mV        154.4 / 153.8 mV        1.7 mV
+fast    157.9 / 163.3 mV        140.7 / 142.6 mV        171.3 / 175.6 mV        148.0 / 148.4 mV        5.4 mV
+sf      135.7 / 137.6 mV        159.2 / 157.4 mV        147.1 / 146.0 mV        160.1 / 158.5 mV        1.9 mV
+fs      204.8 / 208.4 mV        138.8 / 141.2 mV        219.0 / 221.5 mV        145.7 / 145.7 mV        3.6 mV
+======  ======================  ======================  ======================  ======================  ======
 
-The model ranked X6 worst at every corner, with X9 and X3 within 0.7 mV of it; they share the victim and
-differ in the aggressors alone. Its fitted values:
+The model ranked X6 worst at every corner. At slow, tt, fast and fs its SM1 decides, and X9 and X3 lie
+within 0.6 mV of it, since they share the victim and differ in the aggressors alone. At sf its SM0
+decides, and X8 and X9 tie with it. Its fitted values, with the level of the heavy segment when the
+address changes and at the release (column block):
 
-======  ========  =======  ========  =========  =======  ========  ========  ==========
-Corner  window    read     base      precharge  kick     refill    selected  unselected
-======  ========  =======  ========  =========  =======  ========  ========  ==========
-slow    0.797 ns  1.51 ns  206.2 mV  1.0862 V   1.87 fC  0.235 fC  45.8 fF   35.0 fF
-tt      0.423 ns  0.87 ns  207.3 mV  1.2075 V   2.16 fC  0.092 fC  45.2 fF   34.9 fF
-fast    0.269 ns  0.61 ns  208.5 mV  1.3287 V   2.37 fC  0.072 fC  44.7 fF   34.8 fF
-sf      0.588 ns  1.15 ns  206.6 mV  1.0868 V   1.95 fC  0.103 fC  45.4 fF   35.0 fF
-fs      0.347 ns  0.76 ns  207.9 mV  1.3281 V   2.37 fC  0.110 fC  45.1 fF   34.9 fF
-======  ========  =======  ========  =========  =======  ========  ========  ==========
+======  ========  =======  ========  =========  ========  ========  ========  ========  ==========  ========
+Corner  window    read     base      precharge  kick      refill    lead t0   selected  segment     segment
+                                                                                        at address  at START
+======  ========  =======  ========  =========  ========  ========  ========  ========  ==========  ========
+slow    0.559 ns  1.32 ns  166.2 mV  1.0913 V   -0.02 fC  0.10 fC   -0.28 ns  46.1 fF   0.536 V     0.537 V
+tt      0.310 ns  0.78 ns  168.1 mV  1.2133 V   0.22 fC   0.24 fC   0.14 ns   45.5 fF   0.646 V     0.679 V
+fast    0.200 ns  0.55 ns  169.7 mV  1.3350 V   0.18 fC   0.89 fC   0.32 ns   45.0 fF   0.592 V     0.821 V
+sf      0.421 ns  1.02 ns  166.9 mV  1.0921 V   0.04 fC   0.10 fC   -0.03 ns  45.7 fF   0.546 V     0.556 V
+fs      0.260 ns  0.68 ns  169.0 mV  1.3343 V   0.27 fC   0.82 fC   0.20 ns   45.4 fF   0.713 V     0.770 V
+======  ========  =======  ========  =========  ========  ========  ========  ========  ==========  ========
 
-The model is high on SM0 and low on SM1 at every corner. SM1 is 3 to 4 mV low, about the coupling term
-again, so the coupled drop or the kick is a little too large. SM0 is 3 to 6 mV high on X6, whose 0-read
-segments hold sixteen 0 cells as the discharge block's does, and 4 to 10 mV high on the worst column,
-whose 0-read segment holds eight: the slice swings less on a lighter segment than the model gives it.
-The model adds a segment's load and nothing else, while the charged segment also delays the GBL by the
-time the cell needs to pull it down to where the switch conducts, which the window holds only for a
-sixteen-cell segment. The largest error, 9.7 mV, is the worst column's SM0 at tt.
+The unselected GBL's load is 35.1 to 35.3 fF at every corner. At slow and sf the select follows the
+release (a negative lead), since the sequencer's latch, the predecoder and the select line take longer
+than the 1 ns that the stimulus gives the address. The wake-up charge after power-up has left the
+segment at 0.54 to 0.55 V, near the level to which its switch can take it at 1.08 V, so its refill is
+small. Both selects then move after the release, and the common part of the drop (the kick) stays within
+0.04 fC of zero. At fast and fs the segment is only part charged at the release and draws 0.8 to 0.9 fC
+from its GBL by SAE, about 20 mV on a selected GBL. That is the term that the earlier column block
+missed, since it held segment 2 selected from power-up.
 
-A run takes about 3 minutes on one thread at slow: the extraction of the ten strips, the block runs
-(about a minute) and the two slice runs.
+The largest remaining differences are on SM0 at fast and fs, where the model is 2.4 to 5.4 mV low. The
+worst one is X6's SM0 at fast. Their cause has not been traced. The discharge block, which fixes the
+window, still holds its segment selected from power-up and times its selects by kit drivers.
+
+A run takes about 6 minutes on one thread at slow: the extraction of the ten strips, the block runs
+(about 3 minutes, of which the two column runs take 95 s) and the two slice runs.
 
 Attempts
 --------
 
-On the re-timed read the bench met its bound with the first fit of this form, at every corner. At
+With the wake-up charge only after standby, the column block still held segment 2 selected from power-up
+and the unaddressed selects falling 1 ns after it, as every precharge phase had raised every select
+before. Its segment was full at the release, so the fit's refill was 0.03 fC at fast and the kick 0.01
+fC. CI's run of the model bench on a clean clone of commit 1ed49ee then missed the bound at fast (23.0
+mV) and fs (22.2 mV), with the model's SM1 high by 23.0 and 22.2 mV on X6; slow, sf and tt gave 2.1, 4.8
+and 10.6 mV. The column block above, which runs the read on the timing block and the sequencer, was the
+first attempt on this read. Its first run at slow stopped with its measures not found, because the
+block's transient ended 1.5 ns after the edge, before SAE at slow; it now runs 3 ns past the edge, as
+the timing block does.
+
+On the re-timed read with every select raised in every precharge phase, the bench met its bound with
+the first fit of this form, at every corner. At
 commit 60feb1a the earlier fit could not run: its edges deck drove START and SAE through kit buffers
 timed to the serial read, its periphery deck measured nodes that the re-timed slice no longer has, and
 the bench stopped with an ngspice error.
