@@ -104,10 +104,11 @@ The setup and hold of A and CE, the shortest clock phases and the power-up wait 
 transistors by their own benches into ``doc/datasheet/timing.csv`` (Pin timing), on the circuit of this
 datasheet, with the sequencer as the stock flow routes it. A setup counts an input as taken when the
 decoded address or the latched enable has reached its new level at the rising edge, which is the level
-the read uses. Where that file lacks a figure, the table says so. The address and CE change 2 ns
-before the rising edge in the X benches, the clock is high for 2.5 ns and low for 2.5 ns there and 5 ns
-each in readback too, which idles one cycle with CE low (1.8 ns high in the short-clock bench at slow; 10 ns cycles below 1.08 V),
-and the first edge comes 5 ns after the supplies, which rise in 200 ps.
+the read uses. Where that file lacks a figure, the table says so. In the X benches and readback the address
+changes 1 ns before the rising edge, later than its setup below at slow and tt, so those reads also
+test a late address, and in readback CE returns 2 ns before the edge after its idle cycle. The clock
+is high for 2.5 ns and low for 2.5 ns there (1.8 ns high in the short-clock bench at slow, and 10 ns
+cycles below 1.08 V), and the first edge comes 5 ns after the supplies, which rise in 200 ps.
 
 @timing timing.csv@
 
