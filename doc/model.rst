@@ -172,18 +172,19 @@ strip, extracted, into ``$SIGNOFF_NETLIST``, as a ``signoff sim`` run showed.
 Results
 -------
 
-From ``signoff sim signoff/arisegrom.toml model --corner C``, one corner at a time, on the tree of
-commit de9ca02. The transistors are the schematic slice with the extracted strip of each image, and the
-model is fitted to the block runs above:
+From ``signoff sim signoff/arisegrom.toml model --corner slow,tt,fast,fs -j 8`` on the tree of commit
+a408a0f and ``--corner sf`` on that of 07c89e1, which hold the same circuit, with the READY detector
+whose input is a PMOS (note: First read after standby). The transistors are the schematic slice with
+the extracted strip of each image, and the model is fitted to the block runs above:
 
 ======  ======================  ======================  ======================  ======================  ======
 Corner  X6 SM0, model / slice   X6 SM1, model / slice   column SM0              column SM1              error
 ======  ======================  ======================  ======================  ======================  ======
-slow    164.0 / 163.5 mV        158.9 / 158.3 mV        167.8 / 167.6 mV        159.4 / 161.3 mV        1.9 mV
-tt      176.8 / 178.5 mV        152.2 / 152.2 mV        189.0 / 189.4 mV        154.4 / 153.8 mV        1.7 mV
-fast    157.9 / 163.3 mV        140.7 / 142.6 mV        171.3 / 175.6 mV        148.0 / 148.4 mV        5.4 mV
-sf      135.7 / 137.6 mV        159.2 / 157.4 mV        147.1 / 146.0 mV        160.1 / 158.5 mV        1.9 mV
-fs      204.8 / 208.4 mV        138.8 / 141.2 mV        219.0 / 221.5 mV        145.7 / 145.7 mV        3.6 mV
+slow    164.0 / 162.7 mV        157.2 / 158.1 mV        167.8 / 168.1 mV        158.2 / 160.5 mV        2.2 mV
+tt      177.1 / 180.0 mV        154.0 / 153.9 mV        189.4 / 188.2 mV        155.6 / 155.0 mV        2.9 mV
+fast    158.0 / 163.3 mV        157.4 / 159.1 mV        171.5 / 175.6 mV        159.8 / 160.7 mV        5.4 mV
+sf      135.7 / 137.5 mV        158.2 / 156.4 mV        147.2 / 146.3 mV        159.4 / 157.7 mV        1.8 mV
+fs      204.8 / 208.4 mV        153.8 / 155.2 mV        219.2 / 221.7 mV        156.2 / 156.2 mV        3.6 mV
 ======  ======================  ======================  ======================  ======================  ======
 
 The model ranked X6 worst at every corner. At slow, tt, fast and fs its SM1 decides, and X9 and X3 lie
@@ -195,23 +196,25 @@ address changes and at the release (column block):
 Corner  window    read     base      precharge  kick      refill    lead t0   selected  segment     segment
                                                                                         at address  at START
 ======  ========  =======  ========  =========  ========  ========  ========  ========  ==========  ========
-slow    0.559 ns  1.32 ns  166.2 mV  1.0913 V   -0.02 fC  0.10 fC   -0.28 ns  46.1 fF   0.536 V     0.537 V
-tt      0.310 ns  0.78 ns  168.1 mV  1.2133 V   0.22 fC   0.24 fC   0.14 ns   45.5 fF   0.646 V     0.679 V
-fast    0.200 ns  0.55 ns  169.7 mV  1.3350 V   0.18 fC   0.89 fC   0.32 ns   45.0 fF   0.592 V     0.821 V
-sf      0.421 ns  1.02 ns  166.9 mV  1.0921 V   0.04 fC   0.10 fC   -0.03 ns  45.7 fF   0.546 V     0.556 V
-fs      0.260 ns  0.68 ns  169.0 mV  1.3343 V   0.27 fC   0.82 fC   0.20 ns   45.4 fF   0.713 V     0.770 V
+slow    0.560 ns  1.32 ns  166.2 mV  1.0913 V   -0.04 fC   0.20 fC   -0.28 ns   46.1 fF   0.509 V     0.510 V
+tt      0.310 ns  0.79 ns  168.1 mV  1.2133 V   0.21 fC   0.17 fC   0.14 ns   45.5 fF   0.662 V     0.696 V
+fast    0.201 ns  0.55 ns  169.7 mV  1.3350 V   0.05 fC   0.27 fC   0.32 ns   45.0 fF   0.846 V     0.901 V
+sf      0.420 ns  1.02 ns  166.9 mV  1.0921 V   0.05 fC   0.13 fC   -0.03 ns   45.7 fF   0.533 V     0.544 V
+fs      0.262 ns  0.68 ns  169.0 mV  1.3343 V   0.14 fC   0.27 fC   0.20 ns   45.5 fF   0.827 V     0.867 V
 ======  ========  =======  ========  =========  ========  ========  ========  ========  ==========  ========
 
-The unselected GBL's load is 35.1 to 35.3 fF at every corner. At slow and sf the select follows the
+The unselected GBL's load is 35.2 to 35.3 fF at every corner. At slow and sf the select follows the
 release (a negative lead), since the sequencer's latch, the predecoder and the select line take longer
 than the 1 ns that the stimulus gives the address. The wake-up charge after power-up has left the
-segment at 0.54 to 0.55 V, near the level to which its switch can take it at 1.08 V, so its refill is
+segment at 0.51 to 0.53 V, near the level to which its switch can take it at 1.08 V, so its refill is
 small. Both selects then move after the release, and the common part of the drop (the kick) stays within
-0.04 fC of zero. At fast and fs the segment is only part charged at the release and draws 0.8 to 0.9 fC
-from its GBL by SAE, about 20 mV on a selected GBL. That is the term that the earlier column block
-missed, since it held segment 2 selected from power-up.
+0.05 fC of zero. At fast and fs the wake-up charge, which now ends at about half the replica's top, leaves
+the segment at 0.83 to 0.85 V, and it draws 0.27 fC from its GBL by SAE. With the READY detector whose
+input was an NMOS, the charge ended at a quarter of that top at fast, the segment stood at 0.59 V and the
+refill was 0.89 fC, about 20 mV on a selected GBL (de9ca02, the rows of the attempts below). That is the
+term that the earlier column block missed, since it held segment 2 selected from power-up.
 
-The largest remaining differences are on SM0 at fast and fs, where the model is 2.4 to 5.4 mV low. The
+The largest remaining differences are on SM0 at fast and fs, where the model is 2.5 to 5.3 mV low. The
 worst one is X6's SM0 at fast. Their cause has not been traced. The discharge block, which fixes the
 window, still holds its segment selected from power-up and times its selects by kit drivers.
 
@@ -230,6 +233,12 @@ and 10.6 mV. The column block above, which runs the read on the timing block and
 first attempt on this read. Its first run at slow stopped with its measures not found, because the
 block's transient ended 1.5 ns after the edge, before SAE at slow; it now runs 3 ns past the edge, as
 the timing block does.
+
+The same column block on the tree of commit de9ca02, with the READY detector whose input was an NMOS,
+met the bound with 1.9, 1.7, 5.4, 1.9 and 3.6 mV at slow, tt, fast, sf and fs (X6 SM1 model / slice
+158.9 / 158.3, 152.2 / 152.2, 140.7 / 142.6, 159.2 / 157.4 and 138.8 / 141.2 mV). The wake-up charge
+then ended earlier at fast, the segment stood at 0.59 V when the address changed and 0.82 V at the
+release, and the refill was 0.89 fC at fast and 0.82 fC at fs.
 
 On the re-timed read with every select raised in every precharge phase, the bench met its bound with
 the first fit of this form, at every corner. At
