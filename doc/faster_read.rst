@@ -83,3 +83,24 @@ At power-up the first cut's SAE stayed high for about 1.2 ns until its replica b
 and the amplifiers' reference samples then needed several nanoseconds at slow, so its benches put
 the first edge 5 ns after power-up. In the same cut, 0.15 um mux NMOS devices left SA_IN 270 mV behind
 its GBL when SAE fired on a falling bitline; 0.6 um devices narrowed that to about 230 mV.
+
+Second cut
+----------
+
+A second cut (git branch ``faster-read``, commit 1ed49ee) raised the selects of every segment only
+after standby, until a replica segment has charged (READY), with the release also waiting for a
+replica of those selects to fall; it widened the wordline's fall chain, put the replica bitline on
+three cells and the pulse replica on five, took the pin timing setups at the clock edge on the routed
+sequencer, and set VOFF to 0.155 V from the slow X margins. CI on a clean clone of 1ed49ee (1896 s,
+11632 s of ngspice analysis in 220 runs) met read power (1.124 mW at typical), access (2.218 ns at
+slow, inside the 2.5 ns stretch goal), every X read and margin (smallest 150 mV at slow), standby
+(11.53 uA), the first read after standby (154.0 mV at fast) and the planted faults, but it did not
+sign off: in the mismatch bench some samples' READY after power-up came so late at slow that the first
+read ran into the second edge, and every mismatch run then lacked a figure, and the model missed its
+bound at fast (23.0 mV). So it did not replace the serial read.
+
+READY trips on an inverter that watches the replica segment climb towards its top, VDD less an NMOS
+threshold, and at slow that top is close to the trip, so the device mismatch of the detector and the
+switch moves the wait by nanoseconds. A trip that keeps its distance from the top at slow, or a
+power-up wait that the benches and the datasheet allow for, is the next step, together with the
+model's fast corner (note: Real-number model on that branch).
