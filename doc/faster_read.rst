@@ -92,12 +92,13 @@ after standby, until a replica segment has charged (READY), with the release als
 replica of those selects to fall; it widened the wordline's fall chain, put the replica bitline on
 three cells and the pulse replica on five, took the pin timing setups at the clock edge on the routed
 sequencer, and set VOFF to 0.155 V from the slow X margins. CI on a clean clone of 1ed49ee (1896 s,
-11632 s of ngspice analysis in 220 runs) met read power (1.124 mW at typical), access (2.218 ns at
-slow, inside the 2.5 ns stretch goal), every X read and margin (smallest 150 mV at slow), standby
-(11.53 uA), the first read after standby (154.0 mV at fast) and the planted faults, but it did not
-sign off: in the mismatch bench some samples' READY after power-up came so late at slow that the first
-read ran into the second edge, and every mismatch run then lacked a figure, and the model missed its
-bound at fast (23.0 mV). So it did not replace the serial read.
+11632 s of ngspice analysis in 220 runs) met read power (1.126 mW at typical), access (2.218 ns at
+slow, inside the 2.5 ns stretch goal), every X read and margin (smallest 156.8 mV, X8 at slow),
+standby (11.53 uA), the first read after standby (153.7 mV at fast) and the planted faults, but it
+did not sign off. In the mismatch bench some samples' READY after power-up came so late at slow that
+the first read ran into the second edge (sample 4 lost its second read), and signoff reported the
+mismatch rows as giving no value. The model missed its bound at fast (23.0 mV) and fs (22.2 mV). So it
+did not replace the serial read.
 
 READY trips on an inverter that watches the replica segment climb towards its top, VDD less an NMOS
 threshold, and at slow that top is close to the trip, so the device mismatch of the detector and the
