@@ -189,7 +189,8 @@ running xcase6 at slow; they led to the faster read (note: Faster read).
        has fallen. Between reads only the addressed segment is selected, and its select follows
        the address while CLK is low. The address and enable setups are taken at the clock edge.
      - ``first_read`` bench (row ``first_read_margin`` at fast and tt); the X benches, whose
-       victim segment starts at 0 V
+       victim segment starts at 0 V; ``mismatch`` at slow, whose first read after power-up waits
+       for READY on each of the 40 samples
    * - R21
      - Access and pin timing came from the 47-cell synthesis netlist of the sequencer with no
        wire, while the routed block has port buffers, a clock tree and hold-delay cells.
