@@ -11,6 +11,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 HISTORY_DECK = ROOT / "benches" / "sense_history.sp"
 BENCH_INCLUDES = ("reference.inc", "bit_path.inc")
+KIT_CELLS = pathlib.Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+KIT_INSTANCE = re.compile(r"^x\S+\s.*\s(sg13g2_\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 TRIAL = re.compile(r"^trial (\S+) input_mv (\S+) reads (\S+)\s*$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
@@ -120,12 +122,35 @@ def sample_deck(run_deck, vdd):
     return "\n".join(header + [".include cells.spice"] + kept + [f".param vdd={vdd}", ".end", ""])
 
 
+def kit_cells(deck, cells):
+    """Subcircuits of the kit's standard cells that the trip deck and its includes use and the mismatch
+    run's cells lack: the bit path drives PRE_N and SAE through kit buffers that the slice no longer has."""
+    texts = [deck] + [(ROOT / "benches" / name).read_text() for name in BENCH_INCLUDES]
+    used = {match.lower() for text in texts for match in KIT_INSTANCE.findall(text)}
+    defined = {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", cells, re.IGNORECASE | re.MULTILINE)}
+    missing = sorted(used - defined)
+    if not missing:
+        return ""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TripError(f"the trip deck needs {', '.join(missing)}, and PDK_ROOT is not set to find them")
+    library = (pathlib.Path(root) / KIT_CELLS).read_text()
+    found = []
+    for name in missing:
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*$", library, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not match:
+            raise TripError(f"the kit's standard cells have no {name}")
+        found.append(match[0])
+    return "\n* kit cells of the bit path that the slice does not use\n" + "\n".join(found) + "\n"
+
+
 def run_offset(folder, vdd):
     """Runs the sample's trip search beside the mismatch run and returns its trip in mV."""
     deck = sample_deck((folder / "run.sp").read_text(), vdd)
     place = folder / "offset"
     place.mkdir(exist_ok=True)
-    (place / "cells.spice").write_text((folder / "cells.spice").read_text())
+    cells = (folder / "cells.spice").read_text()
+    (place / "cells.spice").write_text(cells + kit_cells(deck, cells))
     (place / "trip.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "trip.sp"], cwd=place, capture_output=True, text=True)
     (place / "trip.log").write_text(done.stdout + done.stderr)

@@ -86,3 +86,22 @@ def test_sample_deck_keeps_the_header_and_cuts_the_cases():
 def test_sample_deck_without_header_fails():
     with pytest.raises(sense_trip.TripError, match="cells.spice"):
         sense_trip.sample_deck("* a deck\n.option seed=7\n", "1.08")
+
+
+def test_kit_cells_adds_the_missing_buffers_from_the_kit(tmp_path, monkeypatch):
+    names = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_16", "sg13g2_inv_1"]
+    library = tmp_path / sense_trip.KIT_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text("".join(f".subckt {name} X A VDD VSS\nXN0 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+                               for name in names))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cells = "".join(f".subckt {name} X A VDD VSS\n.ends {name}\n" for name in names if name != "sg13g2_buf_16")
+    added = sense_trip.kit_cells("xb1 a b vdd 0 sg13g2_buf_1\n", cells)
+    assert ".subckt sg13g2_buf_16" in added
+    assert ".subckt sg13g2_buf_2" not in added
+
+
+def test_kit_cells_without_the_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(sense_trip.TripError):
+        sense_trip.kit_cells("", "")
