@@ -163,3 +163,10 @@ The shortest-cycle search at slow changed its addresses 1 ns ahead of each edge,
 address setup, and its first edge came 2 ns after power-up, before READY. Every run at slow then
 read a wrong word, and the search's known-answer ends failed. The search now moves the address 2 ns
 ahead and starts 5 ns after power-up, as the X benches do.
+
+Each mismatch sample's offset search, which runs after the sample on the bit path deck, stopped in
+ngspice on an unknown ``sg13g2_buf_16``. The bit path drives PRE_N and SAE through kit buffers, and
+the search took its cells from the sample's own run, whose slice no longer uses that buffer since the
+timing block drives both lines. In CI on clean clones of 1ed49ee and 8fbfec9 every sample read
+correctly, but signoff had no margin with the offset, so both mismatch rows failed. The search now
+adds the kit cells that its deck uses and the run lacks, from the kit's standard cell netlist.
