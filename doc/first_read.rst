@@ -60,7 +60,23 @@ with steps of at most 20 ns, and a run takes about a minute at fast.
 Results
 -------
 
-@RESULTS@
+The figures below come from the ``first_read`` runs of CI's ``signoff run signoff/arisegrom.toml`` on a
+clean clone of commit 1019399, whose pin timing table gives CE 639 ps and A 824 ps at fast and CE 804 ps
+and A 1082 ps at tt (Pin timing). The slice is the schematic with the extracted strip and the routed
+sequencer.
+
+=========================================== ============ ============
+Figure                                      fast         tt
+=========================================== ============ ============
+``first_read_margin_mv`` (SM1)              157.6 mV     163.4 mV
+``errors``                                  0            0
+``first_read_access_ns``                    2.065 ns     1.374 ns
+Victim segment at the end of standby        12.4 mV      646.5 mV
+Victim segment at the precharge release     916.7 mV     665.3 mV
+=========================================== ============ ============
+
+At fast the victim's segment has leaked to near 0 V, the wake-up charge runs, and the first read comes
+later than an ordinary one (0.98 ns at fast). At tt the segment has hardly leaked in 3 us at 25 C.
 
 Attempts
 --------

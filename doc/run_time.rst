@@ -252,3 +252,20 @@ bench (``column_dummies``) and row, ``standby_dummies``, with the same 12 uA bou
 dummies do not dominate: the strip draws 13.3 nA a column on X7 and 13.5 nA on the all-zero image,
 whose 0 cells leak from their segments instead, and the row periphery (5.07 uA: wordline drivers,
 predecoders and segment select drivers) is more than half of either figure.
+
+The parallel read
+-----------------
+
+CI on a clean clone of commit 1019399, the parallel read with the READY detector whose input is a PMOS,
+took 2881 s of wall time on 8 cores and 16804 s of ngspice analysis time summed over its 220 runs. The
+macro's spec group took 2526 s and its planted faults 269 s after it. Both figures are above the
+30-minute aim and the 12,000 s that a 2-core machine allows, and R10 stays on the pending list.
+
+Three changes made the runs longer. The READY detector costs an X run about 20% more: xcase6 at slow
+1.08 V took 72 s of analysis on the tree of 1019399 against 59 s on that of db1ca74, which has the
+detector with an NMOS input, one run each on an idle machine. Each mismatch sample's offset search now
+runs, at about 28 s. The model bench's column block, which runs the read on the timing block and the
+sequencer, doubled the bench (1568 s against 831 s). Readback moved from a 10 ns to a 5 ns cycle but
+took as long (1267 s against 1263 s for its five runs), because the solver's work follows the reads and
+not the idle time between them. Clean clones of 8fbfec9 and 1ed49ee took 2451 s with 15069 s and
+1896 s with 11632 s.
