@@ -266,6 +266,6 @@ Three changes made the runs longer. The READY detector costs an X run about 20% 
 detector with an NMOS input, one run each on an idle machine. Each mismatch sample's offset search now
 runs, at about 28 s. The model bench's column block, which runs the read on the timing block and the
 sequencer, doubled the bench (1568 s against 831 s). Readback moved from a 10 ns to a 5 ns cycle but
-took as long (1267 s against 1263 s for its five runs), because the solver's work follows the reads and
+took as long (1267 s for its five runs in CI on 8fbfec9 against 1263 s on 1ed49ee), because the solver's work follows the reads and
 not the idle time between them. Clean clones of 8fbfec9 and 1ed49ee took 2451 s with 15069 s and
 1896 s with 11632 s.

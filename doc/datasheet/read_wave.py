@@ -140,10 +140,22 @@ def strobe_differences(wave, edges, vdd):
 
 def deck_parameters(deck_text):
     parameters = {}
+    in_cycles = {}
     for line in deck_text.splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)=([0-9.eE+-]+)(?=\s|$)", line):
                 parameters[name] = float(value)
+            for name, value in re.findall(r"(edge\d+)=\{([^}]*)\}", line):
+                in_cycles[name] = value
+    # edges after the first are written in the deck's cycle, which the supply chooses
+    if in_cycles and "vdd" in parameters:
+        sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
+        from stimulus import PlanError, resolve
+        for name, value in in_cycles.items():
+            try:
+                parameters[name] = resolve(deck_text, "{" + value + "}", parameters["vdd"])
+            except PlanError as error:
+                raise WaveError(f"{name}: {error}") from None
     for name in ("vdd", "edge1", "edge2", "edge3"):
         if name not in parameters:
             raise WaveError(f"the deck sets no {name}")

@@ -7,6 +7,9 @@ cells and reads one word per clock. Each output bit has its own group of eight c
 8:1 transmission-gate mux, and a StrongARM sense amplifier that compares the selected bitline with a
 reference VREF from outside the macro, set at VDD - VOFF with VOFF = 0.155 V.
 
+The figures of this datasheet come from the whole sign-off run of CI on a clean clone of commit
+1019399, which ended SIGNOFF PASS, unless a figure names another run.
+
 The contents are set by vias, and the ROM compiler ``romc`` writes them from a ``$readmemh`` image. The
 compiler also chooses how each column is built. A column that holds no 0 is one continuous line, and
 every other column is split into eight switched segments of 16 cells, of which only the addressed one
