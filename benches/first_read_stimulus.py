@@ -25,33 +25,45 @@ class TimingError(Exception):
     pass
 
 
-def read_setups(path):
-    """{corner: (CE setup, A setup)} in seconds, from the datasheet's pin timing table."""
+# unit of each figure that a bench reads from the pin timing table
+UNITS = {"setup_ce": "ps", "setup_a": "ps", "powerup_wait": "ns", "cycle_min": "ns"}
+SECONDS = {"ps": 1e-12, "ns": 1e-9}
+
+
+def read_timing(path, figures):
+    """{corner: {figure: seconds}} of the named figures, from the datasheet's pin timing table."""
     values = {}
     with open(path, newline="") as handle:
         lines = [line for line in handle if not line.startswith("#")]
     for record in csv.DictReader(lines):
-        if record.get("figure") not in ("setup_ce", "setup_a"):
+        figure = record.get("figure")
+        if figure not in figures:
             continue
-        if record["unit"] != "ps":
-            raise TimingError(f"{path}: {record['figure']} at {record['corner']} is in {record['unit']}, not ps")
-        key = (record["corner"], record["figure"])
+        if record["unit"] != UNITS[figure]:
+            raise TimingError(f"{path}: {figure} at {record['corner']} is in {record['unit']}, not {UNITS[figure]}")
+        key = (record["corner"], figure)
         if key in values:
-            raise TimingError(f"{path}: {record['figure']} at {record['corner']} appears twice")
+            raise TimingError(f"{path}: {figure} at {record['corner']} appears twice")
         try:
-            values[key] = float(record["value"]) * 1e-12
+            values[key] = float(record["value"]) * SECONDS[UNITS[figure]]
         except ValueError:
-            raise TimingError(f"{path}: {record['figure']} at {record['corner']} is not a number") from None
+            raise TimingError(f"{path}: {figure} at {record['corner']} is not a number") from None
     corners = sorted({corner for corner, _ in values})
-    setups = {}
+    table = {}
     for corner in corners:
-        missing = [figure for figure in ("setup_ce", "setup_a") if (corner, figure) not in values]
+        missing = [figure for figure in figures if (corner, figure) not in values]
         if missing:
             raise TimingError(f"{path}: {corner} lacks {', '.join(missing)}")
-        setups[corner] = (values[(corner, "setup_ce")], values[(corner, "setup_a")])
-    if not setups:
-        raise TimingError(f"{path}: no setup_ce or setup_a rows")
-    return setups
+        table[corner] = {figure: values[(corner, figure)] for figure in figures}
+    if not table:
+        raise TimingError(f"{path}: no {' or '.join(figures)} rows")
+    return table
+
+
+def read_setups(path):
+    """{corner: (CE setup, A setup)} in seconds, from the datasheet's pin timing table."""
+    table = read_timing(path, ("setup_ce", "setup_a"))
+    return {corner: (values["setup_ce"], values["setup_a"]) for corner, values in table.items()}
 
 
 def read_supplies(path):
