@@ -46,12 +46,13 @@ ra9_src a9_src A9 100
 .control
 * A run passes when SAE rises after the edge, DOUT is right at the end of the run, and the read's
 * margin (SM1 of the 1-read, SM0 of the 0-read), taken where SAE crosses 10% of VDD as in the X
-* benches, is at least 60 mV. A 0-read leaves DOUT at its level after reset, so its strobe and
-* margin are what show it. For each kind of first read the wait is bisected from 0 to 3.2 ns in
+* benches, is at least 60 mV. A 1-read must also move DOUT within the specification's 4.0 ns of
+* access. A 0-read leaves DOUT at its level after reset, so its strobe and margin are what show it. For each kind of first read the wait is bisected from 0 to 3.2 ns in
 * five steps (0.1 ns), after a first run at 3.2 ns, the pass end, as a case with a known answer.
 * The steps during the ramp may be up to 1 ns long, because nothing switches there.
 * A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.
 set bracket_errors = 0
+set first_access = 0
 foreach kind 1 0
   alterparam row40 = $kind
   set lo = 0
@@ -96,19 +97,36 @@ foreach kind 1 0
     let gbl_edge = vecmax(v(xslice.gbl3)*me)
     let segment_edge = vecmax(v(xslice.xstrip.xarray.lbl3_2)*me)
     let inn_edge = vecmax(v(xslice.sa_inn)*me)
+    * the 1-read's access, DOUT's rise through VDD/2 after the edge, interpolated, against the clock's 50% point
+    let up = (time ge edge)*(v(DOUT) ge vd/2)
+    let tu = vecmin(time + 1*(1 - up))
+    let mu = time eq tu
+    let tq = vecmax(time*(time lt tu))
+    let mq = time eq tq
+    let du = vecmax(v(DOUT)*mu)
+    let dq = vecmax(v(DOUT)*mq)
+    let access = tq + (vd/2 - dq)/(du - dq + 1e-12)*(tu - tq) - edge - 25e-12
+    let slow_read = (access gt 4e-9)*$kind
+
     let level = v(DOUT)[last]
     let errors = (level gt vd/2) ne $kind
-    let pass = (errors eq 0)*(lost eq 0)*(margin ge 60)
-    echo "powerup run: kind $kind wait $x errors $&errors lost $&lost margin $&margin gbl3 $&gbl_edge segment $&segment_edge inn $&inn_edge pass $&pass"
+    let pass = (errors eq 0)*(lost eq 0)*(margin ge 60)*(slow_read eq 0)
+    echo "powerup run: kind $kind wait $x errors $&errors lost $&lost margin $&margin access $&access gbl3 $&gbl_edge segment $&segment_edge inn $&inn_edge pass $&pass"
 
     if $step < 0
       if pass = 0
         let b = $bracket_errors + 1
         set bracket_errors = "$&b"
       end
+      if $kind = 1
+        set first_access = "$&access"
+      end
     else
       if pass = 1
         set hi = $x
+        if $kind = 1
+          set first_access = "$&access"
+        end
       else
         set lo = $x
       end
@@ -128,6 +146,8 @@ let wait_one_ns = 1e9*$wait_one
 let wait_zero_ns = 1e9*$wait_zero
 echo "powerup_wait_one_ns = $&wait_one_ns"
 echo "powerup_wait_zero_ns = $&wait_zero_ns"
+let first_access_ns = 1e9*$first_access
+echo "powerup_access_ns = $&first_access_ns"
 echo "bracket_errors = $bracket_errors"
 .endc
 .end

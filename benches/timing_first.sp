@@ -3,27 +3,29 @@ Arisegrom CE setup for a first read after standby that is as fast as an ordinary
 .include benches/slice_bench.inc
 .include benches/solver.inc
 
-* A 0-read (address 65, row 8), then 3 us with the clock stopped low and CE low (standby=1) or
-* high (standby=0), then the X6 victim's 1-read (address 323, row 40) with A 1 ns ahead of the
-* edge and CE rising lead ahead of it (source starts, 50 ps edges)
+* The state after a long standby, every segment and the replica segment at 0 V, is the state after a
+* power-up with CE low (standby=1), since at slow and tt the segments take milliseconds to leak. Then CE
+* rises lead ahead of the edge e2 and the X6 victim's 1-read (address 323, row 40) is the first read.
+* With CE high from the start (standby=0), the edge e1 reads a 0 (address 65, row 8) and e2 the same
+* 1-read is an ordinary one. A moves 2 ns ahead of e2, past its setup at every corner (source starts,
+* 50 ps edges). e2 is far enough after e1 that CE never rises before e1 with the longest lead.
 .param lead=6.4n standby=1
-.param e1=5n high=2.9n e2=3.011u tramp=200p tail=5n stimulus_end={e2 + tail}
+.param e1=5n high=2.9n e2=15n tramp=200p tail=5n stimulus_end={e2 + tail}
 
 vclk clk_src 0 pwl(0 0 {e1} 0 {e1 + 50p} {vdd} {e1 + high} {vdd} {e1 + high + 50p} 0
 + {e2} 0 {e2 + 50p} {vdd} {e2 + high} {vdd} {e2 + high + 50p} 0)
-vce ce_src 0 pwl(0 0 {tramp} {vdd} 11n {vdd} 11.05n {vdd*(1 - standby)} {e2 - lead} {vdd*(1 - standby)}
-+ {e2 - lead + 50p} {vdd})
+vce ce_src 0 pwl(0 0 {tramp} {vdd*(1 - standby)} {e2 - lead} {vdd*(1 - standby)} {e2 - lead + 50p} {vdd})
 vrst rst_src 0 pwl(0 0 600p 0 650p {vdd})
 
 va0 a0_src 0 pwl(0 0 {tramp} {vdd})
-va1 a1_src 0 pwl(0 0 {e2 - 1n} 0 {e2 - 1n + 50p} {vdd})
+va1 a1_src 0 pwl(0 0 {e2 - 2n} 0 {e2 - 2n + 50p} {vdd})
 va2 a2_src 0 pwl(0 0)
 va3 a3_src 0 pwl(0 0)
 va4 a4_src 0 pwl(0 0)
 va5 a5_src 0 pwl(0 0)
 va6 a6_src 0 pwl(0 0 {tramp} {vdd})
 va7 a7_src 0 pwl(0 0)
-va8 a8_src 0 pwl(0 0 {e2 - 1n} 0 {e2 - 1n + 50p} {vdd})
+va8 a8_src 0 pwl(0 0 {e2 - 2n} 0 {e2 - 2n + 50p} {vdd})
 va9 a9_src 0 pwl(0 0)
 
 * source impedance
@@ -44,14 +46,13 @@ ra9_src a9_src A9 100
 .save v(DOUT) v(VDD_LOGIC) v(xslice.sae) v(xslice.sa_in) v(xslice.sa_inn)
 
 .control
-* The first run keeps CE high through the 3 us and gives the ordinary read's access, clock edge
-* to DOUT at 50%. A run with CE low through the 3 us passes when the 1-read is right at the end,
+* The first run keeps CE high and gives the ordinary read's access, clock edge to DOUT at 50%. A
+* run from the leaked state passes when the 1-read is right at the end,
 * SAE strobes after the edge, SM1 is at least 60 mV (taken as in the X benches, where SAE
 * crosses 10% of VDD) and its access is at most 10 ps longer than the ordinary one. The lead of
 * CE is bisected from 0 to 6.4 ns in six steps (0.1 ns), after a first run at 6.4 ns, the pass
-* end, as a case with a known answer. Gear, with steps of at most 20 ns, carries the standby.
+* end, as a case with a known answer.
 * A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.
-option method=gear
 set bracket_errors = 0
 set ordinary = 0
 set lo = 0
@@ -68,12 +69,12 @@ while $step < 6
   alterparam standby = $&s
   alterparam lead = $x
   reset
-  tran 0.2n 3.016u 0 20n
+  tran 0.2n 20n
 
   let last = length(time) - 1
   let vd = v(VDD_LOGIC)[last]
   let thr = 0.1*vd
-  let edge = 3.011e-6
+  let edge = 15e-9
 
   * SAE's first 10% crossing after the edge, interpolated between the samples around it
   let crossed = (time ge edge)*(v(xslice.sae) ge thr)

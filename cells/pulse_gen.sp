@@ -1,19 +1,19 @@
 * Timing block: clock gate, precharge release, wordline pulse and sense enable from the replica bitline
-.subckt pulse_gen CLK SEL_EN HOLD TAKEN RSEG PSF RBL RPL PRE_N PCH WLP SAE VDD VSS
+.subckt pulse_gen CLK CE RST_N SEL_EN HOLD TAKEN RSEG PSF RBL RPL PRE_N PCH WLP SAE VDD VSS
 
-* replica segment: it floats while the enable is low and leaks like every segment, through eight times the
+* replica segment: it floats while CE is low and leaks like every segment, through eight times the
 * cells of the heaviest and as much wire, so after a long standby it has fallen when the real segments
-* have. READY falls, every segment is charged in the next precharge phase (PCH), and the read waits
-* until the replica has charged again through its two switches.
+* have. READY falls, and as soon as CE returns every segment is charged (PCH), whatever the clock does,
+* until the replica has charged again through its two switches. The read waits for that.
 * The segment charges through an NMOS to VDD - Vtn, slowly at the end, so the detector's input is a
-* PMOS: its trips follow VDD - Vt, well below that top at every corner. With the enable high, a load
+* PMOS: its trips follow VDD - Vt, well below that top at every corner. With CE high, a load
 * NMOS sets the wake trip at about half the top (0.30 V at ss 1.08 V 0 C, 0.58 V at ff 1.32 V 105 C, DC);
-* with the enable low, only the weak keeper holds READY, so in standby READY falls once the replica has
+* with CE low, only the weak keeper holds READY, so in standby READY falls once the replica has
 * leaked about an eighth below its top (0.50 V at ss, 0.87 V at ff), and nothing draws current after.
 xmp17 ready_b RSEG VDD VDD sg13_lv_pmos w=2.0u l=0.25u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ input; W/L 8 against the load's 0.5 sets the wake trip, short so that its gate adds only about 4 fF to the replica
-xmn17 ready_b SEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.6u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ load, on only with the enable, so the standby supply sees no path; READY about 0.5 ns after the enable at ss
+xmn17 ready_b wake VSS VSS sg13_lv_nmos w=0.3u l=0.6u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ load, on only with CE, so the standby supply sees no path
 xmn16 ready_b ready VSS VSS sg13_lv_nmos w=0.15u l=2.0u ad=0.051p pd=0.98u as=0.051p ps=0.98u $ keeper, about a seventh of the load in W/L, so the standby trip sits near the top; it lets go once READY has fallen
-xmp18 ready ready_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ high through every read while the enable stays high, and drives the PCH gate
+xmp18 ready ready_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ high through every read while CE stays high
 xmn18 ready ready_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ same
 
 * go = nor(ready_b, PSF): after a wake-up charge the read also waits until the replica of the selects
@@ -55,13 +55,40 @@ xmn6 pre_b release VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68
 xmp7 PRE_N pre_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p pd=16.08u as=2.72p ps=21.36u $ the release edge, about 60 ps into the line at slow
 xmn7 PRE_N pre_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ the precharge start is not timed
 
-* wake-up charge: PCH = nor(release, ready) selects every segment while the columns precharge, but
-* only until the replica segment has charged after standby. Between reads the unaddressed segments
-* float, and the addressed one charges through its select, which follows the address while CLK is low.
-xmp20 pch_p release VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ eight select gates and 100 um of wire, not timed
-xmp20b PCH ready pch_p VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ series with xmp20
-xmn20 PCH release VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ the release never comes before READY
-xmn20b PCH ready VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ READY ends the wake-up charge
+* CE straight from its pin, not latched, so the wake-up charge starts as CE rises, a sequencer latch path
+* (about 1.1 ns at ss) ahead of SEL_EN
+xmp31 wake_b CE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ one small pin load
+xmn31 wake_b CE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ its fall starts the wake-up charge
+xmp32 wake wake_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ the PCH NAND and the detector's load gate
+xmn32 wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ CE's fall, not timed
+
+* wake-up charge: PCH = CE and not release and not (READY and RST_N). It raises every segment select and
+* the replica's while the columns precharge, from CE's rise until READY, and through the whole of a reset
+* with CE high, so the first read after reset finds every segment charged. Between reads the unaddressed
+* segments float, and the addressed one charges through its select, which follows the address while CLK
+* is low.
+xmp33 release_b release VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ minimum, so the release, on the access path, carries almost nothing more
+xmn33 release_b release VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u $ PCH is already low whenever the release moves
+xmp34 run_b ready VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ run_b = nand(READY, RST_N), not timed
+xmp35 run_b RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ same
+xmn34 run_b ready n34 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ READY's rise ends the wake-up charge
+xmn35 n34 RST_N VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ so does the end of a reset, once READY is high
+xmp20 pch_b release_b VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ NAND3 pull-up
+xmp20a pch_b wake VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ same
+xmp20b pch_b run_b VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ its rise ends the wake-up charge
+xmn20 pch_b wake n20 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.4p ps=4.4u $ three in series, the wake-up start
+xmn20a n20 release_b n20a VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.4p ps=4.4u $ same
+xmn20b n20a run_b VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.4p pd=4.4u as=0.68p ps=4.68u $ same
+
+* PCH driver
+* Its pull-up is stacked with one that CE's inverse turns off, so that in standby two devices in series
+* leak into PCH instead of one wide one. That inverse has its own inverter, which keeps the wide gate
+* off the path from CE to the NAND.
+xmp38 stack_b CE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ CE's fall, not timed
+xmn38 stack_b CE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.408p ps=3.08u $ turns the stack on as CE rises, beside the NAND's path
+xmp37 pch_p stack_b VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=2 ad=1.52p pd=8.76u as=1.04p ps=8.26u $ off in standby
+xmp36 PCH pch_b pch_p VDD sg13_lv_pmos w=8.0u l=0.13u ng=2 ad=1.04p pd=8.26u as=2.72p ps=16.68u $ eight select gates, two replica gates and 100 um of wire, about 40 fF
+xmn36 PCH pch_b VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=8.68u $ its fall starts the selects' fall, which the release waits for
 
 * replica bitline: precharged with the columns, discharged by replica cells on the replica wordline
 xmp8 RBL PRE_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u $ the replica's recovery ends SAE and the amplifiers' reset, so four times a column's

@@ -46,7 +46,7 @@ xc7 WLP DEC7 PCW7 VDD VSS pulse_and2
 * replica PCW, the same gate with its decode input tied high
 xcr WLP VDD RPCW VDD VSS pulse_and2
 
-* SS, segment select held by SEL_EN, and every segment selected by the wake-up charge (PCH)
+* SS, the addressed segment's select held by SEL_EN, and every segment selected by the wake-up charge (PCH)
 xs0 SEL_EN DEC0 PCH SS0 VDD VSS select_gate
 xs1 SEL_EN DEC1 PCH SS1 VDD VSS select_gate
 xs2 SEL_EN DEC2 PCH SS2 VDD VSS select_gate
@@ -92,12 +92,12 @@ xmn3 Y yb VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps
 .ends pulse_and2
 
 .subckt select_gate EN DEC PCH Y VDD VSS
-* Y = EN and (DEC or PCH)
+* Y = (EN and DEC) or PCH; the timing block raises PCH only while CE is high
 xmn1 yb EN n1 VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.2p ps=2.4u $ the enable, static during reads
 xmn2 n1 DEC VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ the addressed segment
-xmn3 n1 PCH VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.2p pd=2.4u as=0.34p ps=2.68u $ every segment during the wake-up charge after standby
-xmp1 yb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ cuts every segment when CE falls
-xmp2 p2 DEC VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.24p ps=2.8u $ two in series
+xmn3 yb PCH VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ every segment during the wake-up charge, before SEL_EN has risen
+xmp1 p2 EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u $ cuts the addressed segment when CE falls
+xmp2 p2 DEC VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p pd=3.08u as=0.24p ps=2.8u $ cuts a segment once the address leaves it
 xmp3 yb PCH p2 VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.24p pd=2.8u as=0.408p ps=3.08u $ PCH next to the output, its fall cuts the other segments once READY rises
 xmp5 y1 yb VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u $ taper stage
 xmn5 y1 yb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u $ taper stage

@@ -14,13 +14,16 @@ vlogic VDD_LOGIC 0 pwl(0 0 {tramp} {vdd})
 vvref vref_src 0 pwl(0 0 {tramp} {vdd - voff})
 rvref vref_src VREF 200
 
-* clock and enable through kit buffers, HOLD and TAKEN low, the row address static
+* clock and enable through kit buffers, CE and RST_N from their sources, HOLD and TAKEN low, the row address static
 * TAKEN must be driven: left floating it sits near mid-rail, holds the timing block's SAE cut
 * half set, and the strobe comes late and slow.
 vclock clock_src 0 pwl(0 0 {edge} 0 {edge + 50p} {vdd})
 xbclock CLK clock_src VDD_LOGIC VSS sg13g2_buf_4
 venable enable_src 0 pwl(0 0 {tramp} {vdd})
 xbenable sel_en enable_src VDD_LOGIC VSS sg13g2_buf_2
+rce enable_src CE 100
+vreset reset_src 0 pwl(0 0 {tramp} {vdd})
+rreset reset_src RST_N 100
 vhold hold 0 0
 vtaken taken 0 0
 vra0 ra0 0 0

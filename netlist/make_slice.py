@@ -278,10 +278,14 @@ def replica_lines():
         *[line for cell in range(PULSE_REPLICA_CELLS) for line in (
             f"xpcell{cell} rwlf plbl{cell} VSS rom_cell0",
             f"xpswitch{cell} rpl plbl{cell} plbli{cell} VDD_ROW VSS VSS seg_switch")],
-        "xpulse clk_local sel_en hold taken rseg pssf rbl rpl pre_n pch wlp sae VDD_ROW VSS pulse_gen",
-        "* clock into the timing block, WLP to the predecoder and SAE to the amplifiers, Metal2",
+        "xpulse clk_local ce_local rst_local sel_en hold taken rseg pssf rbl rpl pre_n pch wlp sae VDD_ROW VSS pulse_gen",
+        "* clock, CE and RST_N from their pins into the timing block, WLP to the predecoder and SAE to the amplifiers, Metal2",
         f"rclk CLK clk_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
         wire("clk", "clk_local", CLOCK_LENGTH, "route"),
+        f"rce_local CE ce_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
+        wire("ce_local", "ce_local", CLOCK_LENGTH, "route"),
+        f"rrst_local RST_N rst_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
+        wire("rst_local", "rst_local", CLOCK_LENGTH, "route"),
         wire("wlp", "wlp", WLP_LENGTH, "route"),
         wire("sae", "sae", ARRAY_WIDTH, "route"),
         wire("pch", "pch", WLP_LENGTH, "route"),
@@ -290,11 +294,11 @@ def replica_lines():
 
 
 def replica_segment_lines():
-    """A select line that the enable alone raises, loaded like the farthest real one, and at its far end a
+    """A select line that the enable or the wake-up charge raises, loaded like the farthest real one, and at its far end a
     switch pair, both devices on one segment eight times as heavy as the heaviest, charged from a
     precharged line like a GBL."""
     lines = ["* replica segment select and segment; the timing block holds the release until the segment is charged",
-             "xrsel sel_en VDD_ROW VSS rss VDD_ROW VSS select_gate",
+             "xrsel sel_en VDD_ROW pch rss VDD_ROW VSS select_gate",
              wire("rssr", "rss", site_height(7), "route"),
              wire("rssn", "rss", ARRAY_WIDTH / 2, "row"),
              gate_load("rssn", "rss", "n", COLUMNS // 2, SWITCH_WIDTH, "VSS"),

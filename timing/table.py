@@ -25,7 +25,7 @@ PRINTED = {
     "timing_first": ["setup_ce_first_ps", "access_ordinary_ns", "access_first_ns"],
     "timing_cycle": ["high_min_ns", "low_min_ns", "release_ns", "cycle_min_ns", "cycle_check_errors",
                      "cycle_check_lost", "cycle_check_margin_mv"],
-    "powerup": ["powerup_wait_one_ns", "powerup_wait_zero_ns"],
+    "powerup": ["powerup_wait_one_ns", "powerup_wait_zero_ns", "powerup_access_ns"],
 }
 # Datasheet figures that take the largest of several printed ones of the same bench
 WORST = {
@@ -99,12 +99,26 @@ def bench_rows(out, bench, corner):
     return rows
 
 
-def table(out, corners):
+def kept_rows(path, bench, corner):
+    """Rows of a bench that was not run again, from the table that it made before."""
+    if not path.is_file():
+        raise RunError(f"{path}: no table to keep {bench} from")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    records = list(csv.reader(lines))
+    if not records or records[0] != ["figure", "corner", "value", "unit", "run", "netlist"]:
+        raise RunError(f"{path}: not a pin timing table")
+    rows = [record for record in records[1:] if record[1] == corner and record[4].startswith(f"{bench}: ")]
+    if not rows:
+        raise RunError(f"{path}: no {bench} rows at {corner}")
+    return rows
+
+
+def table(out, corners, keep=(), kept=None):
     rows, problems = [], []
     for corner in corners:
         for bench in BENCHES:
             try:
-                rows += bench_rows(out, bench, corner)
+                rows += kept_rows(kept, bench, corner) if bench in keep else bench_rows(out, bench, corner)
             except RunError as error:
                 problems.append(str(error))
     return rows, problems
@@ -125,8 +139,10 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--csv", type=pathlib.Path, required=True)
     parser.add_argument("--source", default="make characterise", help="how the runs were made, for the first line")
+    parser.add_argument("--keep", nargs="+", default=[], choices=sorted(BENCHES),
+                        help="benches not run again, whose rows come from the table that --csv names")
     args = parser.parse_args(argv)
-    rows, problems = table(args.out, args.corners)
+    rows, problems = table(args.out, args.corners, args.keep, args.csv)
     for problem in problems:
         print(f"table: {problem}", file=sys.stderr)
     if problems:
