@@ -212,7 +212,7 @@ datasheet: build datasheet-packages $(DATASHEET_WORK)/$(DATASHEET_STRIP).gds
 		--whole $(DATASHEET)/strip_whole.png --detail $(DATASHEET)/strip_detail.png --size $(DATASHEET)/strip_size.csv
 	$(PYTHON) $(DATASHEET)/area.py --strip $(DATASHEET)/strip_size.csv --slice build/slice/rom_slice.sp \
 		--sequencer build/sequencer/sequencer.sp --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell --out $(DATASHEET)/area.csv
-	$(PYTHON) $(DATASHEET)/pin_loads.py --sequencer build/sequencer/sequencer.sp --out-latch cells/out_latch.sp \
+	$(PYTHON) $(DATASHEET)/pin_loads.py --sequencer build/sequencer/sequencer.sp --out-latch cells/out_latch.sp --timing-block cells/pulse_gen.sp \
 		--kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell --out $(DATASHEET)/pin_loads.csv
 	$(SIGNOFF) sim $(CONFIG) xcase6 $(WAVE_AT) -j 1 --out $(WAVE_RUN)
 	$(PYTHON) $(DATASHEET)/read_wave.py $(WAVE_RUN)/spec/xcase6/slow_vdd_1.08 --startup $(WAVE_RUN)/spice \

@@ -219,3 +219,9 @@ running xcase6 at slow; they led to the faster read (note: Faster read).
        (note: Faster read).
      - ``readback`` access at slow (rows ``access_time`` and ``access_stretch``); ``column``
        read power with PA, PB, the selects and DOUT moving on every read
+   * - R25
+     - Slow: the first read after power-up or a leaked standby took 4.9 ns, and the next read on
+       the 6 ns cycle was lost.
+     - Access, data
+     - Wake-up charge from the CE pin, held through reset.
+     - ``powerup_read``, ``standby_read``

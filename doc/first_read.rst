@@ -10,26 +10,36 @@ bitline during the read, which costs SM1 (design review R20).
 
 The timing block answers this with a replica segment and a wake-up charge.
 
-- A replica select line (``rss``), raised by SEL_EN alone and loaded like the farthest real one,
-  drives both devices of a switch pair onto a replica segment (``rseg``) with eight times the cells
-  and wire of the heaviest real segment, charged from its own precharged line (``rgbl``). While
-  SEL_EN is low the replica leaks with the real segments.
+- A replica select line (``rss``), loaded like the farthest real one, drives both devices of a switch
+  pair onto a replica segment (``rseg``) with eight times the cells and wire of the heaviest real
+  segment, charged from its own precharged line (``rgbl``). SEL_EN or the wake-up charge raises it.
+  While CE is low the replica leaks with the real segments.
 - READY comes from ``rseg`` through a detector with a PMOS input, so its trips follow VDD - Vt like
-  the replica's top. With SEL_EN high a load NMOS sets the wake trip at about half that top (0.30 V at
-  ss 1.08 V 0 C, 0.58 V at ff 1.32 V 105 C). With SEL_EN low only a weak keeper holds READY, so in
+  the replica's top. With CE high a load NMOS sets the wake trip at about half that top (0.30 V at
+  ss 1.08 V 0 C, 0.58 V at ff 1.32 V 105 C). With CE low only a weak keeper holds READY, so in
   standby READY falls once the replica has leaked about an eighth below its top (0.50 V at ss, 0.87 V
   at ff), and then nothing in the detector draws current. While READY is low the clock gate and the
-  hold path of the timing block stay shut, and PCH, the NOR of the release and READY, raises every
-  segment select, so every segment charges in that precharge phase.
-- When READY rises, PCH falls. A replica of the selects that PCH raised (``pss``, with its far end
-  ``pssf`` back in the timing block) must also have fallen before the release, because an unaddressed
-  segment still on its GBL when the precharge lets go takes charge from the floating GBL during the
-  read.
+  hold path of the timing block stay shut.
+- PCH raises every segment select and the replica's. It is CE, taken straight from its pin, and not
+  the release, and not READY and RST_N together. So the wake-up charge starts as CE rises, while the
+  clock is still low and about 1.1 ns at slow before the sequencer's latch raises SEL_EN, and ends
+  when READY rises. While RST_N is low with CE high it runs throughout, so after a power-up or a reset
+  every segment is charged when the first read comes.
+- When PCH falls, a replica of the selects that it raised (``pss``, with its far end ``pssf`` back in
+  the timing block) must also have fallen before the release, because an unaddressed segment still on
+  its GBL when the precharge lets go takes charge from the floating GBL during the read.
 
-In a run of reads READY stays high and PCH low, so the wake-up charge costs nothing. A gap in CE
-short enough that the replica stays above its standby trip leaves the real segments above that level too,
-since they leak no faster, and the addressed one then charges through its select in the precharge
-phase.
+A segment select is thus SEL_EN and its segment's decode, or PCH. In a run of reads READY stays high
+and PCH low, so the wake-up charge costs nothing. A gap in CE short enough that the replica stays above
+its standby trip leaves the real segments above that level too, since they leak no faster, and the
+addressed one then charges through its select in the precharge phase.
+
+A read whose edge comes before the wake-up charge has ended waits for it, so a first read after a long
+standby is as fast as any other only if CE rises the first-read lead of the pin timing table ahead of
+the edge. With CE at its plain setup it is later, and the ``standby_read`` bench holds it to the
+specification's 4.0 ns at slow. After a power-up the read after the end of reset waits only for the
+raised selects to fall, which the ``powerup_read`` bench holds to the same limit (Wake-up charge
+inside the first read).
 
 The bench
 ---------

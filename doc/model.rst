@@ -218,6 +218,13 @@ The largest remaining differences are on SM0 at fast and fs, where the model is 
 worst one is X6's SM0 at fast. Their cause has not been traced. The discharge block, which fixes the
 window, still holds its segment selected from power-up and times its selects by kit drivers.
 
+The wake-up charge now starts from CE's pin and is held through reset, so in the column block it ends
+at the later of RST_N's release and READY's rise. On that circuit (tree of commit 04fad00) the model
+bench gave 2.355 mV of error at slow and 2.165 mV at tt, with a kick of -0.050 fC and a refill of
+0.242 fC at slow (``make element-table`` and ``make logic-fit``, which wrote the compiler's and the logic
+bench's fitted values again). The compiled via maps of every image stayed the same, and the predicted
+margins in the column reports moved by about 0.5 mV. The tables above are from the earlier circuit.
+
 A run takes about 6 minutes on one thread at slow: the extraction of the ten strips, the block runs
 (about 3 minutes, of which the two column runs take 95 s) and the two slice runs.
 

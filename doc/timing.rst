@@ -30,18 +30,19 @@ Bench            Circuit                                        Search
                  lines and predecoder that it drives in the     only rising CLK edge, from -2.0 to 0.64 ns
                  slice                                          in eight steps (10 ps), for A0, A9 and CE,
                                                                 rising and falling
-``timing_first`` The slice with the X6 image's extracted        CE's lead ahead of CLK after 3 us of standby,
-                 strip: a 0-read, 3 us with the clock stopped   0 to 6.4 ns in six steps (0.1 ns), for the
-                 low, then the victim's 1-read                  first read to be as fast as an ordinary one
+``timing_first`` The slice with the X6 image's extracted        CE's lead ahead of CLK from the leaked state,
+                 strip: a power-up with CE low, which leaves    0 to 6.4 ns in six steps (0.1 ns), for the
+                 every segment and the replica segment at       first read to be as fast as an ordinary one
+                 0 V, then the victim's 1-read
 ``timing_cycle`` The same slice, three reads as in the X        Clock high on a 7 ns cycle, 0.1 to 1.7 ns
                  benches                                        in four steps (0.1 ns). Clock low after a
                                                                 6 ns high phase, 0.2 to 3.4 ns in five
                                                                 steps. The cycle with the shortest high
                                                                 phase, 0.6 to 7 ns in six steps
 ``powerup``      The same slice, every supply ramped from 0 V   Wait from the supplies reaching their level
-                 over 1 us, RST_N held low until then           to the first rising CLK edge, 0 to 3.2 ns
-                                                                in five steps (0.1 ns), for a first 1-read
-                                                                and a first 0-read
+                 over 1 us, RST_N held low until then and CE    and RST_N's release to the first rising CLK
+                 high                                           edge, 0 to 3.2 ns in five steps (0.1 ns),
+                                                                for a first 1-read and a first 0-read
 ================ ============================================== ===========================================
 
 ``timing_setup`` loads the sequencer with ``sequencer_loaded``, which ``timing/sequencer_loads.py``
@@ -75,9 +76,12 @@ of VDD of its level before the first read. A first 0-read after power-up leaves 
 level, so its strobe and its SM0 show it. The decks find crossings and levels with ngspice's
 vector functions, interpolating between the two samples around each strobe.
 
-A ``timing_first`` run first keeps CE high through the 3 us and takes the ordinary read's access,
-from CLK to DOUT at 50%. A run with CE low through the 3 us passes when its 1-read is right, keeps
-60 mV of SM1 and is no more than 10 ps slower than the ordinary read.
+A ``timing_first`` run first keeps CE high from the start, reads a 0 and then the 1, and takes the
+ordinary read's access, from CLK to DOUT at 50%. A run with CE low until its lead passes when its
+1-read is right, keeps 60 mV of SM1 and is no more than 10 ps slower than the ordinary read. The
+address moves 2 ns ahead of the edge, past its setup at every corner. A ``powerup`` run of a 1-read
+must also move DOUT within the specification's 4.0 ns, and the search prints that read's access at
+the wait it found.
 
 Every search first runs its pass end (and ``timing_setup`` also its fail end) as a case with a
 known answer. An end that answers wrongly is counted in ``bracket_errors`` and the table script
@@ -90,13 +94,15 @@ Results
 
 The committed CSV comes from the four searches of ``make characterise``. ``setup_a``, ``setup_ce``
 and their holds come from ``signoff sim timing/characterise.toml timing_setup --corner slow,fast,tt
--j 3`` on the tree of commit e250cd0 (the sequencer and its loads have not changed since), and the
-other figures from ``signoff sim timing/characterise.toml timing_first timing_cycle powerup --corner
-slow,fast,tt -j 4`` on the tree of commit 48c784b, with the READY detector of the final read. Setup
-and hold come from
-the routed sequencer with the slice's loads, and the other figures from the schematic slice with the
-extracted strip. The table gives the datasheet's figures, each the worst of its bench's cases, and the
-CSV also holds every case and the runs' commands.
+-j 3`` on the tree of commit e250cd0. They were kept in the table (``timing/table.py --keep
+timing_setup``), because that search runs the sequencer with the predecoder and the lines it drives,
+and neither they nor the gate loads on SEL_EN and the decode have changed since. The other figures
+come from ``signoff sim timing/characterise.toml timing_first powerup --corner slow,fast,tt -j 6`` and
+``signoff sim timing/characterise.toml timing_cycle --corner slow,fast,tt -j 3`` on the tree of commit
+04fad00, with the wake-up charge from CE's pin. Setup and hold come from the routed sequencer with the
+slice's loads, and the other figures from the schematic slice with the extracted strip. The table
+gives the datasheet's figures, each the worst of its bench's cases, and the CSV also holds every case
+and the runs' commands.
 
 ============================================= ====== ======= ======= =======
 Figure                                        Unit   slow    fast    tt
@@ -105,12 +111,14 @@ A setup (``setup_a``)                         ps     1649    824     1082
 A hold (``hold_a``)                           ps     -61     -123    -92
 CE setup (``setup_ce``)                       ps     1175    639     804
 CE hold (``hold_ce``)                         ps     -53     -123    -92
-CE setup for a full-speed first read          ps     1300    1800    900
-(``setup_ce_first``)
+CE lead for a full-speed first read after a   ps     2500    1300    1600
+long standby (``setup_ce_first``)
 Clock high, shortest passed (``high_min``)    ns     0.2     0.2     0.2
-Clock low, shortest (``low_min``)             ns     1.0     2.3     0.7
-Cycle, shortest (``cycle_min``)               ns     6.0     4.1     3.7
-Power-up wait (``powerup_wait``)              ns     0.4     0.2     0.1
+Clock low, shortest (``low_min``)             ns     1.0     2.4     2.0
+Cycle, shortest (``cycle_min``)               ns     6.0     4.3     4.6
+Power-up wait (``powerup_wait``)              ns     0.1     0.2     0.1
+First 1-read's access at its shortest         ns     3.081   1.277   1.841
+power-up wait (``powerup_access``)
 ============================================= ====== ======= ======= =======
 
 The address setup is the path from the pin through the flow's port buffer and hold-delay cells and
@@ -120,27 +128,46 @@ holds are negative at every corner, because that path is longer than the clock's
 gate: an address may change up to 61 ps before the edge at slow and still not be taken.
 
 ``setup_ce`` is the latest CE change that reaches SEL_EN by the edge. ``setup_ce_first`` is the lead
-that a rising CE needs after 3 us of standby for the first read to be as fast as an ordinary one. At
-fast the replica segment has leaked through its trip, so the wake-up charge runs first and needs
-1.8 ns of lead (First read after standby). At slow and tt the segments hardly leak in 3 us, so the
-first read is an ordinary one and its lead is CE's setup and a little more. With less lead the first
-read still reads correctly, but later.
+that a rising CE needs after a standby long enough for every segment and the replica segment to leak
+to 0 V, for the first read to be as fast as an ordinary one: 2.5 ns at slow, 1.3 ns at fast and 1.6 ns
+at tt. The wake-up charge starts as CE reaches the timing block from its pin and must have ended, with
+the raised selects fallen again, by the edge (First read after standby). A shorter standby leaves the
+replica above its trip, and the first read then needs no wake-up charge. With less lead the
+first read still reads correctly, but later. At CE's setup, the ``standby_read`` bench (X3 image, four
+reads on the shortest cycle, address at its setup) took 3.489 ns for the first read at slow,
+1.552 ns at fast (1.32 V) and 2.122 ns at tt (1.2 V), each one run of ``signoff sim
+signoff/arisegrom.toml standby_read`` at that corner and supply on the circuit of commit 04fad00 with
+the figures of this table, every read right with at least 156 mV. The row ``standby_read_access`` holds
+the slow figure to the specification's 4.0 ns in CI.
 
 The shortest high phase tried, 0.2 ns, read every word at every corner, because the read ends by
 itself. The low-phase search runs after a 6 ns high phase with the address 2 ns ahead of each edge,
-so a low phase under 2 ns moves the address while CLK is still high. At fast that failed below
-2.3 ns, while the same search with the address 1 ns ahead (first run of the searches, with the first
-edge 2 ns after power-up) passed 0.5 ns; the difference has not been traced, so the table keeps the
-2.3 ns. The shortest cycle passed at 6.0 ns at slow (SM 160.1 mV in its check run), 4.1 ns at fast
-(162.3 mV) and 3.7 ns at tt (160.8 mV), with no read lost. This cycle holds for a clock high phase as
-short as 0.2 ns, where the whole read and its precharge fall in the low phase. With the clock high
-for half the cycle, as in the X benches and readback, a 5 ns cycle reads correctly at slow.
+so a low phase under 2 ns moves the address while CLK is still high. The shortest cycle passed at
+6.0 ns at slow (SM 159.9 mV in its check run), 4.3 ns at fast (162.3 mV) and 4.6 ns at tt
+(162.1 mV), with no read lost. This cycle holds for a clock high phase as short as 0.2 ns, where the
+whole read and its precharge fall in the low phase. With the clock high for half the cycle, as in the
+X benches and readback, a 5 ns cycle reads correctly at slow.
+
+At fast and tt the low phase and the cycle are set by the restore of the first 0-read's segment, which
+must come back within 10% of VDD of its level before the first edge. That segment charges through its
+NMOS select toward VDD - Vtn, and its restore in the low phase is in the slow tail of that charge, so a
+few millivolts move the figure by a nanosecond. On the earlier circuit, where the wake-up charge
+started only at RST_N's release, the same searches gave 2.3 and 4.1 ns at fast and 0.7 and 3.7 ns at
+tt (tree of commit 48c784b). Two copies of the tt deck with a 1.8 ns low phase, one on each circuit
+(trees of commits 36756d3 and 04fad00), showed why: the segment stood at 781.5 and 788.9 mV before the
+first edge, and at 667.4 and 668.2 mV at the next edge, so the restore is the same and only its
+reference rose by the 7 mV of a longer charge from power-up. The reads of every run were right with
+at least 160 mV at tt. The table keeps the figures that the criterion gives on this circuit.
 
 The power-up wait is the time from the supplies reaching their level, with RST_N released, to the
-first rising edge. After power-up every segment and the replica segment start at 0 V, so the first
-read waits for READY. At slow a first 1-read needed 0.4 ns and a first 0-read 0.1 ns, and at fast and
-tt 0.1 and 0.2 ns were enough. With the earlier READY detector, whose NMOS input tripped in the
-replica's slow tail, the wait at slow was 2.7 ns.
+first rising edge. While RST_N is low with CE high every segment and the replica segment are held
+charged, so the first read only waits for the raised selects to fall after the release. The search
+passed 0.1 ns, its shortest step, at slow and tt, and 0.2 ns at fast, where a first 0-read failed
+at 0.1 ns. A first 1-read at its shortest wait took 3.081 ns at slow, 1.277 ns at fast and 1.841 ns at
+tt. At the published wait, with the three reads after it on the shortest cycle, the ``powerup_read``
+bench (X3 image) took 3.078 ns at slow, 1.175 ns at fast (1.32 V) and 1.841 ns at tt (1.2 V) for the
+first read, every read right with at least 157 mV, in one run at each corner as above. Its rows hold
+the slow figures to the specification's access and margin in CI.
 
 What was not measured
 ---------------------

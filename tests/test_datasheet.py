@@ -395,6 +395,22 @@ def test_custom_gate_scaled_from_the_kit_inverter():
     assert pin_loads.gate_width(latch, "RST_N") == pytest.approx(0.9)
 
 
+def test_timing_block_gates_add_to_clk_ce_and_rst_n():
+    sequencer = "".join(f"x{index} y{index} {pin} VDD VSS sg13g2_inv_1\n" for index, pin in enumerate(pin_loads.PINS))
+    latch = "xn c RST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+    timing = ("xa a CE VSS VSS sg13_lv_nmos w=0.6u l=0.13u\nxb b CE VDD VDD sg13_lv_pmos w=1.4u l=0.13u\n"
+              "xc c CLK VSS VSS sg13_lv_nmos w=3u l=0.13u\nxd d RST_N VSS VSS sg13_lv_nmos w=1u l=0.13u\n")
+    rows = {row["pin"]: row for row in pin_loads.table(sequencer, latch, timing, KIT_SPICE, LIBERTY)}
+    # 2 fF of the inverter, and 1 fF per um of the custom gates
+    assert float(rows["CE"]["capacitance_ff"]) == pytest.approx(2 + 2.0)
+    assert float(rows["CLK"]["capacitance_ff"]) == pytest.approx(2 + 3.0)
+    assert float(rows["RST_N"]["capacitance_ff"]) == pytest.approx(2 + 16 * 0.5 + 1.0)
+    assert float(rows["A0 to A9, each"]["capacitance_ff"]) == pytest.approx(2)
+    assert "timing block with 2.00 um" in rows["CE"]["basis"]
+    with pytest.raises(pin_loads.LoadError, match="no gate on CE"):
+        pin_loads.table(sequencer, latch, timing.replace(" CE ", " ce "), KIT_SPICE, LIBERTY)
+
+
 def test_command_benches_say_what_they_are():
     assert tables.source_text("configured", [], "model").startswith("model against")
     assert tables.source_text("configured", [], "flow") == "routed layout of the stock flow"

@@ -30,11 +30,12 @@ TIMING_FIGURES = (
     ("hold_a", "A hold after CLK rising, worst bit and edge"),
     ("setup_ce", "CE setup to CLK rising, worst edge"),
     ("hold_ce", "CE hold after CLK rising, worst edge"),
-    ("setup_ce_first", "CE rising ahead of CLK after standby, for a first read as fast as any other"),
+    ("setup_ce_first", "CE rising ahead of CLK after a standby long enough for every segment to leak, for a first read as fast as any other"),
     ("high_min", "Minimum CLK high"),
     ("low_min", "Minimum CLK low"),
     ("cycle_min", "Minimum cycle"),
-    ("powerup_wait", "Power-up wait before the first read"),
+    ("powerup_wait", "Power-up wait from RST_N's release to the first rising edge"),
+    ("powerup_access", "Access of a first 1-read after power-up at the shortest wait it passed"),
 )
 TIMING_COLUMNS = ["figure", "corner", "value", "unit", "run", "netlist"]
 

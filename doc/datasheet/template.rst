@@ -37,11 +37,13 @@ Pins
      - input
      - Chip enable, active high, latched like the address. With CE low a rising edge starts no read,
        DOUT holds, every segment is cut off its global bitline and the bitlines stay precharged. After
-       CE has been low for microseconds the first read waits until the segments are charged again (see
-       the first read's CE setup below).
+       a standby long enough for the segments to leak, CE's rise, taken straight from the pin, starts
+       their charge, and the first read waits until they are charged (see the first read's CE lead
+       below).
    * - RST_N
      - input
      - Asynchronous reset, active low. It clears every latch of the sequencer and sets DOUT to 0.
+       While RST_N is low with CE high, every segment is held charged.
    * - A[9:0]
      - input
      - Word address. A[2:0] selects the column in each bit's group of eight, A[9:3] the row, of which
@@ -90,8 +92,13 @@ and CE may change while CLK is high.
 
 The segments that are not addressed float between reads. While CE is low every segment leaks, and a
 replica segment leaks with them. After a standby long enough for the replica to fall through its trip,
-the first precharge phase charges every segment and the first read starts once the replica has charged
-again, so it comes later than an ordinary read unless CE rises earlier (First read after standby).
+CE's rise charges every segment at once, whatever the clock does, and a read whose edge comes before the
+replica has charged again starts when it has. With CE at its setup that first read is later than an
+ordinary one but within the specified access, and with CE the first-read lead ahead it is as fast as
+any other (First read after standby). While RST_N is low with CE high every segment is held charged, so
+after power-up the first read at the power-up wait is within the specified access too. The
+``standby_read`` and ``powerup_read`` rows below read the X3 image at slow in these two ways, at the
+figures of the pin timing table, with three more reads after the first on the shortest cycle.
 
 The waveforms below are X6, the case with the smallest margin, at slow and 1.08 V on a 5 ns cycle with
 2.5 ns of clock high. The first read is an aggressor's 0-read, the second the victim's 1-read on row 40,

@@ -45,7 +45,7 @@ The five-column strip is drawn in Magic and extracted (capacitance only); every 
 | x1_low_supply to x9_low_supply (stretch goal), on a 10 ns cycle | slow 0.96 V | 0 in each of 9 runs | 0 |
 | X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 180.3 mV, 161.1 mV, 556.8 mV, 0.782 ns, 1.41 ns | |
 
-The read is timed in parallel by a timing block beside the decoder, with a replica bitline for SAE and a pulse replica line that ends the wordline (note in `doc/`: Faster read), and VOFF is 0.155 V, centred on the extracted slow margins. Segments are charged in the precharge phase only after standby, until a replica segment says they are (note: First read after standby). The X benches and readback read on a 5 ns cycle (10 ns at 0.96 V). The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all thirteen strips, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) in `doc/crossings.rst` and the 200-sample mismatch record (`make mismatch-long`) in `doc/mismatch_long.csv` were taken on the earlier serial read and not run again. The model, its fit and its attempts are in `doc/model.rst`, the sequencer's bench, reset test and flow in `doc/sequencer.rst`, and the pin timing (`make characterise`) in `doc/timing.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
+The read is timed in parallel by a timing block beside the decoder, with a replica bitline for SAE and a pulse replica line that ends the wordline (note in `doc/`: Faster read), and VOFF is 0.155 V, centred on the extracted slow margins. After a standby long enough for the segments to leak, every segment is charged from CE's rise at the pin, and through a reset with CE high, until a replica segment says they are (notes: First read after standby, Wake-up charge inside the first read). The X benches and readback read on a 5 ns cycle (10 ns at 0.96 V). The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all thirteen strips, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) in `doc/crossings.rst` and the 200-sample mismatch record (`make mismatch-long`) in `doc/mismatch_long.csv` were taken on the earlier serial read and not run again. The model, its fit and its attempts are in `doc/model.rst`, the sequencer's bench, reset test and flow in `doc/sequencer.rst`, and the pin timing (`make characterise`) in `doc/timing.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
 
 The datasheet for integrators is `doc/datasheet.rst`, written by `make datasheet` from the figures that `make datasheet-data RUN=build/signoff/arisegrom` takes from a whole signoff run; the committed one comes from the CI run above.
 
@@ -72,7 +72,7 @@ The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Ic
 | `tb/` | the sequencer's Icarus reset test and its self-checking bench around the model |
 | `timing/` | the pin timing searches' configuration, outside CI, and the script that tabulates them |
 | `netlist/` | the generator of `rom_slice`, the critical-column netlist, and the Magic script behind its wire estimates |
-| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `xshort`, `first_read`, `mismatch`, `column`, `column_dummies`, `coupling`, `sense_offset`, `sense_history`, `idle_gate`, and the pin timing searches), their shared includes, the stimulus generators and the measurement scripts |
+| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `xshort`, `first_read`, `powerup_read`, `standby_read`, `mismatch`, `column`, `column_dummies`, `coupling`, `sense_offset`, `sense_history`, `idle_gate`, and the pin timing searches), their shared includes, the stimulus generators and the measurement scripts |
 | `signoff/` | the configuration, the cells and solver options it shares with the crossings (`signoff/include/cells.toml`), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, outside CI, and the script that tabulates its run |
 | `tests/` | pytest tests, generated images and the model's typical fit in `tests/cases/`, the planted faults in `tests/faults/` |
