@@ -71,22 +71,28 @@ Results
 -------
 
 The figures below come from the ``first_read`` runs of CI's ``signoff run signoff/arisegrom.toml`` on a
-clean clone of commit 1019399, whose pin timing table gives CE 639 ps and A 824 ps at fast and CE 804 ps
+clean clone of commit fff43e0, whose pin timing table gives CE 639 ps and A 824 ps at fast and CE 804 ps
 and A 1082 ps at tt (Pin timing). The slice is the schematic with the extracted strip and the routed
 sequencer.
 
 =========================================== ============ ============
 Figure                                      fast         tt
 =========================================== ============ ============
-``first_read_margin_mv`` (SM1)              157.6 mV     163.4 mV
+``first_read_margin_mv`` (SM1)              157.0 mV     163.4 mV
 ``errors``                                  0            0
-``first_read_access_ns``                    2.065 ns     1.374 ns
-Victim segment at the end of standby        12.4 mV      646.5 mV
-Victim segment at the precharge release     916.7 mV     665.3 mV
+``first_read_access_ns``                    1.565 ns     1.362 ns
+Victim segment at the end of standby        12.4 mV      644.3 mV
+Victim segment at the precharge release     914.3 mV     660.8 mV
 =========================================== ============ ============
 
-At fast the victim's segment has leaked to near 0 V, the wake-up charge runs, and the first read comes
-later than an ordinary one (0.98 ns at fast). At tt the segment has hardly leaked in 3 us at 25 C.
+At fast the victim's segment has leaked to near 0 V, the wake-up charge runs from CE's rise, and the
+first read comes 0.6 ns later than an ordinary one (0.96 ns at fast). At tt the segment has hardly
+leaked in 3 us at 25 C.
+
+The same CI run gave, at slow 1.08 V on the X3 image, 3.489 ns of access for the first read after
+standby from fully leaked segments with CE at its 1175 ps setup (``standby_read``) and 3.078 ns for the
+first read after power-up at the 0.1 ns wait (``powerup_read``), each followed by three reads on the
+6 ns cycle, with no wrong read and at least 157.0 mV of margin.
 
 Attempts
 --------

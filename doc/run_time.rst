@@ -269,3 +269,27 @@ sequencer, doubled the bench (1568 s against 831 s). Readback moved from a 10 ns
 took as long (1267 s for its five runs in CI on 8fbfec9 against 1263 s on 1ed49ee), because the solver's work follows the reads and
 not the idle time between them. Clean clones of 8fbfec9 and 1ed49ee took 2451 s with 15069 s and
 1896 s with 11632 s.
+
+The wake-up charge from CE's pin
+--------------------------------
+
+CI on a clean clone of commit fff43e0, where the wake-up charge starts from CE's pin and is held through
+reset (note: Wake-up charge inside the first read), took 1997 s of wall time on 8 cores and 11764 s of
+ngspice analysis time summed over its 222 runs. The macro's spec group took 1734 s and its planted faults
+211 s. The analysis time is inside the 12,000 s that a 2-core machine allows, but the wall time is
+still above the 30-minute aim, so R10 stays on the pending list.
+
+=================== ======== ===========
+Bench               Runs     Analysis
+=================== ======== ===========
+mismatch            40       2238 s
+model               65       1436 s
+readback            5        931 s
+xcase1 to xcase9    11 each  595 to 697 s each
+column              2        413 s
+powerup_read        1        120 s
+standby_read        1        86 s
+=================== ======== ===========
+
+The X benches took about a fifth less than before: xcase6 at slow 1.08 V took 51 s against 72 s on the
+tree of 1019399. The two new benches add 206 s. Where in the X runs the time was saved was not traced.

@@ -65,3 +65,9 @@ stands for the real segments.
 The stack cost the first read after standby 0.1 ns and saved 25 nA of standby current. It was kept,
 because the standby row has the smaller share of room left (0.41 uA of 12 uA, against 0.51 ns of
 4.0 ns). Before the fix, CI on a clean clone of 1019399 gave 11.54 uA, 51 nA less.
+
+CI on a clean clone of fff43e0 gave the same 3.489 ns for ``standby_read`` and 3.078 ns for
+``powerup_read`` at the power-up wait of 0.1 ns that the search then found, and SIGNOFF PASS. In that
+run the X benches at slow and 0.96 V, which the stretch rows judge by their reads alone, all read
+right, but their margins were up to 4.9 mV smaller than in CI on 1019399 (X8's SM0 17.2 mV against
+21.7 mV), with the far wordline's window 0.02 ns shorter. That has not been traced.

@@ -21,29 +21,31 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules, and whose sequencer is the stock flow's routed netlist with each net's extracted capacitance. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit 1019399 (`.ci/run` with an empty HOME, 302 tests passed), which ended SIGNOFF PASS, in a CI wall time of 2881 s on 8 cores (`signoff/pending`, R10_run_budget), with 16804 s of ngspice analysis time summed over its 220 runs.
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules, and whose sequencer is the stock flow's routed netlist with each net's extracted capacitance. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit fff43e0 (`.ci/run` with an empty HOME, 315 tests passed), which ended SIGNOFF PASS, in a CI wall time of 1997 s on 8 cores (`signoff/pending`, R10_run_budget), with 11764 s of ngspice analysis time summed over its 222 runs.
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
 | function_typical, readback wrong reads (8 reads and one CE-low cycle, 5 ns clock) | tt | 0 | 0 |
 | function_corners | tt, slow, fast, sf, fs | 0 at each | 0 |
-| access_time, clock to DOUT | slow 1.08 V | 2.217 ns | at most 4 ns |
+| access_time, clock to DOUT | slow 1.08 V | 2.204 ns | at most 4 ns |
 | x1_reads to x9_reads | all five, 1.08 and 1.32 V | 0 in each of 90 runs | 0 |
-| x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 157.6 mV (X3) to 161.8 mV (X2) | at least 60 mV |
+| x1_margin to x9_margin, min(SM0, SM1) | slow 1.08 V 0 C | 157.1 mV (X3) to 161.2 mV (X1) | at least 60 mV |
 | mismatch_reads | slow, 40 samples | 0 | 0 |
-| mismatch_spread, sigma/mean of margin_mv with the amplifier's offset | slow, 40 samples | 0.099 | at most 0.25 |
-| read_power, scaled from the column bench | tt | 1.126 mW | at most 1.2 mW |
-| standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 11.54 uA | at most 12 uA |
-| model_agreement, model minus slice at the model's worst image and the worst column (model) | tt, slow, fast, sf, fs | 2.9, 2.2, 5.4, 1.8, 3.6 mV | at most 15 mV |
+| mismatch_spread, sigma/mean of margin_mv with the amplifier's offset | slow, 40 samples | 0.082 | at most 0.25 |
+| read_power, scaled from the column bench | tt | 1.127 mW | at most 1.2 mW |
+| standby_leakage, scaled from the column bench | fast 1.32 V 105 C | 11.59 uA | at most 12 uA |
+| model_agreement, model minus slice at the model's worst image and the worst column (model) | tt, slow, fast, sf, fs | 2.2, 2.4, 3.5, 2.9, 3.4 mV | at most 15 mV |
 | logic_bench and logic_reset (RTL in Icarus) | no corner | 0 and 0 | 0 |
 | flow_setup_slack, flow_hold_slack, flow_violations (routed sequencer) | slow and fast, 5% derate | 0.148 ns, 0.093 ns, 0 | at least 0, at least 0, 0 |
-| standby_dummies (project row), X7 image, scaled | fast 1.32 V 105 C | 10.11 uA | at most 12 uA |
-| short_clock_reads and short_clock_capture (project rows), X6 with 1.8 ns of clock high | slow 1.08 V | 0 reads, 1.406 ns | 0, at least 0 |
-| first_read_margin (project row), first read after 3 us of standby at the datasheet's setups | fast, tt | 157.6 mV, 163.4 mV | at least 60 mV |
+| standby_dummies (project row), X7 image, scaled | fast 1.32 V 105 C | 10.16 uA | at most 12 uA |
+| short_clock_reads and short_clock_capture (project rows), X6 with 1.8 ns of clock high | slow 1.08 V | 0 reads, 1.385 ns | 0, at least 0 |
+| first_read_margin (project row), first read after 3 us of standby at the datasheet's setups | fast, tt | 157.0 mV, 163.4 mV | at least 60 mV |
+| powerup_read_errors, powerup_read_access and powerup_read_margin (project rows), X3, first read at the datasheet's power-up wait and three more on the shortest cycle | slow 1.08 V | 0, 3.078 ns, 161.1 mV | 0, at most 4 ns, at least 60 mV |
+| standby_read_errors, standby_read_access and standby_read_margin (project rows), X3, first read from fully leaked segments with CE at its setup and three more on the shortest cycle | slow 1.08 V | 0, 3.489 ns, 157.0 mV | 0, at most 4 ns, at least 60 mV |
 | sense_history_agreement (project row) | tt, slow, fast | 0.178 mV | at most 1 mV |
-| access_stretch (stretch goal) | slow | 2.217 ns, met | at most 2.5 ns |
+| access_stretch (stretch goal) | slow | 2.204 ns, met | at most 2.5 ns |
 | x1_low_supply to x9_low_supply (stretch goal), on a 10 ns cycle | slow 0.96 V | 0 in each of 9 runs | 0 |
-| X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 180.3 mV, 161.1 mV, 556.8 mV, 0.782 ns, 1.41 ns | |
+| X4 detail: SM0, SM1, aggressor_mv, window_ns, capture_ns | slow 1.08 V | 180.3 mV, 161.2 mV, 555.1 mV, 0.779 ns, 1.38 ns | |
 
 The read is timed in parallel by a timing block beside the decoder, with a replica bitline for SAE and a pulse replica line that ends the wordline (note in `doc/`: Faster read), and VOFF is 0.155 V, centred on the extracted slow margins. After a standby long enough for the segments to leak, every segment is charged from CE's rise at the pin, and through a reset with CE high, until a replica segment says they are (notes: First read after standby, Wake-up charge inside the first read). The X benches and readback read on a 5 ns cycle (10 ns at 0.96 V). The strip's own configuration, `signoff run signoff/strip.toml`, ends SIGNOFF PASS: KLayout DRC clean and LVS matched on all thirteen strips, and its planted layout fault caught by LVS (note: Drawn strip). The crossings of the ranges (`make crossings`) in `doc/crossings.rst` and the 200-sample mismatch record (`make mismatch-long`) in `doc/mismatch_long.csv` were taken on the earlier serial read and not run again. The model, its fit and its attempts are in `doc/model.rst`, the sequencer's bench, reset test and flow in `doc/sequencer.rst`, and the pin timing (`make characterise`) in `doc/timing.rst`. Rows and parts not met or not built yet are listed in `signoff/pending`.
 
