@@ -47,13 +47,14 @@ low, so the segment charges through its switch in the precharge phase, and the a
 taken at the edge (note: Pin timing). The other segments float.
 
 While CE is low every select is off and every segment leaks, to 0 V in about 2 us at fast, 1.32 V
-and 105 C. A replica select line, raised by SEL_EN alone and loaded like the farthest real one,
-holds a replica segment with eight times the cells and wire of the heaviest real one. It floats and
-leaks with the real segments while CE is low. Once it has fallen through the trip of its detector
-(READY low), the first precharge phase after CE rises raises every select (PCH, the NOR of the
-release and READY), and the timing block holds the release until the replica has charged again
-through the two devices of its switch pair, where a real column has eight. PCH falls with READY,
-so an ordinary read costs nothing for it (design review R20, note: First read after standby).
+and 105 C. A replica select line, raised by SEL_EN or the wake-up charge and loaded like the farthest
+real one, holds a replica segment with eight times the cells and wire of the heaviest real one. It
+floats and leaks with the real segments while CE is low. Once it has fallen through the trip of its
+detector (READY low), CE's rise, taken from the pin, raises every select (PCH) while the columns
+precharge, and the timing block holds the release until the replica has charged again through the
+two devices of its switch pair, where a real column has eight. PCH falls with READY, so an ordinary
+read costs nothing for it (design review R20, notes: First read after standby, Wake-up charge inside
+the first read).
 
 A first cut raised every select in every precharge phase. It kept every segment charged whatever
 the address lead, but seven 110 fF select lines rising and falling each cycle cost 148 uA of the
