@@ -43,9 +43,10 @@ build/cases/column/stimulus.inc: benches/column_plan.inc benches/stimulus.py
 # The first read after standby, at the datasheet's CE and A setups for the run's corner
 build/cases/xcase6/first_read.inc: build/cases/xcase6/plan.inc benches/first_read_stimulus.py benches/stimulus.py doc/datasheet/timing.csv timing/characterise.toml
 	$(PYTHON) benches/first_read_stimulus.py $< --timing doc/datasheet/timing.csv --corners timing/characterise.toml --out $@
-# The first read after power-up and after standby from fully leaked segments, at the datasheet's pin timing
-# for the run's corner, and the reads after it on the shortest cycle
-build/cases/xcase3/powerup_read.inc build/cases/xcase3/standby_read.inc: build/cases/xcase3/%_read.inc: build/cases/xcase3/plan.inc \
+# The first read after power-up and after standby from fully leaked segments (CE at its setup, and at the
+# lead for a full-speed first read), at the datasheet's pin timing for the run's corner, and the reads after
+# it on the shortest cycle
+build/cases/xcase3/powerup_read.inc build/cases/xcase3/standby_read.inc build/cases/xcase3/lead_read.inc: build/cases/xcase3/%_read.inc: build/cases/xcase3/plan.inc \
 		benches/wake_stimulus.py benches/first_read_stimulus.py benches/stimulus.py doc/datasheet/timing.csv timing/characterise.toml
 	$(PYTHON) benches/wake_stimulus.py $< --start $* --timing doc/datasheet/timing.csv --corners timing/characterise.toml --out $@
 # The dummy-heavy X7 image's own reads at 100 MHz, then standby
@@ -60,7 +61,7 @@ build/slice/rom_slice.sp: netlist/make_slice.py benches/stimulus.py cells/wl_dri
 CASE_FILES := $(foreach c,$(XCASES) mismatch default allzero worst_column,build/cases/$(c)/strip.sp build/cases/$(c)/strip.inc) \
 	$(foreach c,$(XCASES) mismatch default worst_column,build/cases/$(c)/stimulus.inc) build/cases/column/stimulus.inc \
 	build/cases/xcase6/stimulus_short.inc build/cases/xcase7/standby.inc build/cases/xcase6/first_read.inc \
-	build/cases/xcase3/powerup_read.inc build/cases/xcase3/standby_read.inc
+	build/cases/xcase3/powerup_read.inc build/cases/xcase3/standby_read.inc build/cases/xcase3/lead_read.inc
 
 # Drawn strips, one leaf cell an image, tiled by Magic from the via map
 # Magic exits 0 after a script error, so the rule checks that the cell was written.

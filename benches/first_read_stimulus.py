@@ -26,7 +26,7 @@ class TimingError(Exception):
 
 
 # unit of each figure that a bench reads from the pin timing table
-UNITS = {"setup_ce": "ps", "setup_a": "ps", "powerup_wait": "ns", "cycle_min": "ns"}
+UNITS = {"setup_ce": "ps", "setup_a": "ps", "setup_ce_first": "ps", "powerup_wait": "ns", "cycle_min": "ns"}
 SECONDS = {"ps": 1e-12, "ns": 1e-9}
 
 

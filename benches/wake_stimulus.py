@@ -14,8 +14,10 @@ SUPPLY_RAMP = 1e-6
 STANDBY_RESET_END = 0.6e-9
 STANDBY_FIRST_EDGE = 5e-9
 CHECK_BEFORE_EDGE = 0.1e-9
+# After standby CE rises at its setup, or at the lead for a first read as fast as any other
 FIGURES = {"powerup": ("powerup_wait", "cycle_min", "setup_a"),
-           "standby": ("setup_ce", "cycle_min", "setup_a")}
+           "standby": ("setup_ce", "cycle_min", "setup_a"),
+           "lead": ("setup_ce_first", "cycle_min", "setup_a")}
 
 
 def reads_of(plan):
@@ -49,11 +51,12 @@ def sources(reads, start, timing, supplies):
                   ".param edge1={tramp + powerup_wait}"]
         enable = "pwl(0 0 {tramp} {vdd})"
     else:
-        lines += ["* standby: the slice's power-up with CE low, then CE at its setup ahead of the first edge",
+        lead = FIGURES[start][0]
+        lines += [f"* standby: the slice's power-up with CE low, then CE {lead} ahead of the first edge",
                   f".param tramp={POWER_RAMP:.10g}",
                   f".param reset_end={STANDBY_RESET_END:.10g}",
                   f".param edge1={STANDBY_FIRST_EDGE:.10g}"]
-        enable = f"pwl(0 0 {{edge1 - setup_ce}} 0 {{edge1 - setup_ce + {EDGE:.10g}}} {{vdd}})"
+        enable = f"pwl(0 0 {{edge1 - {lead}}} 0 {{edge1 - {lead} + {EDGE:.10g}}} {{vdd}})"
     for index in range(2, count + 1):
         lines.append(f".param edge{index}={{edge{index - 1} + cycle}}")
     lines.append(f".param stimulus_end={{edge{count} + cycle}}")
@@ -109,6 +112,8 @@ def checks(reads):
         worst_margin = f"min({worst_margin}, margin{index})"
     lines += [f".meas tran errors param='{' + '.join(f'wrong{index}' for index in range(1, count + 1))}'",
               ".meas tran first_access_ns param='1e9*access1'",
+              "* read 3 is read 1's word again, an ordinary read",
+              ".meas tran first_slowdown_ps param='max(0, 1e12*(access1 - access3))'",
               f".meas tran access_ns param='1e9*{worst_access}'",
               ".meas tran first_margin_mv param='margin1'",
               f".meas tran margin_mv param='{worst_margin}'"]

@@ -224,4 +224,4 @@ running xcase6 at slow; they led to the faster read (note: Faster read).
        the 6 ns cycle was lost.
      - Access, data
      - Wake-up charge from the CE pin, held through reset.
-     - ``powerup_read``, ``standby_read``
+     - ``powerup_read``, ``standby_read``, ``lead_read``

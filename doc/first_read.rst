@@ -36,8 +36,9 @@ addressed one then charges through its select in the precharge phase.
 
 A read whose edge comes before the wake-up charge has ended waits for it, so a first read after a long
 standby is as fast as any other only if CE rises the first-read lead of the pin timing table ahead of
-the edge. With CE at its plain setup it is later, and the ``standby_read`` bench holds it to the
-specification's 4.0 ns at slow. After a power-up the read after the end of reset waits only for the
+the edge. The ``lead_read`` bench holds such a first read at slow, with CE at that lead, to within
+10 ps of the access of the same word's ordinary read two cycles later. With CE at its plain setup the
+first read is later, and the ``standby_read`` bench holds it to the specification's 4.0 ns at slow. After a power-up the read after the end of reset waits only for the
 raised selects to fall, which the ``powerup_read`` bench holds to the same limit (Wake-up charge
 inside the first read).
 

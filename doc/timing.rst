@@ -33,7 +33,8 @@ Bench            Circuit                                        Search
 ``timing_first`` The slice with the X6 image's extracted        CE's lead ahead of CLK from the leaked state,
                  strip: a power-up with CE low, which leaves    0 to 6.4 ns in six steps (0.1 ns), for the
                  every segment and the replica segment at       first read to be as fast as an ordinary one
-                 0 V, then the victim's 1-read
+                 0 V, then the victim's 1-read, a 0-read and
+                 the 1-read again
 ``timing_cycle`` The same slice, three reads as in the X        Clock high on a 7 ns cycle, 0.1 to 1.7 ns
                  benches                                        in four steps (0.1 ns). Clock low after a
                                                                 6 ns high phase, 0.2 to 3.4 ns in five
@@ -76,10 +77,11 @@ of VDD of its level before the first read. A first 0-read after power-up leaves 
 level, so its strobe and its SM0 show it. The decks find crossings and levels with ngspice's
 vector functions, interpolating between the two samples around each strobe.
 
-A ``timing_first`` run first keeps CE high from the start, reads a 0 and then the 1, and takes the
-ordinary read's access, from CLK to DOUT at 50%. A run with CE low until its lead passes when its
-1-read is right, keeps 60 mV of SM1 and is no more than 10 ps slower than the ordinary read. The
-address moves 2 ns ahead of the edge, past its setup at every corner. A ``powerup`` run of a 1-read
+A ``timing_first`` run reads the victim's 1, then a 0 and then the same 1 again, an ordinary read of
+the same word in the same run, and takes both 1-reads' access, from CLK to DOUT at 50%. A run with CE
+low until its lead passes when every read is right, the first keeps 60 mV of SM1 and is no more than
+10 ps slower than the ordinary one. The ``lead_read`` bench in CI judges the published lead the same
+way. The address moves 2 ns ahead of each edge, past its setup at every corner. A ``powerup`` run of a 1-read
 must also move DOUT within the specification's 4.0 ns, and the search prints that read's access at
 the wait it found.
 
@@ -97,9 +99,13 @@ and their holds come from ``signoff sim timing/characterise.toml timing_setup --
 -j 3`` on the tree of commit e250cd0. They were kept in the table (``timing/table.py --keep
 timing_setup``), because that search runs the sequencer with the predecoder and the lines it drives,
 and neither they nor the gate loads on SEL_EN and the decode have changed since. The other figures
-come from ``signoff sim timing/characterise.toml timing_first powerup --corner slow,fast,tt -j 6`` and
-``signoff sim timing/characterise.toml timing_cycle --corner slow,fast,tt -j 3`` on the tree of commit
-04fad00, with the wake-up charge from CE's pin. Setup and hold come from the routed sequencer with the
+come from ``signoff sim timing/characterise.toml powerup --corner slow,fast,tt`` and ``signoff sim
+timing/characterise.toml timing_cycle --corner slow,fast,tt -j 3`` on the tree of commit 04fad00, with
+the wake-up charge from CE's pin, and from ``signoff sim timing/characterise.toml timing_first --corner
+slow,fast,tt -j 3`` on the same circuit with the search that compares the first read with the same
+word's ordinary read in its own run. An earlier form of that search compared it with a separate run's
+ordinary read, which was about 2 ps slower at slow, and published 2.5 ns there, at which ``lead_read``
+found the first read 10.24 ps behind the same word's ordinary read. Setup and hold come from the routed sequencer with the
 slice's loads, and the other figures from the schematic slice with the extracted strip. The table
 gives the datasheet's figures, each the worst of its bench's cases, and the CSV also holds every case
 and the runs' commands.
@@ -111,7 +117,7 @@ A setup (``setup_a``)                         ps     1649    824     1082
 A hold (``hold_a``)                           ps     -61     -123    -92
 CE setup (``setup_ce``)                       ps     1175    639     804
 CE hold (``hold_ce``)                         ps     -53     -123    -92
-CE lead for a full-speed first read after a   ps     2500    1300    1600
+CE lead for a full-speed first read after a   ps     2600    1300    1600
 long standby (``setup_ce_first``)
 Clock high, shortest passed (``high_min``)    ns     0.2     0.2     0.2
 Clock low, shortest (``low_min``)             ns     1.0     2.4     2.0
@@ -129,7 +135,7 @@ gate: an address may change up to 61 ps before the edge at slow and still not be
 
 ``setup_ce`` is the latest CE change that reaches SEL_EN by the edge. ``setup_ce_first`` is the lead
 that a rising CE needs after a standby long enough for every segment and the replica segment to leak
-to 0 V, for the first read to be as fast as an ordinary one: 2.5 ns at slow, 1.3 ns at fast and 1.6 ns
+to 0 V, for the first read to be as fast as an ordinary one: 2.6 ns at slow, 1.3 ns at fast and 1.6 ns
 at tt. The wake-up charge starts as CE reaches the timing block from its pin and must have ended, with
 the raised selects fallen again, by the edge (First read after standby). A shorter standby leaves the
 replica above its trip, and the first read then needs no wake-up charge. With less lead the
@@ -138,7 +144,10 @@ reads on the shortest cycle, address at its setup) took 3.489 ns for the first r
 1.552 ns at fast (1.32 V) and 2.122 ns at tt (1.2 V), each one run of ``signoff sim
 signoff/arisegrom.toml standby_read`` at that corner and supply on the circuit of commit 04fad00 with
 the figures of this table, every read right with at least 156 mV. The row ``standby_read_access`` holds
-the slow figure to the specification's 4.0 ns in CI.
+the slow figure to the specification's 4.0 ns in CI. With CE at the lead of the table, the
+``lead_read`` bench found the first read 4.32 ps behind the same word's ordinary read two cycles
+later at slow, 1.41 ps at fast (1.32 V) and 7.18 ps at tt (1.2 V), every read right with at least
+154 mV, in one run at each corner; its row ``lead_read_slowdown`` holds the slow figure to 10 ps in CI.
 
 The shortest high phase tried, 0.2 ns, read every word at every corner, because the read ends by
 itself. The low-phase search runs after a 6 ns high phase with the address 2 ns ahead of each edge,

@@ -71,3 +71,11 @@ CI on a clean clone of fff43e0 gave the same 3.489 ns for ``standby_read`` and 3
 run the X benches at slow and 0.96 V, which the stretch rows judge by their reads alone, all read
 right, but their margins were up to 4.9 mV smaller than in CI on 1019399 (X8's SM0 17.2 mV against
 21.7 mV), with the far wordline's window 0.02 ns shorter. That has not been traced.
+
+The first-read CE lead that the search first gave at slow, 2.5 ns, missed its own promise by a hair.
+The ``lead_read`` bench, which raises CE at that lead after a power-up with CE low and compares the
+first read with the same word's ordinary read two cycles later, found it 10.24 ps behind, over the
+10 ps that the search allows (one run at slow). The search had compared it with a separate run's
+ordinary read, which was about 2 ps slower. It now reads the same word again in each run, as the
+bench does, and gives 2.6 ns at slow, at which ``lead_read`` found 4.32 ps (and 1.41 ps at fast with
+1.3 ns, 7.18 ps at tt with 1.6 ns).

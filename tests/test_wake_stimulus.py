@@ -15,10 +15,12 @@ setup_a,slow,1649,ps,run,schematic
 setup_ce,slow,1175,ps,run,schematic
 cycle_min,slow,6,ns,run,schematic
 powerup_wait,slow,0.4,ns,run,schematic
+setup_ce_first,slow,2500,ps,run,schematic
 setup_a,fast,824,ps,run,schematic
 setup_ce,fast,639,ps,run,schematic
 cycle_min,fast,4.1,ns,run,schematic
 powerup_wait,fast,0.2,ns,run,schematic
+setup_ce_first,fast,1300,ps,run,schematic
 """
 CORNERS = """[[corner]]
 name = "slow"
@@ -95,11 +97,24 @@ def test_standby_stimulus(tmp_path):
     assert source(text, "vce") == "vce ce_src 0 pwl(0 0 {edge1 - setup_ce} 0 {edge1 - setup_ce + 5e-11} {vdd})"
 
 
+def test_lead_stimulus(tmp_path):
+    status, out = generate(tmp_path, "lead")
+    assert status == 0
+    text = out.read_text()
+    assert pick(text, "setup_ce_first", 1.08) == pytest.approx(2.5e-9)
+    assert pick(text, "setup_ce_first", 1.32) == pytest.approx(1.3e-9)
+    assert "setup_ce=" not in text
+    assert source(text, "vce") == "vce ce_src 0 pwl(0 0 {edge1 - setup_ce_first} 0 {edge1 - setup_ce_first + 5e-11} {vdd})"
+    # the first read against the same word's ordinary read two cycles later; a faster first read counts 0
+    assert ".meas tran first_slowdown_ps param='max(0, 1e12*(access1 - access3))'" in text
+
+
 @pytest.mark.parametrize("start, change, says", [
     ("powerup", lambda text: text.replace("powerup_wait,fast,0.2,ns,run,schematic\n", ""), "fast lacks powerup_wait"),
     ("standby", lambda text: text.replace("setup_ce,slow,1175,ps", "setup_ce,slow,1.175,ns"), "not ps"),
     ("powerup", lambda text: text.replace("cycle_min,slow,6,", "cycle_min,slow,six,"), "not a number"),
     ("standby", lambda text: text + "setup_a,slow,1650,ps,run,schematic\n", "appears twice"),
+    ("lead", lambda text: text.replace("setup_ce_first,fast,1300,ps", "setup_ce_first,fast,1.3,ns"), "not ps"),
 ])
 def test_broken_table_fails(tmp_path, capsys, start, change, says):
     status, out = generate(tmp_path, start, table=change(TABLE))

@@ -97,8 +97,8 @@ replica has charged again starts when it has. With CE at its setup that first re
 ordinary one but within the specified access, and with CE the first-read lead ahead it is as fast as
 any other (First read after standby). While RST_N is low with CE high every segment is held charged, so
 after power-up the first read at the power-up wait is within the specified access too. The
-``standby_read`` and ``powerup_read`` rows below read the X3 image at slow in these two ways, at the
-figures of the pin timing table, with three more reads after the first on the shortest cycle.
+``standby_read``, ``lead_read`` and ``powerup_read`` rows below read the X3 image at slow in these ways,
+at the figures of the pin timing table, with three more reads after the first on the shortest cycle.
 
 The waveforms below are X6, the case with the smallest margin, at slow and 1.08 V on a 5 ns cycle with
 2.5 ns of clock high. The first read is an aggressor's 0-read, the second the victim's 1-read on row 40,

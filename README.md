@@ -74,7 +74,7 @@ The project needs ngspice, Magic, Netgen, KLayout, Yosys (with `read_slang`), Ic
 | `tb/` | the sequencer's Icarus reset test and its self-checking bench around the model |
 | `timing/` | the pin timing searches' configuration, outside CI, and the script that tabulates them |
 | `netlist/` | the generator of `rom_slice`, the critical-column netlist, and the Magic script behind its wire estimates |
-| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `xshort`, `first_read`, `powerup_read`, `standby_read`, `mismatch`, `column`, `column_dummies`, `coupling`, `sense_offset`, `sense_history`, `idle_gate`, and the pin timing searches), their shared includes, the stimulus generators and the measurement scripts |
+| `benches/` | ngspice decks (`readback`, `xcase1` to `xcase9`, `xshort`, `first_read`, `powerup_read`, `standby_read`, `lead_read`, `mismatch`, `column`, `column_dummies`, `coupling`, `sense_offset`, `sense_history`, `idle_gate`, and the pin timing searches), their shared includes, the stimulus generators and the measurement scripts |
 | `signoff/` | the configuration, the cells and solver options it shares with the crossings (`signoff/include/cells.toml`), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, outside CI, and the script that tabulates its run |
 | `tests/` | pytest tests, generated images and the model's typical fit in `tests/cases/`, the planted faults in `tests/faults/` |
