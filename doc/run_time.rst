@@ -293,3 +293,6 @@ standby_read        1        86 s
 
 The X benches took about a fifth less than before: xcase6 at slow 1.08 V took 51 s against 72 s on the
 tree of 1019399. The two new benches add 206 s. Where in the X runs the time was saved was not traced.
+
+With the ``lead_read`` bench added, CI on a clean clone of commit cf76041 took 2022 s of wall time and
+12015 s of analysis in 223 runs, 15 s above the 12,000 s.

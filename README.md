@@ -21,7 +21,7 @@ Arisegrom is a 16 Kb via-programmed microcode ROM for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules, and whose sequencer is the stock flow's routed netlist with each net's extracted capacitance. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit fff43e0 (`.ci/run` with an empty HOME, 315 tests passed), which ended SIGNOFF PASS, in a CI wall time of 1997 s on 8 cores (`signoff/pending`, R10_run_budget), with 11764 s of ngspice analysis time summed over its 222 runs.
+The five-column strip is drawn in Magic and extracted (capacitance only); every whole-circuit bench simulates the extracted strip of its image inside the slice, whose other blocks are schematics with junction areas and wire estimates from the kit's Magic rules, and whose sequencer is the stock flow's routed netlist with each net's extracted capacitance. signoff labels these rows "met on the schematic", because only the strip is extracted. The real-number model is fitted at each corner to block runs of the schematic periphery and the extracted strip, and compared with that slice. The table comes from the whole `signoff run signoff/arisegrom.toml` of CI on a clean clone of commit cf76041 (`.ci/run` with an empty HOME, 317 tests passed), which ended SIGNOFF PASS, in a CI wall time of 2022 s on 8 cores (`signoff/pending`, R10_run_budget), with 12015 s of ngspice analysis time summed over its 223 runs.
 
 | Row | Corners | Value | Limit |
 |---|---|---|---|
@@ -42,6 +42,7 @@ The five-column strip is drawn in Magic and extracted (capacitance only); every 
 | first_read_margin (project row), first read after 3 us of standby at the datasheet's setups | fast, tt | 157.0 mV, 163.4 mV | at least 60 mV |
 | powerup_read_errors, powerup_read_access and powerup_read_margin (project rows), X3, first read at the datasheet's power-up wait and three more on the shortest cycle | slow 1.08 V | 0, 3.078 ns, 161.1 mV | 0, at most 4 ns, at least 60 mV |
 | standby_read_errors, standby_read_access and standby_read_margin (project rows), X3, first read from fully leaked segments with CE at its setup and three more on the shortest cycle | slow 1.08 V | 0, 3.489 ns, 157.0 mV | 0, at most 4 ns, at least 60 mV |
+| lead_read_errors, lead_read_slowdown and lead_read_margin (project rows), X3, first read from fully leaked segments with CE at the first-read lead, against the same word's ordinary read, and three more on the shortest cycle | slow 1.08 V | 0, 4.32 ps, 155.7 mV | 0, at most 10 ps, at least 60 mV |
 | sense_history_agreement (project row) | tt, slow, fast | 0.178 mV | at most 1 mV |
 | access_stretch (stretch goal) | slow | 2.204 ns, met | at most 2.5 ns |
 | x1_low_supply to x9_low_supply (stretch goal), on a 10 ns cycle | slow 0.96 V | 0 in each of 9 runs | 0 |
