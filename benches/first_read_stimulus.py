@@ -6,7 +6,7 @@ import pathlib
 import sys
 import tomllib
 
-from stimulus import EDGE, POWER_RAMP, SOURCE_OHMS, PlanError, pwl, read_plan
+from stimulus import EDGE, POWER_RAMP, PlanError, pwl, read_plan, source_impedance
 
 FIRST_EDGE = 5e-9
 HIGH = 2.9e-9
@@ -126,10 +126,7 @@ def sources(ordinary, first, setups, supplies):
                       f"{{edge2 - setup_a + {EDGE:.10g}}}", "{vdd}" if new else "0"]
         lines.append(f"va{bit} a{bit}_src 0 pwl({' '.join(start)})")
 
-    lines.append("* source impedance")
-    for name in ["clk", "ce", "rst"] + [f"a{bit}" for bit in range(10)]:
-        port = {"clk": "CLK", "ce": "CE", "rst": "RST_N"}.get(name, name.upper())
-        lines.append(f"r{name}_src {name}_src {port} {SOURCE_OHMS}")
+    lines += source_impedance()
 
     lines += ["* DOUT after the ordinary read, at the end of standby and after the first read",
               f".meas tran dout1 find v(DOUT) at={standby_from:.10g}",

@@ -47,7 +47,8 @@ ra9_src a9_src A9 100
 * A run passes when SAE rises after the edge, DOUT is right at the end of the run, and the read's
 * margin (SM1 of the 1-read, SM0 of the 0-read), taken where SAE crosses 10% of VDD as in the X
 * benches, is at least 60 mV. A 1-read must also move DOUT within the specification's 4.0 ns of
-* access. A 0-read leaves DOUT at its level after reset, so its strobe and margin are what show it. For each kind of first read the wait is bisected from 0 to 3.2 ns in
+* access. A 0-read leaves DOUT at its level after reset, so its strobe and margin are what show it.
+* For each kind of first read the wait is bisected from 0 to 3.2 ns in
 * five steps (0.1 ns), after a first run at 3.2 ns, the pass end, as a case with a known answer.
 * The steps during the ramp may be up to 1 ns long, because nothing switches there.
 * A let vector must not take a node's name: let dout would overwrite v(DOUT) for the next read.

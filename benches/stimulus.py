@@ -140,6 +140,15 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
+def source_impedance():
+    """The resistor between each input's source and its pin."""
+    lines = ["* source impedance"]
+    for name in ["clk", "ce", "rst"] + [f"a{bit}" for bit in range(10)]:
+        port = {"clk": "CLK", "ce": "CE", "rst": "RST_N"}.get(name, name.upper())
+        lines.append(f"r{name}_src {name}_src {port} {SOURCE_OHMS}")
+    return lines
+
+
 def sources(reads, timing, standby_from=None):
     cycles, total = schedule(reads, timing.idle_after)
     lines = ["* power-up: the bench's supplies and reference rise over tramp, as these inputs do",
@@ -170,10 +179,7 @@ def sources(reads, timing, standby_from=None):
         points[0] = (0, points[0][1])
         lines.append(f"va{bit} a{bit}_src 0 {pwl(points)}")
 
-    lines.append("* source impedance")
-    for name in ["clk", "ce", "rst"] + [f"a{bit}" for bit in range(10)]:
-        port = {"clk": "CLK", "ce": "CE", "rst": "RST_N"}.get(name, name.upper())
-        lines.append(f"r{name}_src {name}_src {port} {SOURCE_OHMS}")
+    lines += source_impedance()
     return lines, cycles, total
 
 

@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 from first_read_stimulus import TimingError, choose, generate, read_supplies, read_timing
-from stimulus import EDGE, POWER_RAMP, SOURCE_OHMS, PlanError, read_plan
+from stimulus import EDGE, POWER_RAMP, PlanError, read_plan, source_impedance
 
 # The datasheet's power-up: every supply ramps from 0 V over a microsecond with RST_N low until they are up
 SUPPLY_RAMP = 1e-6
@@ -81,10 +81,7 @@ def sources(reads, start, timing, supplies):
                 old = new
         lines.append(f"va{bit} a{bit}_src 0 pwl({' '.join(points)})")
 
-    lines.append("* source impedance")
-    for name in ["clk", "ce", "rst"] + [f"a{bit}" for bit in range(10)]:
-        port = {"clk": "CLK", "ce": "CE", "rst": "RST_N"}.get(name, name.upper())
-        lines.append(f"r{name}_src {name}_src {port} {SOURCE_OHMS}")
+    lines += source_impedance()
     return lines
 
 

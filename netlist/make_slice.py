@@ -282,10 +282,9 @@ def replica_lines():
         "* clock, CE and RST_N from their pins into the timing block, WLP to the predecoder and SAE to the amplifiers, Metal2",
         f"rclk CLK clk_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
         wire("clk", "clk_local", CLOCK_LENGTH, "route"),
-        f"rce_local CE ce_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
-        wire("ce_local", "ce_local", CLOCK_LENGTH, "route"),
-        f"rrst_local RST_N rst_local {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
-        wire("rst_local", "rst_local", CLOCK_LENGTH, "route"),
+        *[line for pin, node in (("CE", "ce_local"), ("RST_N", "rst_local")) for line in (
+            f"r{node} {pin} {node} {CLOCK_LENGTH / 0.20 * 0.088:.3g}",
+            wire(node, node, CLOCK_LENGTH, "route"))],
         wire("wlp", "wlp", WLP_LENGTH, "route"),
         wire("sae", "sae", ARRAY_WIDTH, "route"),
         wire("pch", "pch", WLP_LENGTH, "route"),
